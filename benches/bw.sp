@@ -1,0 +1,27 @@
+* Zarvia bandwidth bench: AC response of the whole IP, schematic, at code 35 (41 dB) and
+* code 0 (6 dB): upper -3 dB points (rows bw_41db, bw_ratio, bw_41db_stretch) and the lower
+* corner set by the interstage coupling (row hp_corner), each -3 dB from the 1 MHz gain.
+* Writes bw_c35.txt and bw_c0.txt (f, gain dB, f, phase deg); benches/post/zvpost.py bw.
+.param code=35 vin_ac=1 vin_amp=0 fin=1meg rcm=10
+.include benches/inc/dut.inc
+.include benches/inc/lines.inc
+.include ip/ofc.spice
+.include ip/lad1.spice
+.include ip/lad2.spice
+.include ip/cc.spice
+.include ip/vga.spice
+.control
+set num_threads=1
+shell rm -f bw_c35.txt bw_c0.txt
+alter vcode dc = 35
+ac dec 40 1k 1g
+let gdb = db(v(vout) - v(vcm))
+let gph = 180/pi*cph(v(vout) - v(vcm))
+wrdata bw_c35.txt gdb gph
+alter vcode dc = 0
+ac dec 40 1k 1g
+let gdb = db(v(vout) - v(vcm))
+let gph = 180/pi*cph(v(vout) - v(vcm))
+wrdata bw_c0.txt gdb gph
+.endc
+.end

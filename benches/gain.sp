@@ -1,0 +1,36 @@
+* Zarvia gain bench: AC gain at 1 MHz on all 36 codes, schematic (rows gain_error and
+* step_error); W1's DC distance from vcm at codes 30 and 35 (design-review finding DR1); and
+* the same 36 gains with the bench's vcm behind 50 ohm instead of 10 (DR3).
+* Writes gain_codes.txt (code, gain dB at 10 ohm, gain dB at 50 ohm) and w1_dc.txt (code,
+* W1 - vcm in V); benches/post/zvpost.py gain turns them into the figures.
+.param code=35 vin_ac=1 vin_amp=0 fin=1meg rcm=10
+.include benches/inc/dut.inc
+.include benches/inc/lines.inc
+.include ip/ofc.spice
+.include ip/lad1.spice
+.include ip/lad2.spice
+.include ip/cc.spice
+.include ip/vga.spice
+.control
+set num_threads=1
+shell rm -f gain_codes.txt w1_dc.txt
+let k = 0
+while k < 36
+  alter vcode dc = $&k
+  alter rcm = 10
+  if k >= 30
+    op
+    let w1 = v(xdut.w1) - v(vcm)
+    echo "$&k $&w1" >> w1_dc.txt
+  end
+  ac lin 1 1meg 1meg
+  let g10 = db(v(vout) - v(vcm))
+  set s10 = "$&g10"
+  alter rcm = 50
+  ac lin 1 1meg 1meg
+  let g50 = db(v(vout) - v(vcm))
+  echo "$&k $s10 $&g50" >> gain_codes.txt
+  let k = k + 1
+end
+.endc
+.end

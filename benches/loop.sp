@@ -1,0 +1,80 @@
+* Zarvia loop bench: phase margin of each OFC loop on every tap, schematic (rows pm_stage1,
+* pm_stage2), by Middlebrook's double injection at each stage's output, between the OFC's
+* w pin (node w1o / w2o) and the rest of the stage (ladder, coupling, load).
+* The IP is built here from its blocks exactly as in zv_vga (ip/vga.spice) but for the two
+* injection points; tests/test_benches.py holds the two netlists equal.
+* Stage 1: codes 0, 6, ..., 30 (taps 0..5); stage 2: codes 30..35 (taps 0..5), stage 1 at
+* 36 dB. Writes loop_s<stage>_tv_c<code> and loop_s<stage>_ti_c<code> (f, Re, f, Im), where
+* Tv = -v(wo)/v(w) with the voltage injected at w, and Ti = -i(OFC into w)/i(w into the rest)
+* with a current injected into w; benches/post/zvpost.py loop combines them.
+.param code=35 vin_ac=0 vin_amp=0 fin=1meg rcm=10
+.param vi1=0 ii1=0 vi2=0 ii2=0
+VDD   vdd   0     {vdd}
+VDDD  vddd  0     {vddd}
+VCMS  vcms  0     {vdd/2}
+RCM   vcms  vcm   {rcm}
+CCM   vcm   0     100n
+VSRC  src   vcm   dc 0
+RSRC  src   vin   200
+RL    vout  vcm   10k
+CL    vout  vcm   2p
+.include benches/inc/lines.inc
+.include ip/ofc.spice
+.include ip/lad1.spice
+.include ip/lad2.spice
+.include ip/cc.spice
+* ---- zv_vga's body, with the injection points ----
+XBIAS ib1 ib2 vdd 0 zv_bias
+XOFC1 vin x1 w1o vdd vdd 0 ib1 zv_ofc
+VI1   w1 w1o dc 0 ac {vi1}
+II1   0 w1 dc 0 ac {ii1}
+XLAD1 w1 x1 vcm g1_0n g1_1 g1_2 g1_3 g1_4 g1_5 vdd 0 vddd zv_lad1
+XCC   w1 y2 vcm fs vdd 0 vddd zv_cc
+XOFC2 y2 x2 w2o vdd vdd 0 ib2 zv_ofc
+VI2   vout w2o dc 0 ac {vi2}
+II2   0 vout dc 0 ac {ii2}
+XLAD2 vout x2 vcm g2_0n g2_1 g2_2 g2_3 g2_4 g2_5 vdd 0 vddd zv_lad2
+CW1   w1  0 40f
+CWY2  y2  0 40f
+.control
+set num_threads=1
+shell rm -f loop_s1_t* loop_s2_t*
+* every code listed runs both stages: stage 1 sees taps 0..5 at codes 0..30, stage 2 taps
+* 0..5 at codes 30..35
+foreach c 0 6 12 18 24 30 31 32 33 34 35
+  alter vcode dc = $c
+  * stage 1
+  alter vi1 acmag = 1
+  ac dec 20 10k 3g
+  let tv = -v(w1o)/v(w1)
+  let tvr = real(tv)
+  let tvi = imag(tv)
+  wrdata loop_s1_tv_c$c tvr tvi
+  alter vi1 acmag = 0
+  alter ii1 acmag = 1
+  ac dec 20 10k 3g
+  let iin = i(vi1)
+  let ti = iin/(1 - iin)
+  let tir = real(ti)
+  let tii = imag(ti)
+  wrdata loop_s1_ti_c$c tir tii
+  alter ii1 acmag = 0
+  * stage 2
+  alter vi2 acmag = 1
+  ac dec 20 10k 3g
+  let tv = -v(w2o)/v(vout)
+  let tvr = real(tv)
+  let tvi = imag(tv)
+  wrdata loop_s2_tv_c$c tvr tvi
+  alter vi2 acmag = 0
+  alter ii2 acmag = 1
+  ac dec 20 10k 3g
+  let iin = i(vi2)
+  let ti = iin/(1 - iin)
+  let tir = real(ti)
+  let tii = imag(ti)
+  wrdata loop_s2_ti_c$c tir tii
+  alter ii2 acmag = 0
+end
+.endc
+.end

@@ -1,0 +1,220 @@
+"""Zarvia's own measurements: the figures that the benches' raw data turn into.
+
+Each function takes plain arrays and returns a number, or raises MeasureError when the data
+cannot give one (too short, no crossing, garbled). Nothing here guesses: a check that cannot
+be made is an error, never a zero or a pass.
+"""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The data cannot give the figure asked for."""
+
+
+def read_table(path, ncols):
+    """Whitespace-separated numbers, ncols a row; '#' starts a comment. Any other text fails."""
+    rows = []
+    try:
+        with open(path) as fh:
+            lines = fh.read().splitlines()
+    except OSError as exc:
+        raise MeasureError(f"cannot read {path}: {exc}") from None
+    for num, line in enumerate(lines, 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        fields = text.split()
+        if len(fields) != ncols:
+            raise MeasureError(f"{path}:{num}: {len(fields)} fields, expected {ncols}")
+        try:
+            values = [float(f) for f in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{num}: not a number: {line!r}") from None
+        if not all(math.isfinite(v) for v in values):
+            raise MeasureError(f"{path}:{num}: not finite: {line!r}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    return np.array(rows)
+
+
+def gain_errors(gains_db, first_db=6.0, step_db=1.0, codes=36):
+    """Largest |gain - nominal| and largest |step - 1 dB| over all codes.
+
+    gains_db: mapping code -> measured gain in dB; every code 0..codes-1 must be there.
+    Returns (err_db, step_err_db, worst_code, worst_step_code).
+    """
+    missing = [c for c in range(codes) if c not in gains_db]
+    if missing:
+        raise MeasureError(f"codes without a gain: {missing}")
+    errs = [abs(gains_db[c] - (first_db + step_db * c)) for c in range(codes)]
+    steps = [abs(gains_db[c + 1] - gains_db[c] - step_db) for c in range(codes - 1)]
+    worst = int(np.argmax(errs))
+    worst_step = int(np.argmax(steps))
+    return errs[worst], steps[worst_step], worst, worst_step
+
+
+def _crossing(freq, level_db, target_db, start, direction):
+    """First frequency at which level_db crosses target_db, walking from index start in
+    direction +1 (up) or -1 (down); interpolated linearly in log f."""
+    i = start
+    while 0 <= i + direction < len(freq):
+        j = i + direction
+        if (level_db[i] - target_db) * (level_db[j] - target_db) <= 0 and level_db[i] != level_db[j]:
+            frac = (target_db - level_db[i]) / (level_db[j] - level_db[i])
+            lf = math.log10(freq[i]) + frac * (math.log10(freq[j]) - math.log10(freq[i]))
+            return 10 ** lf
+        i = j
+    raise MeasureError(f"no crossing of {target_db:.3f} dB {'above' if direction > 0 else 'below'} "
+                       f"{freq[start]:.4g} Hz")
+
+
+def _check_sweep(freq, mag_db):
+    freq = np.asarray(freq, dtype=float)
+    mag_db = np.asarray(mag_db, dtype=float)
+    if freq.ndim != 1 or freq.shape != mag_db.shape or len(freq) < 3:
+        raise MeasureError("a sweep needs matching frequency and magnitude arrays of 3 points or more")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise MeasureError("frequencies must be positive and rising")
+    return freq, mag_db
+
+
+def bandwidth(freq, mag_db, f_ref):
+    """Upper -3 dB frequency: where the gain first falls 3 dB below its value at f_ref,
+    searching upward from f_ref (peaking above the reference does not end the band)."""
+    freq, mag_db = _check_sweep(freq, mag_db)
+    if not freq[0] <= f_ref <= freq[-1]:
+        raise MeasureError(f"reference {f_ref} Hz outside the sweep")
+    ref = float(np.interp(math.log10(f_ref), np.log10(freq), mag_db))
+    start = int(np.searchsorted(freq, f_ref))
+    start = min(start, len(freq) - 1)
+    return _crossing(freq, mag_db, ref - 3.0, start, +1)
+
+
+def lower_corner(freq, mag_db, f_ref):
+    """Lower -3 dB frequency: where the gain first falls 3 dB below its value at f_ref,
+    searching downward from f_ref."""
+    freq, mag_db = _check_sweep(freq, mag_db)
+    if not freq[0] <= f_ref <= freq[-1]:
+        raise MeasureError(f"reference {f_ref} Hz outside the sweep")
+    ref = float(np.interp(math.log10(f_ref), np.log10(freq), mag_db))
+    start = int(np.searchsorted(freq, f_ref))
+    start = max(min(start, len(freq) - 1), 0)
+    return _crossing(freq, mag_db, ref - 3.0, start, -1)
+
+
+def _uniform(t, y):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or len(t) < 16:
+        raise MeasureError("a waveform needs matching time and value arrays of 16 points or more")
+    dt = np.diff(t)
+    if np.any(dt <= 0):
+        raise MeasureError("time must rise")
+    if np.max(np.abs(dt - dt.mean())) > 1e-3 * dt.mean():
+        raise MeasureError("samples are not evenly spaced (linearize the waveform first)")
+    return t, y
+
+
+def _window(t, y, f0, t_start, t_stop):
+    """Samples of whole periods of f0 inside [t_start, t_stop]."""
+    if f0 <= 0:
+        raise MeasureError("the tone frequency must be positive")
+    period = 1.0 / f0
+    cycles = math.floor((t_stop - t_start) / period + 1e-9)
+    if cycles < 1:
+        raise MeasureError("the window holds less than one period")
+    step = t[1] - t[0]
+    if t_start < t[0] - 1e-15 or t_start + cycles * period > t[-1] + step * 1.001:
+        raise MeasureError("the window lies outside the waveform")
+    t_end = t_start + cycles * period
+    sel = (t >= t_start - 1e-15) & (t < t_end - 0.5 * (t[1] - t[0]))
+    n = int(np.count_nonzero(sel))
+    if n < 8 * cycles:
+        raise MeasureError("fewer than 8 samples a period")
+    return t[sel], y[sel], cycles
+
+
+def harmonic_amplitudes(t, y, f0, t_start, t_stop, nharm):
+    """Amplitudes of harmonics 1..nharm of f0 over whole periods in [t_start, t_stop]."""
+    t, y = _uniform(t, y)
+    tw, yw, _ = _window(t, y, f0, t_start, t_stop)
+    yw = yw - yw.mean()
+    amps = []
+    for k in range(1, nharm + 1):
+        w = 2 * math.pi * k * f0 * tw
+        a = 2.0 * np.mean(yw * np.cos(w))
+        b = 2.0 * np.mean(yw * np.sin(w))
+        amps.append(math.hypot(a, b))
+    return np.array(amps)
+
+
+def thd_db(t, y, f0, t_start, t_stop, nharm=9):
+    """Total harmonic distortion in dB: harmonics 2..nharm against the fundamental."""
+    amps = harmonic_amplitudes(t, y, f0, t_start, t_stop, nharm)
+    if amps[0] <= 0:
+        raise MeasureError("no fundamental")
+    return 20 * math.log10(math.sqrt(float(np.sum(amps[1:] ** 2))) / amps[0])
+
+
+def tone_amplitude(t, y, f0, t_start, t_stop):
+    """Peak amplitude of the f0 component over whole periods in [t_start, t_stop]."""
+    return float(harmonic_amplitudes(t, y, f0, t_start, t_stop, 1)[0])
+
+
+def middlebrook(tv, ti):
+    """Loop gain from a voltage and a current injection at one point (Middlebrook):
+    T = (Tv*Ti - 1)/(Tv + Ti + 2)."""
+    tv = np.asarray(tv, dtype=complex)
+    ti = np.asarray(ti, dtype=complex)
+    den = tv + ti + 2
+    if np.any(den == 0):
+        raise MeasureError("Tv + Ti + 2 is zero")
+    return (tv * ti - 1) / den
+
+
+def phase_margin(freq, loop):
+    """Phase margin in degrees of a negative-feedback loop gain T (T > 0 at low frequency
+    means negative feedback): 180 + arg T at the first frequency where |T| falls through 1.
+    Returns (pm_deg, f_crossover)."""
+    freq = np.asarray(freq, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if freq.shape != loop.shape or len(freq) < 3 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("a loop sweep needs rising frequencies and matching complex values")
+    mag = np.abs(loop)
+    if mag[0] <= 1:
+        raise MeasureError("loop gain is not above 1 at the start of the sweep")
+    phase = np.unwrap(np.angle(loop))
+    if abs(phase[0]) > math.pi / 2:
+        raise MeasureError("loop gain is not positive at the start (not negative feedback)")
+    ldb = 20 * np.log10(mag)
+    for i in range(len(freq) - 1):
+        if ldb[i] > 0 >= ldb[i + 1]:
+            frac = ldb[i] / (ldb[i] - ldb[i + 1])
+            lf = math.log10(freq[i]) + frac * (math.log10(freq[i + 1]) - math.log10(freq[i]))
+            ph = phase[i] + frac * (phase[i + 1] - phase[i])
+            return 180.0 + math.degrees(ph), 10 ** lf
+    raise MeasureError("loop gain never falls through 1 in the sweep")
+
+
+def settle_time(t, y, t0, final, tol):
+    """Time after t0 from which |y - final| stays within tol (absolute) to the end.
+    Raises if it is not within tol at the end."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.shape != y.shape or len(t) < 2:
+        raise MeasureError("a waveform needs matching arrays")
+    sel = t >= t0
+    if not np.any(sel):
+        raise MeasureError("t0 lies after the waveform")
+    ts, ys = t[sel], y[sel]
+    out = np.abs(ys - final) > tol
+    if out[-1]:
+        raise MeasureError("not settled at the end of the waveform")
+    if not np.any(out):
+        return 0.0
+    last = int(np.nonzero(out)[0][-1])
+    return float(ts[last + 1] - t0)

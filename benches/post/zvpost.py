@@ -1,0 +1,142 @@
+"""Figures of Zarvia's benches from the data files their decks write in the run folder.
+
+Usage: python3 benches/post/zvpost.py BENCH   (run by signoff after the deck, in the project
+root, with SIGNOFF_DIR set to the run folder; prints 'name = value' lines). A missing or
+garbled file, or data that cannot give a figure, ends it with exit status 1.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import zvmeas as m  # noqa: E402
+
+F_TONE = 1e6
+
+
+def run_dir():
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d or not os.path.isdir(d):
+        raise m.MeasureError("SIGNOFF_DIR is not set to a folder")
+    return d
+
+
+def out(name, value, fmt="{:.6g}"):
+    print(f"{name} = {fmt.format(value)}")
+
+
+def post_gain(d):
+    tab = m.read_table(os.path.join(d, "gain_codes.txt"), 3)
+    g10 = {int(round(r[0])): r[1] for r in tab}
+    g50 = {int(round(r[0])): r[2] for r in tab}
+    err, step, worst, worst_step = m.gain_errors(g10)
+    err50, step50, _, _ = m.gain_errors(g50)
+    w1 = m.read_table(os.path.join(d, "w1_dc.txt"), 2)
+    codes = {int(round(c)) for c in w1[:, 0]}
+    if not {30, 35} <= codes:
+        raise m.MeasureError("w1_dc.txt lacks code 30 or 35")
+    out("err_db", err)
+    out("step_err_db", step)
+    out("worst_code", worst)
+    out("worst_step_code", worst_step)
+    out("err_vcm50_db", err50)
+    out("step_err_vcm50_db", step50)
+    out("w1_dc_v", float(np.max(np.abs(w1[:, 1]))))
+
+
+def _complex(d, name):
+    tab = m.read_table(os.path.join(d, name), 4)
+    if np.any(tab[:, 0] != tab[:, 2]):
+        raise m.MeasureError(f"{name}: real and imaginary parts on different frequencies")
+    return tab[:, 0], tab[:, 1] + 1j * tab[:, 3]
+
+
+LOOP_CODES = {1: (0, 6, 12, 18, 24, 30, 31, 32, 33, 34, 35), 2: (0, 6, 12, 18, 24, 30, 31, 32, 33, 34, 35)}
+
+
+def post_loop(d):
+    for stage, codes in LOOP_CODES.items():
+        margins = {}
+        for code in codes:
+            f, tv = _complex(d, f"loop_s{stage}_tv_c{code}")
+            f2, ti = _complex(d, f"loop_s{stage}_ti_c{code}")
+            if f.shape != f2.shape or np.any(f != f2):
+                raise m.MeasureError(f"stage {stage} code {code}: the two sweeps differ")
+            pm, fc = m.phase_margin(f, m.middlebrook(tv, ti))
+            margins[code] = (pm, fc)
+        worst = min(margins, key=lambda c: margins[c][0])
+        out(f"pm{stage}_deg", margins[worst][0])
+        out(f"pm{stage}_code", worst)
+        out(f"fc{stage}_mhz", margins[worst][1] / 1e6)
+        out(f"fc{stage}_max_mhz", max(v[1] for v in margins.values()) / 1e6)
+
+
+def _sweep(d, name):
+    tab = m.read_table(os.path.join(d, name), 4)
+    return tab[:, 0], tab[:, 1]
+
+
+def post_bw(d):
+    f35, g35 = _sweep(d, "bw_c35.txt")
+    f0, g0 = _sweep(d, "bw_c0.txt")
+    bw41 = m.bandwidth(f35, g35, F_TONE)
+    bw6 = m.bandwidth(f0, g0, F_TONE)
+    fhp = max(m.lower_corner(f35, g35, F_TONE), m.lower_corner(f0, g0, F_TONE))
+    out("bw41_mhz", bw41 / 1e6)
+    out("bw6_mhz", bw6 / 1e6)
+    out("ratio", bw41 / bw6)
+    out("fhp_khz", fhp / 1e3)
+    out("peak41_db", float(np.max(g35) - np.interp(6.0, np.log10(f35), g35)))
+
+
+def post_thd(d):
+    tab = m.read_table(os.path.join(d, "thd_out.txt"), 4)
+    t, vo, w1 = tab[:, 0], tab[:, 1], tab[:, 3]
+    out("thd_db", m.thd_db(t, vo, F_TONE, 4e-6, 12e-6))
+    out("vout_pp_v", 2 * m.tone_amplitude(t, vo, F_TONE, 4e-6, 12e-6))
+    out("thd_w1_db", m.thd_db(t, w1, F_TONE, 4e-6, 12e-6))
+
+
+def post_offset(d):
+    tab = m.read_table(os.path.join(d, "offset_w1.txt"), 2)
+    if tab.shape[0] != 1 or int(round(tab[0, 0])) != 35:
+        raise m.MeasureError("offset_w1.txt must hold one line for code 35")
+    w1 = tab[0, 1]
+    out("w1_dc_mv", w1 * 1e3)
+    out("vos_mv", w1 / 64.0 * 1e3)
+
+
+def post_power(d):
+    tab = m.read_table(os.path.join(d, "power.txt"), 3)
+    codes = {int(round(c)) for c in tab[:, 0]}
+    if codes != {0, 35}:
+        raise m.MeasureError("power.txt must hold codes 0 and 35")
+    total = tab[:, 1] + tab[:, 2]
+    if np.any(total <= 0):
+        raise m.MeasureError("power.txt holds a power that is not positive")
+    i = int(np.argmax(total))
+    out("p_mw", total[i] * 1e3)
+    out("p_code", tab[i, 0])
+    out("pddd_uw", float(np.max(tab[:, 2])) * 1e6)
+
+
+POSTS = {"gain": post_gain, "loop": post_loop, "bw": post_bw, "thd": post_thd,
+         "offset": post_offset, "power": post_power}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in POSTS:
+        print(f"usage: zvpost.py {{{'|'.join(sorted(POSTS))}}}", file=sys.stderr)
+        return 2
+    try:
+        POSTS[argv[1]](run_dir())
+    except m.MeasureError as exc:
+        print(f"zvpost {argv[1]}: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

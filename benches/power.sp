@@ -1,0 +1,25 @@
+* Zarvia power bench: quiescent power from vdd and vddd, averaged over 1 us of a transient
+* (an operating point can leave latches undecided), at codes 0 and 35; the row takes the
+* code that draws most. Writes power.txt (code, vdd W, vddd W); benches/post/zvpost.py power.
+.param code=35 vin_ac=0 vin_amp=0 fin=1meg rcm=10
+.include benches/inc/dut.inc
+.include benches/inc/lines.inc
+.include ip/ofc.spice
+.include ip/lad1.spice
+.include ip/lad2.spice
+.include ip/cc.spice
+.include ip/vga.spice
+.control
+set num_threads=1
+shell rm -f power.txt
+foreach c 35 0
+  alter vcode dc = $c
+  tran 2n 2u
+  meas tran idd avg i(VDD) from=1u to=2u
+  meas tran iddd avg i(VDDD) from=1u to=2u
+  let pdd = -idd * v(vdd)[0]
+  let pddd = -iddd * v(vddd)[0]
+  echo "$c $&pdd $&pddd" >> power.txt
+end
+.endc
+.end

@@ -1,0 +1,51 @@
+* zv_cfol: class-AB output current follower of the OFC (the architecture, Blocks: cfol.spice).
+*
+* g  high-impedance input (the TIA's gain node)
+* w  output, drives the gain string, the interstage capacitor or the load
+* z  current output: I(z) = I(w) (4 x the quarter-size replicas of the output devices),
+*    returned to vdd in the VGA's voltage mode
+* ib the OFC's bias line (25 uA per W/L = 10/2)
+*
+* The output pair is reached from g through a follower and two diodes of its own type, as in
+* zv_ccii, so its quiescent current is a same-type ratio (5 x the 50 uA chains = 250 uA) and
+* does not move with the NMOS-PMOS threshold difference over temperature. Bodies of the
+* signal devices on their own sources: with bodies at the rails the NMOS output device would
+* need 1.8 V of Vgs at w = 2.65 V and run out of supply at 4.5 V.
+* Signal devices at L = 0.5 (half the width of an L = 1 design at the same density): the
+* chain and gate nodes then sit far above the loop's crossover (L = 1 cost 16 deg of
+* stage-2 phase margin). Output range at 4.5 V slow-cold: about 1.8 to 3.0 V. The offset g - w lies inside the OFC
+* loop and does not reach the gain.
+
+.subckt zv_cfol g w z vdd vss ib
+
+* ---- local P reference ----
+XMNR  vbp  ib   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMPR  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=25 l=2 as=7.25 ad=7.25 ps=50.58 pd=50.58
+
+* ---- NMOS path: chain 50 uA, follower 50 uA (100 uA sink less the chain) ----
+XMNSA na   ib   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XMPSC nc   vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=50 l=2 as=14.5 ad=14.5 ps=100.58 pd=100.58
+XMNf  vdd  g    na   na   sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XMNd1 nb   nb   na   na   sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XMNd2 nc   nc   nb   nb   sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+* output NMOS, drain on vdd: 5 x the diodes' width, 250 uA quiescent
+XMNo  vdd  nc   w    w    sky130_fd_pr__nfet_g5v0d10v5 w=75 l=0.5 as=21.75 ad=21.75 ps=150.58 pd=150.58
+* replica, a quarter of MNo (62.5 uA), into the z mirror diode MPZ1
+XMNo4 zn   nc   w    w    sky130_fd_pr__nfet_g5v0d10v5 w=18.75 l=0.5 as=5.438 ad=5.438 ps=38.08 pd=38.08
+
+* ---- PMOS path, mirror image ----
+XMPSA pa   vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 as=29 ad=29 ps=200.58 pd=200.58
+XMNSC pc   ib   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMPf  vss  g    pa   pa   sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 as=7.25 ad=7.25 ps=50.58 pd=50.58
+XMPd1 pb   pb   pa   pa   sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 as=7.25 ad=7.25 ps=50.58 pd=50.58
+XMPd2 pc   pc   pb   pb   sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 as=7.25 ad=7.25 ps=50.58 pd=50.58
+XMPo  vss  pc   w    w    sky130_fd_pr__pfet_g5v0d10v5 w=125 l=0.5 as=36.25 ad=36.25 ps=250.58 pd=250.58
+XMPo4 zp   pc   w    w    sky130_fd_pr__pfet_g5v0d10v5 w=31.25 l=0.5 as=9.062 ad=9.062 ps=63.08 pd=63.08
+
+* ---- z mirrors, 1:4, so that I(z) = I(MNo) + I(MNr) - I(MPo) - I(MPr) = I(w) ----
+XMPZ1 zn   zn   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XMPZ2 z    zn   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 as=34.8 ad=34.8 ps=240.58 pd=240.58
+XMNZ1 zp   zp   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XMNZ2 z    zp   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1 as=13.92 ad=13.92 ps=96.58 pd=96.58
+
+.ends zv_cfol

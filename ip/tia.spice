@@ -1,0 +1,42 @@
+* zv_tia: transimpedance gain stage of the OFC (the architecture, Blocks: tia.spice).
+*
+* in  low-impedance input for the z current of zv_ccii: the source of the common-gate MNG
+* g   gain node: cascoded PMOS source and the common gate's drain, with the MIM Cp to vss;
+*     Zt = Zto/(1 + s*Zto*Cp), Zto = the cascodes' output resistances in parallel
+* ib  the OFC's bias line (gate of zv_ccii's reference MNB, 25 uA per W/L = 10/2)
+*
+* A current drawn out of `in` adds to MNG's current and pulls g down, so with the
+* non-inverting output follower the OFC loop closes with negative feedback.
+* in sits at vb - Vgs(MNG) ~ 1.1 V: the lowest level that keeps zv_ccii's NMOS z cascode
+* saturated, which leaves g from about 1.5 V (MNG saturated) to vdd - 0.6 V.
+* Quiescent 100 uA through MNG: slew limit 100 uA / Cp ~ 150 V/us, far above the
+* 2.5 V/us of 0.4 V peak at 1 MHz.
+
+.subckt zv_tia in g vdd vss ib
+
+* ---- local references from ib ----
+XMNR  vbp  ib   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMPR  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=25 l=2 as=7.25 ad=7.25 ps=50.58 pd=50.58
+* vb: a reference-like diode (MNV1, sets ~1.1 V for `in`) under a replica of MNG at MNG's
+* density (MNV2: 25 uA in 5/1 against 100 uA in 20/1), both fed by a 25 uA P copy
+XMPV  vb   vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=25 l=2 as=7.25 ad=7.25 ps=50.58 pd=50.58
+XMNV2 vb   vb   v1   vss  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMNV1 v1   v1   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* vcp: cascode gate for the g-node source, narrow P diode (2/1 per 25 uA against the
+* source's 25/2 per 25 uA) -> about 1.3 Vov of Vds on MPS
+XMNK  vcp  ib   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMPK  vcp  vcp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* ---- signal path ----
+* sink at `in`: 100 uA (4 x the reference), 80 um2; its conductance only shunts 1/gm(MNG)
+XMNS  in   ib   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* common gate: 100 uA, input resistance 1/gm ~ 1 kohm against zv_ccii's MOhm z output
+XMNG  g    vb   in   vss  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* cascoded source into g: 100 uA, 200 um2; the cascode keeps Zto in the MOhm range
+XMPS  gs   vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 as=29 ad=29 ps=200.58 pd=200.58
+XMPSc g    vcp  gs   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 as=29 ad=29 ps=200.58 pd=200.58
+* Cp: 13.2 x 13.2 um MIM, 0.35 pF; with the follower's input and the drains at g the
+* closed-loop effective value is near the plan's 0.6 pF
+XCP   g    vss  sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+
+.ends zv_tia
