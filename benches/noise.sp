@@ -15,8 +15,8 @@
 .control
 set num_threads=1
 noise v(vout,vcm) vsrc lin 1 1meg 1meg
-let vn = inoise_spectrum[0]*1e9
-let von = onoise_spectrum[0]*1e9
+let vn = inoise_spectrum*1e9
+let von = onoise_spectrum*1e9
 echo "vn_nv = $&vn"
 echo "out_nv = $&von"
 .endc

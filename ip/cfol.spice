@@ -7,7 +7,7 @@
 * ib the OFC's bias line (25 uA per W/L = 10/2)
 *
 * The output pair is reached from g through a follower and two diodes of its own type, as in
-* zv_ccii, so its quiescent current is a same-type ratio (5 x the 50 uA chains = 250 uA) and
+* zv_ccii, so its quiescent current is a same-type ratio and
 * does not move with the NMOS-PMOS threshold difference over temperature. Bodies of the
 * signal devices on their own sources: with bodies at the rails the NMOS output device would
 * need 1.8 V of Vgs at w = 2.65 V and run out of supply at 4.5 V.
@@ -20,32 +20,33 @@
 
 * ---- local P reference ----
 XMNR  vbp  ib   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMPR  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=25 l=2 as=7.25 ad=7.25 ps=50.58 pd=50.58
+XMPR  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=25 l=2 as=15 ad=7.5 ps=27.4 pd=1.2
 
 * ---- NMOS path: chain 50 uA, follower 50 uA (100 uA sink less the chain) ----
-XMNSA na   ib   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
-XMPSC nc   vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=50 l=2 as=14.5 ad=14.5 ps=100.58 pd=100.58
+XMNSA na   ib   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 as=24 ad=12 ps=42.4 pd=1.2
+XMPSC nc   vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=50 l=2 as=22.5 ad=15 ps=28.6 pd=2.4
 XMNf  vdd  g    na   na   sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
 XMNd1 nb   nb   na   na   sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
 XMNd2 nc   nc   nb   nb   sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
-* output NMOS, drain on vdd: 5 x the diodes' width, 250 uA quiescent
-XMNo  vdd  nc   w    w    sky130_fd_pr__nfet_g5v0d10v5 w=75 l=0.5 as=21.75 ad=21.75 ps=150.58 pd=150.58
-* replica, a quarter of MNo (62.5 uA), into the z mirror diode MPZ1
-XMNo4 zn   nc   w    w    sky130_fd_pr__nfet_g5v0d10v5 w=18.75 l=0.5 as=5.438 ad=5.438 ps=38.08 pd=38.08
+* output NMOS, drain on vdd: 2.7 x the diodes' width; at L = 0.5 its larger Vds (less
+* threshold by DIBL) gives about 330 uA quiescent (620 uA at 5 x, seen at tt)
+XMNo  vdd  nc   w    w    sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 as=24 ad=12 ps=42.4 pd=1.2
+* replica, a quarter of MNo, into the z mirror diode MPZ1
+XMNo4 zn   nc   w    w    sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * ---- PMOS path, mirror image ----
-XMPSA pa   vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 as=29 ad=29 ps=200.58 pd=200.58
+XMPSA pa   vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 as=40 ad=30 ps=38.13 pd=3.6
 XMNSC pc   ib   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XMPf  vss  g    pa   pa   sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 as=7.25 ad=7.25 ps=50.58 pd=50.58
-XMPd1 pb   pb   pa   pa   sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 as=7.25 ad=7.25 ps=50.58 pd=50.58
-XMPd2 pc   pc   pb   pb   sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 as=7.25 ad=7.25 ps=50.58 pd=50.58
-XMPo  vss  pc   w    w    sky130_fd_pr__pfet_g5v0d10v5 w=125 l=0.5 as=36.25 ad=36.25 ps=250.58 pd=250.58
-XMPo4 zp   pc   w    w    sky130_fd_pr__pfet_g5v0d10v5 w=31.25 l=0.5 as=9.062 ad=9.062 ps=63.08 pd=63.08
+XMPf  vss  g    pa   pa   sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 as=15 ad=7.5 ps=27.4 pd=1.2
+XMPd1 pb   pb   pa   pa   sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 as=15 ad=7.5 ps=27.4 pd=1.2
+XMPd2 pc   pc   pb   pb   sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 as=15 ad=7.5 ps=27.4 pd=1.2
+XMPo  vss  pc   w    w    sky130_fd_pr__pfet_g5v0d10v5 w=65 l=0.5 as=29.25 ad=19.5 ps=36.1 pd=2.4
+XMPo4 zp   pc   w    w    sky130_fd_pr__pfet_g5v0d10v5 w=16.25 l=0.5 as=4.712 ad=4.712 ps=33.08 pd=33.08
 
 * ---- z mirrors, 1:4, so that I(z) = I(MNo) + I(MNr) - I(MPo) - I(MPr) = I(w) ----
-XMPZ1 zn   zn   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
-XMPZ2 z    zn   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 as=34.8 ad=34.8 ps=240.58 pd=240.58
+XMPZ1 zn   zn   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 as=18 ad=9 ps=32.4 pd=1.2
+XMPZ2 z    zn   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 as=48 ad=36 ps=44.8 pd=3.6
 XMNZ1 zp   zp   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
-XMNZ2 z    zp   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1 as=13.92 ad=13.92 ps=96.58 pd=96.58
+XMNZ2 z    zp   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1 as=21.6 ad=14.4 ps=27.6 pd=2.4
 
 .ends zv_cfol

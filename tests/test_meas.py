@@ -195,6 +195,13 @@ def test_settle_time_exponential():
     assert ts == pytest.approx(1e-6 * math.log(100), rel=0.01)
 
 
+def test_settle_time_creeping_to_the_end_fails():
+    t = np.linspace(0, 10e-6, 1001)
+    y = 1.0 - np.exp(-t / 1e-3)
+    with pytest.raises(m.MeasureError):
+        m.settle_time(t, y, 0.0, y[-1], 1e-4)
+
+
 def test_settle_time_unsettled_fails():
     t = np.linspace(0, 1e-6, 101)
     with pytest.raises(m.MeasureError):

@@ -142,13 +142,15 @@ def harmonic_amplitudes(t, y, f0, t_start, t_stop, nharm):
     """Amplitudes of harmonics 1..nharm of f0 over whole periods in [t_start, t_stop]."""
     t, y = _uniform(t, y)
     tw, yw, _ = _window(t, y, f0, t_start, t_stop)
-    yw = yw - yw.mean()
-    amps = []
+    # least squares over a mean, a straight-line drift (a coupling capacitor still settling)
+    # and the harmonics together: the drift is not orthogonal to the tones
+    x = tw - tw[0]
+    cols = [np.ones_like(x), x / x[-1]]
     for k in range(1, nharm + 1):
         w = 2 * math.pi * k * f0 * tw
-        a = 2.0 * np.mean(yw * np.cos(w))
-        b = 2.0 * np.mean(yw * np.sin(w))
-        amps.append(math.hypot(a, b))
+        cols += [np.cos(w), np.sin(w)]
+    coef, *_ = np.linalg.lstsq(np.column_stack(cols), yw, rcond=None)
+    amps = [math.hypot(coef[2 + 2 * k], coef[3 + 2 * k]) for k in range(nharm)]
     return np.array(amps)
 
 
@@ -163,6 +165,28 @@ def thd_db(t, y, f0, t_start, t_stop, nharm=9):
 def tone_amplitude(t, y, f0, t_start, t_stop):
     """Peak amplitude of the f0 component over whole periods in [t_start, t_stop]."""
     return float(harmonic_amplitudes(t, y, f0, t_start, t_stop, 1)[0])
+
+
+def mean_level(t, y, f0, t_start, t_stop):
+    """Mean of y over the whole periods of f0 in [t_start, t_stop] (a tone of f0 averages
+    out)."""
+    t, y = _uniform(t, y)
+    _, yw, _ = _window(t, y, f0, t_start, t_stop)
+    return float(yw.mean())
+
+
+def first_crossing(t, y, level, t_from, rising):
+    """First time after t_from at which y crosses level, rising or falling (linear
+    interpolation). Raises if it never does."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.shape != y.shape or len(t) < 2:
+        raise MeasureError("a waveform needs matching arrays")
+    for i in range(int(np.searchsorted(t, t_from)), len(t) - 1):
+        a, b = y[i] - level, y[i + 1] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            return float(t[i] + (t[i + 1] - t[i]) * a / (a - b))
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level} after {t_from}")
 
 
 def middlebrook(tv, ti):
@@ -200,9 +224,11 @@ def phase_margin(freq, loop):
     raise MeasureError("loop gain never falls through 1 in the sweep")
 
 
-def settle_time(t, y, t0, final, tol):
+def settle_time(t, y, t0, final, tol, hold=0.1):
     """Time after t0 from which |y - final| stays within tol (absolute) to the end.
-    Raises if it is not within tol at the end."""
+    Raises if it is not within tol at the end, or if it stays within tol for less than the
+    last `hold` share of the span after t0 (a signal still creeping at the end is not
+    settled, whatever its last value)."""
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
     if t.shape != y.shape or len(t) < 2:
@@ -217,4 +243,7 @@ def settle_time(t, y, t0, final, tol):
     if not np.any(out):
         return 0.0
     last = int(np.nonzero(out)[0][-1])
-    return float(ts[last + 1] - t0)
+    settled = float(ts[last + 1] - t0)
+    if settled > (1 - hold) * float(ts[-1] - t0):
+        raise MeasureError("settles only at the very end of the waveform")
+    return settled

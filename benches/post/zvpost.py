@@ -122,7 +122,94 @@ def post_power(d):
     out("pddd_uw", float(np.max(tab[:, 2])) * 1e6)
 
 
-POSTS = {"gain": post_gain, "loop": post_loop, "bw": post_bw, "thd": post_thd,
+def post_ccii(d):
+    tab = m.read_table(os.path.join(d, "ccii_tran.txt"), 2)
+    out("thd_db", m.thd_db(tab[:, 0], tab[:, 1], F_TONE, 2e-6, 6e-6))
+
+
+QUIET_STOP = 11e-6      # the tone-free run of the function bench repeats the loads before this
+
+
+def post_function(d):
+    sched = m.read_table(os.path.join(d, "func_sched.txt"), 2)
+    tab = m.read_table(os.path.join(d, "func_out.txt"), 10)
+    quiet = m.read_table(os.path.join(d, "func_quiet.txt"), 8)
+    t, vi, vo, ex1, ex2, fsn = tab[:, 0], tab[:, 1], tab[:, 3], tab[:, 5], tab[:, 7], tab[:, 9]
+    tq, voq, ex1q, ex2q, fsq = quiet[:, 0], quiet[:, 1], quiet[:, 3], quiet[:, 5], quiet[:, 7]
+    codes = [int(round(c)) for c in sched[:, 0]]
+    loads = list(sched[:, 1])
+    if len(codes) < 2 or any(b <= a for a, b in zip(loads, loads[1:])):
+        raise m.MeasureError("func_sched.txt: load times must rise")
+    period = 1.0 / F_TONE
+    errs, exc1, exc2, settle = [], [], [], []
+    for k, (code, t_load) in enumerate(zip(codes, loads)):
+        t_end = (loads[k + 1] if k + 1 < len(loads) else t[-1]) - 0.1e-6
+        gain = 20 * np.log10(m.tone_amplitude(t, vo, F_TONE, t_end - 2 * period, t_end)
+                             / m.tone_amplitude(t, vi, F_TONE, t_end - 2 * period, t_end))
+        errs.append(abs(gain - (6 + code)))
+        print(f"code{code:02d}_gain_db = {gain:.6g}")
+        if k == 0:
+            continue        # the reset state's code: fs from reset fell before this load
+        if code // 6 != codes[k - 1] // 6:
+            t_fs = m.first_crossing(t, fsn, 0.5, t_load, rising=False)
+            if t_fs + 1e-6 > t_end - 2 * period + 1e-12:
+                raise m.MeasureError(f"code {code}: fs falls at {t_fs:.3g} s, too late to measure")
+        for tt, e1, e2 in ((t, ex1, ex2), (tq, ex1q, ex2q)):
+            if t_load + 0.5e-6 <= tt[-1]:
+                sel = (tt >= t_load) & (tt <= t_load + 0.5e-6)
+                exc1.append(float(np.max(np.abs(e1[sel]))))
+                exc2.append(float(np.max(np.abs(e2[sel]))))
+        # every change of c1 raises fs; W2's settling is judged in the tone-free run
+        if code // 6 != codes[k - 1] // 6 and t_end <= QUIET_STOP:
+            t_fs = m.first_crossing(tq, fsq, 0.5, t_load, rising=False)
+            if t_fs + 2e-6 > t_end - period + 1e-12:
+                raise m.MeasureError(f"code {code}: fs falls at {t_fs:.3g} s, too late to judge")
+            dc1 = m.mean_level(tq, voq, F_TONE, t_fs + 1e-6, t_fs + 1e-6 + period)
+            dcf = m.mean_level(tq, voq, F_TONE, t_end - period, t_end)
+            settle.append(abs(dc1 - dcf))
+    if not settle:
+        raise m.MeasureError("no change of the stage-1 code inside the tone-free run")
+    out("gain_err_db", max(errs))
+    out("x1_exc_mv", max(exc1) * 1e3)
+    out("x2_exc_mv", max(exc2) * 1e3)
+    out("w2_settle_mv", max(settle) * 1e3)
+
+
+STARTUP_RUNS = 4
+
+
+def post_startup(d):
+    worst_t = 0.0
+    w_end = []
+    for run in range(1, STARTUP_RUNS + 1):
+        tab = m.read_table(os.path.join(d, f"startup_r{run}"), 12)
+        t, vdd, ib1, ib2, idd, w1, w2 = (tab[:, 0], tab[:, 1], tab[:, 3], tab[:, 5], tab[:, 7],
+                                         tab[:, 9], tab[:, 11])
+        t90 = m.first_crossing(t, vdd, 0.9 * vdd[-1], 0.0, rising=True)
+        ts = [m.settle_time(t, ib1, t90, ib1[-1], 2e-3),
+              m.settle_time(t, ib2, t90, ib2[-1], 2e-3),
+              m.settle_time(t, idd, t90, idd[-1], 0.05 * abs(idd[-1]))]
+        worst_t = max(worst_t, max(ts))
+        w_end.append((abs(w1[-1]), abs(w2[-1])))
+    taps = m.read_table(os.path.join(d, "startup_taps.txt"), 5)
+    counts = {}
+    for run, lad, _tap, gn, gp in taps:
+        if not (-0.5 < gn < 3.5 and -0.5 < gp < 3.5):
+            raise m.MeasureError(f"run {run:.0f} ladder {lad:.0f}: gate levels {gn}, {gp} not read at vdd = 3 V")
+        key = (int(run), int(lad))
+        counts[key] = counts.get(key, 0) + int(gn > 1.5 and gp < 1.5)
+    expected = {(r, lad) for r in range(1, STARTUP_RUNS + 1) for lad in (1, 2)}
+    if set(counts) != expected or len(taps) != 12 * STARTUP_RUNS:
+        raise m.MeasureError("startup_taps.txt does not hold six taps of both ladders for every run")
+    out("t_us", worst_t * 1e6)
+    out("tap_err", max(abs(c - 1) for c in counts.values()))
+    out("taps1_on_max", max(c for (r, lad), c in counts.items() if lad == 1))
+    out("taps2_on_max", max(c for (r, lad), c in counts.items() if lad == 2))
+    out("w1_end_v", max(w[0] for w in w_end))
+    out("w2_end_v", max(w[1] for w in w_end))
+
+
+POSTS = {"startup": post_startup, "function": post_function, "ccii": post_ccii, "gain": post_gain, "loop": post_loop, "bw": post_bw, "thd": post_thd,
          "offset": post_offset, "power": post_power}
 
 

@@ -1,0 +1,257 @@
+"""Known-answer tests of the benches' figure scripts (benches/post/zvpost.py) on data files
+written here in the decks' formats."""
+
+import contextlib
+import io
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "post"))
+import zvmeas as m  # noqa: E402
+import zvpost as p  # noqa: E402
+
+
+def figures(func, d):
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        func(str(d))
+    vals = {}
+    for line in buf.getvalue().splitlines():
+        name, value = line.split(" = ")
+        vals[name] = float(value)
+    return vals
+
+
+def write(path, rows):
+    with open(path, "w") as fh:
+        for r in rows:
+            fh.write(" ".join(f"{v:.12g}" for v in r) + "\n")
+
+
+# ---- gain -------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("w1", [(-0.3, 0.1), (0.1, -0.3)])
+def test_gain_post(tmp_path, w1):
+    rows = [(c, 6 + c, 6 + c) for c in range(36)]
+    rows[20] = (20, 26.5, 26.4)            # 0.5 dB high at 10 ohm, 0.4 dB at 50 ohm
+    write(tmp_path / "gain_codes.txt", rows)
+    write(tmp_path / "w1_dc.txt", [(30, w1[0]), (35, w1[1])])
+    f = figures(p.post_gain, tmp_path)
+    assert f["err_db"] == pytest.approx(0.5)
+    assert f["step_err_db"] == pytest.approx(0.5)
+    assert f["err_vcm50_db"] == pytest.approx(0.4)
+    assert f["worst_code"] == 20
+    assert f["w1_dc_v"] == pytest.approx(0.3)
+
+
+def test_gain_post_missing_w1_code_fails(tmp_path):
+    write(tmp_path / "gain_codes.txt", [(c, 6 + c, 6 + c) for c in range(36)])
+    write(tmp_path / "w1_dc.txt", [(30, 0.1)])
+    with pytest.raises(m.MeasureError):
+        p.post_gain(str(tmp_path))
+
+
+def test_main_without_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert p.main(["zvpost.py", "gain"]) == 1
+    assert p.main(["zvpost.py", "nonsense"]) == 2
+
+
+# ---- offset and power ---------------------------------------------------------------------------
+
+def test_offset_post(tmp_path):
+    write(tmp_path / "offset_w1.txt", [(35, -0.128)])
+    f = figures(p.post_offset, tmp_path)
+    assert f["vos_mv"] == pytest.approx(-2.0)       # signed: the row takes sigma of samples
+    assert f["w1_dc_mv"] == pytest.approx(-128.0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_power_post_takes_the_code_that_draws_most(tmp_path, order):
+    rows = [(0, 0.020, 1e-9), (35, 0.025, 2e-9)]
+    write(tmp_path / "power.txt", rows if order else rows[::-1])
+    f = figures(p.post_power, tmp_path)
+    assert f["p_mw"] == pytest.approx(25.000002)
+    assert f["p_code"] == 35
+
+
+def test_power_post_negative_fails(tmp_path):
+    write(tmp_path / "power.txt", [(0, -0.02, 0), (35, 0.02, 0)])
+    with pytest.raises(m.MeasureError):
+        p.post_power(str(tmp_path))
+
+
+# ---- bandwidth ------------------------------------------------------------------------------------
+
+def test_bw_post(tmp_path):
+    f = np.logspace(3, 9, 241)
+    for code, gain, fc in ((35, 112.0, 20e6), (0, 2.0, 50e6)):
+        h = gain * (1j * f / 50e3) / (1 + 1j * f / 50e3) / (1 + 1j * f / fc)
+        write(tmp_path / f"bw_c{code}.txt",
+              [(fi, 20 * math.log10(abs(hi)), fi, math.degrees(np.angle(hi))) for fi, hi in zip(f, h)])
+    v = figures(p.post_bw, tmp_path)
+    assert v["bw41_mhz"] == pytest.approx(20.0, rel=0.03)
+    assert v["bw6_mhz"] == pytest.approx(50.0, rel=0.03)
+    assert v["ratio"] == pytest.approx(0.4, rel=0.05)
+    assert v["fhp_khz"] == pytest.approx(50.0, rel=0.03)
+
+
+# ---- loop ------------------------------------------------------------------------------------------
+
+def loop_files(d, worst_stage, worst_code, r=0.3):
+    f = np.logspace(4, 9.5, 111)
+    for stage, codes in p.LOOP_CODES.items():
+        for code in codes:
+            p2 = 40e6 if (stage, code) == (worst_stage, worst_code) else 200e6
+            t = 300.0 / ((1 + 1j * f / 1e5) * (1 + 1j * f / p2))
+            tv = t * (1 + r) + r
+            ti = t * (1 + 1 / r) + 1 / r
+            write(os.path.join(d, f"loop_s{stage}_tv_c{code}"),
+                  [(fi, x.real, fi, x.imag) for fi, x in zip(f, tv)])
+            write(os.path.join(d, f"loop_s{stage}_ti_c{code}"),
+                  [(fi, x.real, fi, x.imag) for fi, x in zip(f, ti)])
+
+
+@pytest.mark.parametrize("worst", [(1, 0), (1, 35), (2, 0), (2, 35)])
+def test_loop_post_least_margin_in_either_order(tmp_path, worst):
+    loop_files(str(tmp_path), *worst)
+    v = figures(p.post_loop, tmp_path)
+    # T = 300/((1 + s/1e5)(1 + s/p2)): crossover near 27 MHz; PM 180 - 90 - atan(fc/p2)
+    low = v[f"pm{worst[0]}_deg"]
+    high = v[f"pm{3 - worst[0]}_deg"]
+    assert v[f"pm{worst[0]}_code"] == worst[1]
+    assert 40 < low < 65 and high > 75
+
+
+def test_loop_post_missing_code_fails(tmp_path):
+    loop_files(str(tmp_path), 1, 0)
+    os.remove(tmp_path / "loop_s2_ti_c33")
+    with pytest.raises(m.MeasureError):
+        p.post_loop(str(tmp_path))
+
+
+# ---- THD ---------------------------------------------------------------------------------------------
+
+def test_thd_post(tmp_path):
+    t = np.arange(0, 12e-6, 1e-9)
+    vo = 0.4 * np.sin(2 * math.pi * 1e6 * t) + 0.004 * np.sin(4 * math.pi * 1e6 * t)
+    w1 = 0.2 * np.sin(2 * math.pi * 1e6 * t) + 0.0002 * np.sin(6 * math.pi * 1e6 * t)
+    write(tmp_path / "thd_out.txt", list(zip(t, vo, t, w1)))
+    v = figures(p.post_thd, tmp_path)
+    assert v["thd_db"] == pytest.approx(-40.0, abs=0.05)
+    assert v["thd_w1_db"] == pytest.approx(-60.0, abs=0.05)
+    assert v["vout_pp_v"] == pytest.approx(0.8, rel=1e-3)
+
+
+# ---- function ----------------------------------------------------------------------------------------
+
+def function_files(d, codes, errs_db, step_v, tone=3.565e-3):
+    """The function bench's files: a tone run whose gain is off by errs_db on each code, and
+    a tone-free run whose W2 takes a step of step_v[k] decaying with 0.5 us after fs falls."""
+    loads = [0.5e-6 + 3.5e-6 * k for k in range(len(codes))]
+
+    def run(amp, t_stop):
+        t = np.arange(0, t_stop, 1e-9)
+        vi = amp * np.sin(2 * math.pi * 1e6 * t)
+        vo = np.zeros_like(t)
+        fs = np.zeros_like(t)
+        for k, (code, tl) in enumerate(zip(codes, loads)):
+            end = loads[k + 1] if k + 1 < len(loads) else t[-1] + 1e-9
+            sel = (t >= tl) & (t < end)
+            vo[sel] = 10 ** ((6 + code + errs_db[k]) / 20) * vi[sel]
+            if k > 0 and code // 6 != codes[k - 1] // 6:
+                fs[(t >= tl) & (t < tl + 0.35e-6)] = 1.0
+                tail = sel & (t >= tl + 0.35e-6)
+                vo[tail] += step_v[k] * np.exp(-(t[tail] - tl - 0.35e-6) / 0.5e-6)
+        ex = np.zeros_like(t)
+        ex[(t > loads[1]) & (t < loads[1] + 2e-9)] = 0.05   # a 50 mV spike on X1 at one change
+        return t, vi, vo, ex, fs
+
+    t, vi, vo, ex, fs = run(tone, loads[-1] + 3.5e-6)
+    write(os.path.join(d, "func_out.txt"), list(zip(t, vi, t, vo, t, ex, t, ex * 0.5, t, fs)))
+    t, _, vo, ex, fs = run(0.0, p.QUIET_STOP)
+    write(os.path.join(d, "func_quiet.txt"), list(zip(t, vo, t, ex, t, ex * 0.5, t, fs)))
+    write(os.path.join(d, "func_sched.txt"), list(zip(codes, loads)))
+
+
+def test_function_post(tmp_path):
+    codes = [0, 30, 24, 35]
+    function_files(str(tmp_path), codes, [0.0, -0.3, 0.1, 0.2], [0, 0.0, -0.2, 0.05])
+    v = figures(p.post_function, tmp_path)
+    assert v["gain_err_db"] == pytest.approx(0.3, abs=0.005)
+    assert v["code30_gain_db"] == pytest.approx(35.7, abs=0.005)
+    assert v["x1_exc_mv"] == pytest.approx(50.0, rel=0.01)
+    assert v["x2_exc_mv"] == pytest.approx(25.0, rel=0.01)
+    # the -0.2 V step (tau 0.5 us from fs falling) averaged over [1, 2] us after fs falls,
+    # less its average over the segment's last period, [2.05, 3.05] us after fs falls
+    expect = 0.2 * 0.5 * ((math.exp(-2) - math.exp(-4)) - (math.exp(-4.1) - math.exp(-6.1)))
+    assert v["w2_settle_mv"] == pytest.approx(expect * 1e3, rel=0.02)
+
+
+def test_function_post_without_fs_fails(tmp_path):
+    function_files(str(tmp_path), [0, 30, 24], [0, 0, 0], [0, 0, 0])
+    for name, col in (("func_quiet.txt", 7),):
+        tab = m.read_table(os.path.join(tmp_path, name), 8)
+        tab[:, col] = 0.0
+        write(os.path.join(tmp_path, name), tab)
+    with pytest.raises(m.MeasureError):
+        p.post_function(str(tmp_path))
+
+
+def test_function_post_missing_quiet_run_fails(tmp_path):
+    function_files(str(tmp_path), [0, 30, 24], [0, 0, 0], [0, 0, 0])
+    os.remove(os.path.join(tmp_path, "func_quiet.txt"))
+    with pytest.raises(m.MeasureError):
+        p.post_function(str(tmp_path))
+
+
+# ---- start-up ----------------------------------------------------------------------------------------
+
+def startup_files(d, tau_by_run, taps_on):
+    for run in range(1, p.STARTUP_RUNS + 1):
+        t = np.arange(0, 40e-6, 10e-9)
+        vdd = np.clip(t / 1e-6, 0, 1) * 5.0                   # 90% at 0.9 us
+        tau = tau_by_run[run - 1]
+        settle = 1 - np.exp(-np.clip(t - 1e-6, 0, None) / tau)
+        ib = 1.1 * settle
+        idd = 5e-3 * settle
+        if tau > 1e-4:          # a bias still creeping at the end: its last value misleads
+            ib = ib / settle[-1] * 1.1
+        write(os.path.join(d, f"startup_r{run}"),
+              list(zip(t, vdd, t, ib, t, ib, t, idd, t, 0 * t + 0.01, t, 0 * t - 0.02)))
+    rows = []
+    for run in range(1, p.STARTUP_RUNS + 1):
+        for lad in (1, 2):
+            for tap in range(6):
+                on = tap < taps_on.get((run, lad), 1)
+                rows.append((run, lad, tap, 3.0 if on else 0.0, 0.0 if on else 3.0))
+    write(os.path.join(d, "startup_taps.txt"), rows)
+
+
+@pytest.mark.parametrize("slow_run", [1, 4])
+def test_startup_post(tmp_path, slow_run):
+    taus = [0.2e-6] * 4
+    taus[slow_run - 1] = 1e-6
+    startup_files(str(tmp_path), taus, {})
+    v = figures(p.post_startup, tmp_path)
+    # the 2 mV of 1.1 V band is reached after tau * ln(550), counted from vdd at 90% (0.9 us)
+    assert v["t_us"] == pytest.approx(0.1 + 1.0 * math.log(550), rel=0.02)
+    assert v["tap_err"] == 0
+    assert v["w2_end_v"] == pytest.approx(0.02)
+
+
+def test_startup_post_counts_taps(tmp_path):
+    startup_files(str(tmp_path), [0.2e-6] * 4, {(3, 2): 0, (2, 1): 2})
+    v = figures(p.post_startup, tmp_path)
+    assert v["tap_err"] == 1
+    assert v["taps1_on_max"] == 2
+
+
+def test_startup_post_never_settles_fails(tmp_path):
+    startup_files(str(tmp_path), [0.2e-6, 0.2e-6, 1e-3, 0.2e-6], {})
+    with pytest.raises(m.MeasureError):
+        p.post_startup(str(tmp_path))
