@@ -2,7 +2,7 @@
 * code 0 (6 dB): upper -3 dB points (rows bw_41db, bw_ratio, bw_41db_stretch) and the lower
 * corner set by the interstage coupling (row hp_corner), each -3 dB from the 1 MHz gain.
 * Writes bw_c35.txt and bw_c0.txt (f, gain dB, f, phase deg); benches/post/zvpost.py bw.
-.param code=35 vin_ac=1 vin_amp=0 fin=1meg rcm=10
+.param code=35 vin_ac=1 vin_amp=0 fin=1meg rcm=10 tone_td=0
 .include benches/inc/dut.inc
 .include benches/inc/lines.inc
 .include ip/ofc.spice

@@ -1,15 +1,17 @@
 * Zarvia function bench: the whole IP on transistors with the gain logic (rtl/gain_ctrl.sv in
-* ngspice's d_cosim, benches/inc/gain_ctrl.inc) stepping eight codes across both ladders'
-* boundaries while a 1 MHz tone of 3.565 mV (0.8 Vpp out at 41 dB) runs (rows function_tt,
-* function). Codes 0, 30, 24, 35, 29, 6, 5, 17 are loaded at 0.5 us + k x 3.5 us; each
-* code's gain is the tone's amplitude at vout over vin over the two whole periods that end
-* 0.1 us before the next load (at least 1 us after fs falls). A second run without the tone
-* repeats the first 11 us (codes 0 -> 30 -> 24): W2's distance from its final DC 1 us after
-* fs falls (design-review finding DR4; with the tone on, Cc would keep the tone's value at
-* the instant fs opens, which is no settling error) and the X-node excursions around each
-* change (DR6), taken from both runs.
-* Writes func_out.txt, func_quiet.txt and func_sched.txt; benches/post/zvpost.py function.
-.param code=0 vin_ac=0 vin_amp=3.565m fin=1meg rcm=10
+* ngspice's d_cosim, benches/inc/gain_ctrl.inc) loading codes every 3.5 us (rows
+* function_tt, function). One transient (the co-simulation cannot be run twice in a deck):
+*   0 to 11 us, no tone: codes 0 -> 30 -> 24. W2's distance from its final DC 1 us after fs
+*     falls (design-review finding DR4; with a tone on, Cc would keep the tone's value at the
+*     instant fs opens, which is no settling error).
+*   from 11 us, a 1 MHz tone of 3.565 mV (0.8 Vpp out at 41 dB): codes 0, 30, 24, 35, 29, 6,
+*     5, 17, across both ladders' boundaries. Each code's gain is the tone's amplitude at
+*     vout over vin over the two whole periods that end 0.1 us before the next load (at least
+*     1 us after fs falls).
+* The X-node excursions in the 0.5 us after each load are printed for DR6.
+* Writes func_out.txt and func_sched.txt (code, load time, tone on); benches/post/zvpost.py
+* function.
+.param code=0 vin_ac=0 vin_amp=3.565m fin=1meg rcm=10 tone_td=11u
 .include benches/inc/dut.inc
 .include benches/inc/gain_ctrl.inc
 .include ip/ofc.spice
@@ -22,33 +24,40 @@ XCTL clk rst_n lds gs0 gs1 gs2 gs3 gs4 gs5 g1_0n g1_1 g1_2 g1_3 g1_4 g1_5
 +    g2_0n g2_1 g2_2 g2_3 g2_4 g2_5 fs clamp vddd zv_ctl
 VCLK  clk   0 PULSE(0 {vddd} 2.5n 0.1n 0.1n 4.9n 10n)
 VRST  rst_n 0 PWL(0 0 0.1u 0 0.1001u {vddd})
-VGB0 gs0 0 PWL(0 0 10.95u 0 10.9501u {vddd} 17.95u {vddd} 17.9501u 0 21.45u 0 21.4501u {vddd})
-VGB1 gs1 0 PWL(0 0 3.95u 0 3.9501u {vddd} 7.45u {vddd} 7.4501u 0 10.95u 0 10.9501u {vddd}
-+ 14.45u {vddd} 14.4501u 0 17.95u 0 17.9501u {vddd} 21.45u {vddd} 21.4501u 0)
+VGB0 gs0 0 PWL(0 0 21.45u 0 21.4501u {vddd} 28.45u {vddd} 28.4501u 0 31.95u 0 31.9501u {vddd})
+VGB1 gs1 0 PWL(0 0 3.95u 0 3.9501u {vddd} 7.45u {vddd} 7.4501u 0 14.45u 0 14.4501u {vddd}
++ 17.95u {vddd} 17.9501u 0 21.45u 0 21.4501u {vddd} 24.95u {vddd} 24.9501u 0 28.45u 0
++ 28.4501u {vddd} 31.95u {vddd} 31.9501u 0)
 VGB2 gs2 0 PWL(0 0 3.95u 0 3.9501u {vddd} 7.45u {vddd} 7.4501u 0 14.45u 0 14.4501u {vddd}
-+ 24.95u {vddd} 24.9501u 0)
++ 17.95u {vddd} 17.9501u 0 24.95u 0 24.9501u {vddd} 35.45u {vddd} 35.4501u 0)
 VGB3 gs3 0 PWL(0 0 3.95u 0 3.9501u {vddd} 10.95u {vddd} 10.9501u 0 14.45u 0 14.4501u {vddd}
-+ 17.95u {vddd} 17.9501u 0)
++ 21.45u {vddd} 21.4501u 0 24.95u 0 24.9501u {vddd} 28.45u {vddd} 28.4501u 0)
 VGB4 gs4 0 PWL(0 0 3.95u 0 3.9501u {vddd} 10.95u {vddd} 10.9501u 0 14.45u 0 14.4501u {vddd}
-+ 17.95u {vddd} 17.9501u 0 24.95u 0 24.9501u {vddd})
-VGB5 gs5 0 PWL(0 0 10.95u 0 10.9501u {vddd} 14.45u {vddd} 14.4501u 0)
-VLOAD lds 0 PWL(0 0 0.50u 0 0.5001u {vddd} 0.52u {vddd} 0.5201u 0 4.00u 0 4.0001u {vddd}
-+ 4.02u {vddd} 4.0201u 0 7.50u 0 7.5001u {vddd} 7.52u {vddd} 7.5201u 0 11.00u 0 11.0001u {vddd}
-+ 11.02u {vddd} 11.0201u 0 14.50u 0 14.5001u {vddd} 14.52u {vddd} 14.5201u 0 18.00u 0
-+ 18.0001u {vddd} 18.02u {vddd} 18.0201u 0 21.50u 0 21.5001u {vddd} 21.52u {vddd} 21.5201u 0
-+ 25.00u 0 25.0001u {vddd} 25.02u {vddd} 25.0201u 0)
++ 21.45u {vddd} 21.4501u 0 24.95u 0 24.9501u {vddd} 28.45u {vddd} 28.4501u 0 35.45u 0
++ 35.4501u {vddd})
+VGB5 gs5 0 PWL(0 0 21.45u 0 21.4501u {vddd} 24.95u {vddd} 24.9501u 0)
+VLOAD lds 0 PWL(0 0 0.5u 0 0.5001u {vddd} 0.52u {vddd} 0.5201u 0 4u 0 4.0001u {vddd}
++ 4.02u {vddd} 4.0201u 0 7.5u 0 7.5001u {vddd} 7.52u {vddd} 7.5201u 0 11u 0 11.0001u {vddd}
++ 11.02u {vddd} 11.0201u 0 14.5u 0 14.5001u {vddd} 14.52u {vddd} 14.5201u 0 18u 0
++ 18.0001u {vddd} 18.02u {vddd} 18.0201u 0 21.5u 0 21.5001u {vddd} 21.52u {vddd} 21.5201u 0
++ 25u 0 25.0001u {vddd} 25.02u {vddd} 25.0201u 0 28.5u 0 28.5001u {vddd} 28.52u {vddd}
++ 28.5201u 0 32u 0 32.0001u {vddd} 32.02u {vddd} 32.0201u 0 35.5u 0 35.5001u {vddd}
++ 35.52u {vddd} 35.5201u 0)
 .control
 set num_threads=1
-shell rm -f func_out.txt func_quiet.txt func_sched.txt
-echo "0 0.5e-6" > func_sched.txt
-echo "30 4.0e-6" >> func_sched.txt
-echo "24 7.5e-6" >> func_sched.txt
-echo "35 11.0e-6" >> func_sched.txt
-echo "29 14.5e-6" >> func_sched.txt
-echo "6 18.0e-6" >> func_sched.txt
-echo "5 21.5e-6" >> func_sched.txt
-echo "17 25.0e-6" >> func_sched.txt
-tran 1n 28.5u 0 2n
+shell rm -f func_out.txt func_sched.txt
+echo "0 0.5e-6 0" > func_sched.txt
+echo "30 4.0e-6 0" >> func_sched.txt
+echo "24 7.5e-6 0" >> func_sched.txt
+echo "0 11.0e-6 1" >> func_sched.txt
+echo "30 14.5e-6 1" >> func_sched.txt
+echo "24 18.0e-6 1" >> func_sched.txt
+echo "35 21.5e-6 1" >> func_sched.txt
+echo "29 25.0e-6 1" >> func_sched.txt
+echo "6 28.5e-6 1" >> func_sched.txt
+echo "5 32.0e-6 1" >> func_sched.txt
+echo "17 35.5e-6 1" >> func_sched.txt
+tran 1n 39u 0 2n
 linearize v(vin) v(vcm) v(vout) v(xdut.x1) v(xdut.x2) v(xdut.y2) v(fs) v(vddd)
 let vi = v(vin) - v(vcm)
 let vo = v(vout) - v(vcm)
@@ -56,14 +65,5 @@ let ex1 = v(xdut.x1) - v(vin)
 let ex2 = v(xdut.x2) - v(xdut.y2)
 let fsn = v(fs)/v(vddd)
 wrdata func_out.txt vi vo ex1 ex2 fsn
-alterparam vin_amp = 0
-reset
-tran 1n 11u 0 2n
-linearize v(vin) v(vcm) v(vout) v(xdut.x1) v(xdut.x2) v(xdut.y2) v(fs) v(vddd)
-let vo = v(vout) - v(vcm)
-let ex1 = v(xdut.x1) - v(vin)
-let ex2 = v(xdut.x2) - v(xdut.y2)
-let fsn = v(fs)/v(vddd)
-wrdata func_quiet.txt vo ex1 ex2 fsn
 .endc
 .end

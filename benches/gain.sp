@@ -3,7 +3,7 @@
 * the same 36 gains with the bench's vcm behind 50 ohm instead of 10 (DR3).
 * Writes gain_codes.txt (code, gain dB at 10 ohm, gain dB at 50 ohm) and w1_dc.txt (code,
 * W1 - vcm in V); benches/post/zvpost.py gain turns them into the figures.
-.param code=35 vin_ac=1 vin_amp=0 fin=1meg rcm=10
+.param code=35 vin_ac=1 vin_amp=0 fin=1meg rcm=10 tone_td=0
 .include benches/inc/dut.inc
 .include benches/inc/lines.inc
 .include ip/ofc.spice

@@ -4,7 +4,7 @@
 * thermal noise, so the sense switches' share is not trusted here: the 36 dB tap's 5 ohm
 * switch lies in series with X, so its noise is referred to the input as it is:
 * sqrt(4kT * 5.3 ohm) = 0.3 nV/rtHz by hand.
-.param code=35 vin_ac=1 vin_amp=0 fin=1meg rcm=10
+.param code=35 vin_ac=1 vin_amp=0 fin=1meg rcm=10 tone_td=0
 .include benches/inc/dut.inc
 .include benches/inc/lines.inc
 .include ip/ofc.spice

@@ -2,7 +2,7 @@
 * mismatch sample a run (row offset_sigma, 30 fixed-seed samples at tt). Prints the
 * sample's W1 - vcm (design-review finding DR7) and its offset referred to the stage-1
 * input, W1 - vcm over the tap ratio 64, through benches/post/zvpost.py offset.
-.param code=35 vin_ac=0 vin_amp=0 fin=1meg rcm=10
+.param code=35 vin_ac=0 vin_amp=0 fin=1meg rcm=10 tone_td=0
 .include benches/inc/dut.inc
 .include benches/inc/lines.inc
 .include ip/ofc.spice

@@ -1,7 +1,7 @@
 * Zarvia power bench: quiescent power from vdd and vddd, averaged over 1 us of a transient
 * (an operating point can leave latches undecided), at codes 0 and 35; the row takes the
 * code that draws most. Writes power.txt (code, vdd W, vddd W); benches/post/zvpost.py power.
-.param code=35 vin_ac=0 vin_amp=0 fin=1meg rcm=10
+.param code=35 vin_ac=0 vin_amp=0 fin=1meg rcm=10 tone_td=0
 .include benches/inc/dut.inc
 .include benches/inc/lines.inc
 .include ip/ofc.spice

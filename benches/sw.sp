@@ -3,10 +3,12 @@
 * Lines en/enn are driven through 1 kohm with 0.1 ns edges from sources at {vddd}; a and b
 * sit at {vdd}/2. The large cell is the stage-1 36 dB tap (wn=400 wp=880), the small one
 * wn=10 wp=22. Parts:
-*  1. static Ron: 100 uA pushed from a through the closed gate, Ron = (v(b)-v(a))/100 uA
+*  1. static Ron: 100 uA into b, back to a through the closed gate; Ron = (v(b)-v(a))/100 uA
 *  2. timing: three large cells with a and b held at {vdd}/2 (no current through the gate);
 *     Ron(t) = 1/(gds of the gate's NMOS + gds of its PMOS), read from the devices, so the
-*     gate-drive displacement currents do not enter it. Edges: E1 at 200 ns (A on, B off),
+*     gate-drive displacement currents do not enter it (gds leaves out the diffusion series
+*     resistance, about 0.2 ohm on the large cell, so each threshold is taken against the
+*     cell's own gds reading). Edges: E1 at 200 ns (A on, B off),
 *     E2 at 400 ns (B on, C = zv_sw0 off), E3 at 600 ns (C on, A off). ton: line 50% to
 *     Ron < 2x its settled on value; toff: line 50% to Ron > 100x its on value.
 *     Idle currents per cell from its own vdd and vddd ammeters, averaged over the last
@@ -15,7 +17,13 @@
 *     first, then vdd (lines low, and lines high); vddd lost and restored with vdd up.
 *     A cell is read as on if v(b) > 0.9 v(a) and off if v(b) < 0.1 v(a), with
 *     a = vdd/2 of its own ramped supply and 10 kohm from b to ground.
-*  4. AC at 10 MHz: capacitance at a with b held (AC ground), large cell on and off.
+*  4. AC at 10 MHz: capacitance at a with b held (AC ground), large cell on and off;
+*     1/Re(Y) at a is printed as ron_ac_ohm, a check that the operating point has it on.
+* Figures: ron_ohm, ron_small_ohm; ton_ns, toff_ns, overlap_ns (zv_sw pair at E1);
+* overlap_min_ns, overlap_max_ns over E1..E3; ton_sw0_ns (E3), toff_sw0_ns (E2); idd_na,
+* iddd_na; off_at_vddd0 (1: zv_sw off and zv_sw0 on after the 1 us and the 100 us ramps);
+* supply_order_ok (1: every supply order ends in the commanded state); hold_after_vddd_loss
+* (1: the last written state held with vddd at 0); cap_a_ff, cap_a_off_ff, ron_ac_ohm.
 * Gear integration: trapezoidal integration rings in the capacitor currents for about
 * 100 ns after an edge and reads as tens of uA of supply current.
 
@@ -132,9 +140,9 @@ let yco = -i(vco)
 let cap_on = imag(ycn)/(2*pi*10e6)*1e15
 let cap_off = imag(yco)/(2*pi*10e6)*1e15
 let ron_ac = 1/real(ycn)
-let cap_a = cap_on[0]
-let cap_a_off = cap_off[0]
-let ron_ac0 = ron_ac[0]
+let cap_a = cap_on
+let cap_a_off = cap_off
+let ron_ac0 = ron_ac
 echo "cap_a_ff = $&cap_a"
 echo "cap_a_off_ff = $&cap_a_off"
 echo "ron_ac_ohm = $&ron_ac0"
@@ -149,19 +157,19 @@ tran 5p 800n 0 50p
 let rta = 1/(@m.xta.xc.xtn.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xta.xc.xtp.msky130_fd_pr__pfet_g5v0d10v5[gds])
 let rtb = 1/(@m.xtb.xc.xtn.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xtb.xc.xtp.msky130_fd_pr__pfet_g5v0d10v5[gds])
 let rtc = 1/(@m.xtc.xc.xtn.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xtc.xc.xtp.msky130_fd_pr__pfet_g5v0d10v5[gds])
-meas tran vl find v(vddd) at=100n
+meas tran vl find v(vddd) at=100n > /dev/null
 let vh = vl/2
 * static Ron, settled
-meas tran val find v(ral) at=790n
-meas tran vbl find v(rbl) at=790n
-meas tran vas find v(ras) at=790n
-meas tran vbs find v(rbs) at=790n
+meas tran val find v(ral) at=790n > /dev/null
+meas tran vbl find v(rbl) at=790n > /dev/null
+meas tran vas find v(ras) at=790n > /dev/null
+meas tran vbs find v(rbs) at=790n > /dev/null
 let ron = (vbl - val)/100u
 let ron_small = (vbs - vas)/100u
 * settled on values of each timing cell
-meas tran ra_on find rta at=590n
-meas tran rb_on find rtb at=190n
-meas tran rc_on find rtc at=390n
+meas tran ra_on find rta at=590n > /dev/null
+meas tran rb_on find rtb at=190n > /dev/null
+meas tran rc_on find rtc at=390n > /dev/null
 let ra2 = 2*ra_on
 let rb2 = 2*rb_on
 let rc2 = 2*rc_on
@@ -169,20 +177,20 @@ let ra100 = 100*ra_on
 let rb100 = 100*rb_on
 let rc100 = 100*rc_on
 * E1: A on (zv_sw), B off (zv_sw)
-meas tran e1a when v(la)=vh rise=1
-meas tran e1b when v(lb)=vh fall=1
-meas tran t1a when rta=ra2 fall=1 from=200n to=400n
-meas tran t1b when rtb=rb100 rise=1 from=200n to=400n
+meas tran e1a when v(la)=vh rise=1 > /dev/null
+meas tran e1b when v(lb)=vh fall=1 > /dev/null
+meas tran t1a when rta=ra2 fall=1 from=200n to=400n > /dev/null
+meas tran t1b when rtb=rb100 rise=1 from=200n to=400n > /dev/null
 * E2: B on (zv_sw), C off (zv_sw0)
-meas tran e2b when v(lb)=vh rise=1
-meas tran e2c when v(lc)=vh rise=1
-meas tran t2b when rtb=rb2 fall=1 from=400n to=600n
-meas tran t2c when rtc=rc100 rise=1 from=400n to=600n
+meas tran e2b when v(lb)=vh rise=1 > /dev/null
+meas tran e2c when v(lc)=vh rise=1 > /dev/null
+meas tran t2b when rtb=rb2 fall=1 from=400n to=600n > /dev/null
+meas tran t2c when rtc=rc100 rise=1 from=400n to=600n > /dev/null
 * E3: C on (zv_sw0), A off (zv_sw)
-meas tran e3c when v(lc)=vh fall=1
-meas tran e3a when v(la)=vh fall=1
-meas tran t3c when rtc=rc2 fall=1 from=600n to=800n
-meas tran t3a when rta=ra100 rise=1 from=600n to=800n
+meas tran e3c when v(lc)=vh fall=1 > /dev/null
+meas tran e3a when v(la)=vh fall=1 > /dev/null
+meas tran t3c when rtc=rc2 fall=1 from=600n to=800n > /dev/null
+meas tran t3a when rta=ra100 rise=1 from=600n to=800n > /dev/null
 let ton = (t1a - e1a)*1e9
 let toff = (t1b - e1b)*1e9
 let ov1 = toff - ton
@@ -213,10 +221,10 @@ foreach s vma vmb vmc
   let iw2 = 1
   let iw3 = 1
   let iw4 = 1
-  meas tran iw1 avg i($s) from=150n to=200n
-  meas tran iw2 avg i($s) from=350n to=400n
-  meas tran iw3 avg i($s) from=550n to=600n
-  meas tran iw4 avg i($s) from=750n to=800n
+  meas tran iw1 avg i($s) from=150n to=200n > /dev/null
+  meas tran iw2 avg i($s) from=350n to=400n > /dev/null
+  meas tran iw3 avg i($s) from=550n to=600n > /dev/null
+  meas tran iw4 avg i($s) from=750n to=800n > /dev/null
   let idd = max(idd, max(abs(iw1), max(abs(iw2), max(abs(iw3), abs(iw4)))))
 end
 foreach s vna vnb vnc
@@ -224,10 +232,10 @@ foreach s vna vnb vnc
   let iw2 = 1
   let iw3 = 1
   let iw4 = 1
-  meas tran iw1 avg i($s) from=150n to=200n
-  meas tran iw2 avg i($s) from=350n to=400n
-  meas tran iw3 avg i($s) from=550n to=600n
-  meas tran iw4 avg i($s) from=750n to=800n
+  meas tran iw1 avg i($s) from=150n to=200n > /dev/null
+  meas tran iw2 avg i($s) from=350n to=400n > /dev/null
+  meas tran iw3 avg i($s) from=550n to=600n > /dev/null
+  meas tran iw4 avg i($s) from=750n to=800n > /dev/null
   let iddd = max(iddd, max(abs(iw1), max(abs(iw2), max(abs(iw3), abs(iw4)))))
 end
 let idd_na = idd*1e9
@@ -254,64 +262,64 @@ let pu = 1
 let ord = 1
 let hold = 1
 * u1 at 25 us (vddd still 0) and at 50 us (vddd up, lines low)
-meas tran a1p find v(au1) at=25u
-meas tran s1p find v(bu1s) at=25u
-meas tran z1p find v(bu1z) at=25u
+meas tran a1p find v(au1) at=25u > /dev/null
+meas tran s1p find v(bu1s) at=25u > /dev/null
+meas tran z1p find v(bu1z) at=25u > /dev/null
 if (s1p > 0.1*a1p) | (z1p < 0.9*a1p)
   let pu = 0
 end
-meas tran a1o find v(au1) at=50u
-meas tran s1o find v(bu1s) at=50u
-meas tran z1o find v(bu1z) at=50u
+meas tran a1o find v(au1) at=50u > /dev/null
+meas tran s1o find v(bu1s) at=50u > /dev/null
+meas tran z1o find v(bu1z) at=50u > /dev/null
 if (s1o > 0.1*a1o) | (z1o < 0.9*a1o)
   let ord = 0
 end
 * u2 at 140 us (vddd still 0) and at 180 us
-meas tran a2p find v(au2) at=140u
-meas tran s2p find v(bu2s) at=140u
-meas tran z2p find v(bu2z) at=140u
+meas tran a2p find v(au2) at=140u > /dev/null
+meas tran s2p find v(bu2s) at=140u > /dev/null
+meas tran z2p find v(bu2z) at=140u > /dev/null
 if (s2p > 0.1*a2p) | (z2p < 0.9*a2p)
   let pu = 0
 end
-meas tran a2o find v(au2) at=180u
-meas tran s2o find v(bu2s) at=180u
-meas tran z2o find v(bu2z) at=180u
+meas tran a2o find v(au2) at=180u > /dev/null
+meas tran s2o find v(bu2s) at=180u > /dev/null
+meas tran z2o find v(bu2z) at=180u > /dev/null
 if (s2o > 0.1*a2o) | (z2o < 0.9*a2o)
   let ord = 0
 end
 * u3 at 30 us, u4 at 180 us: lines low: zv_sw off, zv_sw0 on; lines high: the reverse
-meas tran a3o find v(au3) at=30u
-meas tran s3o find v(bu3s) at=30u
-meas tran z3o find v(bu3z) at=30u
-meas tran t3o find v(bu3t) at=30u
-meas tran y3o find v(bu3y) at=30u
+meas tran a3o find v(au3) at=30u > /dev/null
+meas tran s3o find v(bu3s) at=30u > /dev/null
+meas tran z3o find v(bu3z) at=30u > /dev/null
+meas tran t3o find v(bu3t) at=30u > /dev/null
+meas tran y3o find v(bu3y) at=30u > /dev/null
 if (s3o > 0.1*a3o) | (z3o < 0.9*a3o) | (t3o < 0.9*a3o) | (y3o > 0.1*a3o)
   let ord = 0
 end
-meas tran a4o find v(au4) at=180u
-meas tran s4o find v(bu4s) at=180u
-meas tran z4o find v(bu4z) at=180u
-meas tran t4o find v(bu4t) at=180u
-meas tran y4o find v(bu4y) at=180u
+meas tran a4o find v(au4) at=180u > /dev/null
+meas tran s4o find v(bu4s) at=180u > /dev/null
+meas tran z4o find v(bu4z) at=180u > /dev/null
+meas tran t4o find v(bu4t) at=180u > /dev/null
+meas tran y4o find v(bu4y) at=180u > /dev/null
 if (s4o > 0.1*a4o) | (z4o < 0.9*a4o) | (t4o < 0.9*a4o) | (y4o > 0.1*a4o)
   let ord = 0
 end
 * u5: commanded at 50 us, held at 100 us with vddd at 0, lines low at 150 us
-meas tran a5c find v(au5) at=50u
-meas tran s5c find v(bu5s) at=50u
-meas tran z5c find v(bu5z) at=50u
+meas tran a5c find v(au5) at=50u > /dev/null
+meas tran s5c find v(bu5s) at=50u > /dev/null
+meas tran z5c find v(bu5z) at=50u > /dev/null
 if (s5c < 0.9*a5c) | (z5c > 0.1*a5c)
   let ord = 0
 end
-meas tran a5h find v(au5) at=100u
-meas tran s5h find v(bu5s) at=100u
-meas tran z5h find v(bu5z) at=100u
+meas tran a5h find v(au5) at=100u > /dev/null
+meas tran s5h find v(bu5s) at=100u > /dev/null
+meas tran z5h find v(bu5z) at=100u > /dev/null
 if (s5h < 0.9*a5h) | (z5h > 0.1*a5h)
   let hold = 0
 end
-meas tran a5r find v(au5) at=150u
-meas tran s5r find v(bu5s) at=150u
-meas tran z5r find v(bu5z) at=150u
+meas tran a5r find v(au5) at=150u > /dev/null
+meas tran s5r find v(bu5s) at=150u > /dev/null
+meas tran z5r find v(bu5z) at=150u > /dev/null
 if (s5r > 0.1*a5r) | (z5r < 0.9*a5r)
   let ord = 0
 end

@@ -3,7 +3,7 @@
 * Harmonics 2 to 9 over the 8 whole periods from 4 to 12 us (the interstage coupling has
 * settled from the operating point by then). Writes thd_out.txt (t, vout - vcm; t, W1 -
 * vcm) sampled every 1 ns; benches/post/zvpost.py thd.
-.param code=35 vin_ac=0 vin_amp=3.565m fin=1meg rcm=10
+.param code=35 vin_ac=0 vin_amp=3.565m fin=1meg rcm=10 tone_td=0
 .include benches/inc/dut.inc
 .include benches/inc/lines.inc
 .include ip/ofc.spice

@@ -6,9 +6,11 @@
 *
 * a, b: the gate's two sides, 1.5 to 3.2 V. en/enn: 0 or vddd (1.62 to 1.98 V) from the
 * gain logic through about 1 kohm. vdd 4.5 to 5.5 V. wn, wp: TG widths in um, L = 0.5.
-* wn=400 wp=880 is the 36 dB tap of stage 1 (Ron 5.1 ohm tt, 8.5 ohm ss_hot at vdd/2);
-* wp/wn = 2.2 makes Ron equal at 1.8 and 2.8 V at tt (the PMOS gives 6x less per um than
-* the NMOS at vdd/2, the NMOS loses its drive above 2.8 V to body effect).
+* wn=400 wp=880 is the 36 dB tap of stage 1: Ron 5.3 ohm tt, 8.7 ohm ss_hot at vdd/2.
+* Ron x wn is about 2.1 kohm*um (tt) and 3.5 kohm*um (ss_hot) at wp/wn = 2.2. That ratio
+* keeps Ron within 5.3 to 5.6 ohm from 1.8 to 2.8 V at tt (DC sweep): the PMOS gives 6x
+* less per um than the NMOS at vdd/2, and the NMOS loses its drive above 2.8 V to body
+* effect.
 *
 * How it works (one core, two input polarities):
 * - Latch q/qb: input NMOS pull-downs (gate 0..vddd) against small cross-coupled PMOS, plus
@@ -17,28 +19,33 @@
 * - Defined state while vddd is 0: both input NMOS are off and the latch is decided, as vdd
 *   rises, by three asymmetries that all point the same way (H: the node that must come up
 *   high, L: the other):
+*     charge:  H has a 32 fF MIM to vdd, L a 32 fF MIM to vss; this splits the two nodes
+*              before any device conducts, and carries most of the margin;
 *     keeper:  the latch NMOS that would hold H low has an NMOS in series whose gate is
 *              vddd, so with vddd at 0 only L can be held low (L's series NMOS has its gate
 *              at vdd);
 *     sizing:  H has the stronger PMOS pull-up (1/0.5 against 0.5/0.5) and the weaker latch
-*              NMOS (0.42/1 against 2/0.5);
-*     charge:  H has a 32 fF MIM to vdd, L a 32 fF MIM to vss, which sets the split on fast
-*              ramps before any device conducts.
+*              NMOS (0.42/1 against 2/0.5).
 *   zv_sw: H = qb (off). zv_sw0: H = q (on). Once vddd is up, the line overrides all three.
-*   With sizing and charge alone (no keeper) the state failed on some mismatch samples of
-*   slow ramps at ss_cold; with all three it held on every sample run (see the bench).
-*   If vddd falls later while vdd stays up, both input NMOS release: the latch keeps the
-*   last state written (H, if low, floats, held by the leakage of a 12 um NMOS against a
-*   1 um PMOS); when vddd is back the line's level is written again.
+*   Mismatch runs, 10 cells of each variant a run, five corners, vdd ramps of 10 ns, 1 us
+*   and 100 us with vddd at 0: 1200 samples came up right; 600 more with the MIMs halved;
+*   without the MIMs, 4 of the 15 corner and ramp runs had cells in the wrong state.
+*   If vddd falls later while vdd stays up, both input NMOS release and the latch keeps the
+*   last state written (H, if low, floats and is held down by the leakage of the 12 um
+*   input NMOS against that of a 1 um PMOS; the bench watches it for 40 us). When vddd is
+*   back, the line's level is written again.
 * - Make before break: the latch output goes through a slow-release stage: a falling edge
 *   (turn-on) through an 8 um NMOS, a rising edge (turn-off) through a 4 um PMOS and
-*   res_high_po into 100 fF (MIM): about 1.5 ns of RC, set by poly and MIM rather than by
-*   the MOS corners. Turn-on takes the fast input path (en directly on the qb pull-down),
-*   turn-off the path through the vddd inverter, so the cell opens 1.5 to 4.5 ns after it
-*   closes (every corner, either variant).
-* - Gate drivers are sized for wn=400/wp=880 (gn 0.8 pF, gp 1.8 pF); smaller gates switch
-*   a little earlier on both edges, the overlap stays. Gates swing 0..vdd; no node goes
-*   outside 0..vdd, so no device sees more than vdd (5.5 V).
+*   res_high_po (about 14.6 kohm) into a 100 fF MIM: an RC of about 1.5 ns, set by poly and
+*   MIM rather than by the MOS corners. Turn-on takes the fast input path (en directly on
+*   the qb pull-down), turn-off the path through the vddd inverter. A cell opens 1.5 to 4.5 ns
+*   after another closes on the same edge, either variant (the bench, five corners).
+* - Gate drivers are sized for wn=400/wp=880 (gn about 0.8 pF, gp about 1.8 pF at an
+*   estimated 2 fF per um of gate); smaller gates switch a little earlier on both edges and
+*   keep the overlap (wn=10 checked at tt, ss_hot, ff_cold). Gates swing 0..vdd and every
+*   node settles within 0..vdd. Switching kickback takes internal nodes up to 0.1 V above
+*   vdd and 0.2 V below vss during edges (transient at ff_cold and ss_cold), so a pair
+*   can see about 5.7 V during an edge at vdd = 5.5 V; none sees more than vdd when settled.
 
 * ---- core: a b, on/off commands (0..vddd), supplies, MIM returns and keeper gates
 *      for q and qb ----
@@ -61,20 +68,20 @@ xcqb qb rqb sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * k = not qb (high = on); small, so qb carries no large gate of one type
 xkp k qb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xkn k qb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* slow-release stage, d low = on: falls through the 8 um NMOS in about 0.2 ns, rises through
-* the 4 um PMOS and 14.6 kohm (res_high_po 0.69 x 30) into 100 fF (MIM 7 x 7): RC 1.5 ns
+* slow-release stage, d low = on: falls through the 8 um NMOS, rises through the 4 um
+* PMOS and about 14.6 kohm (res_high_po 0.69 x 30, 325 ohm/sq) into 100 fF (MIM 7 x 7)
 xrp dr k vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xrr dr d vss sky130_fd_pr__res_high_po w=0.69 l=30
 xrn d k vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xrc d vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* gn = not d: three stages, fan-out about 4, final PMOS 64 um charges 0.8 pF in 0.3 ns
+* gn = not d: three stages, fan-out about 4; the final PMOS (64 um) closes the NMOS gate
 xb1p b1 d vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xb1n b1 d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xb2p b2 b1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xb2n b2 b1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xgnp gn b2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 as=18.56 ad=18.56 ps=128.58 pd=128.58
 xgnn gn b2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 as=6.96 ad=6.96 ps=48.58 pd=48.58
-* gp = d: four stages, final NMOS 80 um discharges 1.8 pF in 0.2 ns
+* gp = d: four stages; the final NMOS (80 um) closes the PMOS gate
 xc1p c1 d vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xc1n c1 d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xc2p c2 c1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
@@ -90,7 +97,7 @@ xtp a gp b vdd sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 as={0.29*wp} ad={0.29*w
 
 * ---- zv_sw: en high = on; default off (H = qb) ----
 .subckt zv_sw a b en vdd vss vddd wn=400 wp=880
-* vddd inverter for the off command; 5/2.5 um so that its rise at 1.62 V stays near 0.2 ns
+* vddd inverter for the off command (5/2.5 um: 2/1 made the zv_sw0 off edge too slow)
 xinp enb en vddd vddd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xinn enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 as=0.725 ad=0.725 ps=5.58 pd=5.58
 * on = en (direct, the fast path), off = not en; q (L): MIM to vss, keeper gate vdd;

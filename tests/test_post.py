@@ -149,38 +149,38 @@ def test_thd_post(tmp_path):
 
 # ---- function ----------------------------------------------------------------------------------------
 
-def function_files(d, codes, errs_db, step_v, tone=3.565e-3):
-    """The function bench's files: a tone run whose gain is off by errs_db on each code, and
-    a tone-free run whose W2 takes a step of step_v[k] decaying with 0.5 us after fs falls."""
+def function_files(d, codes, tone_on, errs_db, step_v, fs_len=0.35e-6):
+    """The function bench's files: loads every 3.5 us; with the tone on, a gain off by
+    errs_db[k]; after each change of c1, fs high for fs_len and a W2 step of step_v[k]
+    decaying with 0.5 us from fs falling."""
     loads = [0.5e-6 + 3.5e-6 * k for k in range(len(codes))]
-
-    def run(amp, t_stop):
-        t = np.arange(0, t_stop, 1e-9)
-        vi = amp * np.sin(2 * math.pi * 1e6 * t)
-        vo = np.zeros_like(t)
-        fs = np.zeros_like(t)
-        for k, (code, tl) in enumerate(zip(codes, loads)):
-            end = loads[k + 1] if k + 1 < len(loads) else t[-1] + 1e-9
-            sel = (t >= tl) & (t < end)
-            vo[sel] = 10 ** ((6 + code + errs_db[k]) / 20) * vi[sel]
-            if k > 0 and code // 6 != codes[k - 1] // 6:
-                fs[(t >= tl) & (t < tl + 0.35e-6)] = 1.0
-                tail = sel & (t >= tl + 0.35e-6)
-                vo[tail] += step_v[k] * np.exp(-(t[tail] - tl - 0.35e-6) / 0.5e-6)
-        ex = np.zeros_like(t)
-        ex[(t > loads[1]) & (t < loads[1] + 2e-9)] = 0.05   # a 50 mV spike on X1 at one change
-        return t, vi, vo, ex, fs
-
-    t, vi, vo, ex, fs = run(tone, loads[-1] + 3.5e-6)
+    t = np.arange(0, loads[-1] + 3.5e-6, 1e-9)
+    vi = np.zeros_like(t)
+    vo = np.zeros_like(t)
+    fs = np.zeros_like(t)
+    tone = 3.565e-3 * np.sin(2 * math.pi * 1e6 * t)
+    for k, (code, tl) in enumerate(zip(codes, loads)):
+        end = loads[k + 1] if k + 1 < len(loads) else t[-1] + 1e-9
+        sel = (t >= tl) & (t < end)
+        if tone_on[k]:
+            vi[sel] = tone[sel]
+            vo[sel] = 10 ** ((6 + code + errs_db[k]) / 20) * tone[sel]
+        if k > 0 and code // 6 != codes[k - 1] // 6:
+            fs[(t >= tl) & (t < tl + fs_len)] = 1.0
+            tail = sel & (t >= tl + fs_len)
+            vo[tail] += step_v[k] * np.exp(-(t[tail] - tl - fs_len) / 0.5e-6)
+    ex = np.zeros_like(t)
+    ex[(t > loads[1]) & (t < loads[1] + 2e-9)] = 0.05      # a 50 mV spike on X1 at one change
     write(os.path.join(d, "func_out.txt"), list(zip(t, vi, t, vo, t, ex, t, ex * 0.5, t, fs)))
-    t, _, vo, ex, fs = run(0.0, p.QUIET_STOP)
-    write(os.path.join(d, "func_quiet.txt"), list(zip(t, vo, t, ex, t, ex * 0.5, t, fs)))
-    write(os.path.join(d, "func_sched.txt"), list(zip(codes, loads)))
+    write(os.path.join(d, "func_sched.txt"), list(zip(codes, loads, [int(x) for x in tone_on])))
+
+
+CODES = [0, 30, 24, 0, 30, 35]
+TONE = [0, 0, 0, 1, 1, 1]
 
 
 def test_function_post(tmp_path):
-    codes = [0, 30, 24, 35]
-    function_files(str(tmp_path), codes, [0.0, -0.3, 0.1, 0.2], [0, 0.0, -0.2, 0.05])
+    function_files(str(tmp_path), CODES, TONE, [0, 0, 0, 0.1, -0.3, 0.2], [0, 0, -0.2, 0, 0, 0])
     v = figures(p.post_function, tmp_path)
     assert v["gain_err_db"] == pytest.approx(0.3, abs=0.005)
     assert v["code30_gain_db"] == pytest.approx(35.7, abs=0.005)
@@ -193,18 +193,22 @@ def test_function_post(tmp_path):
 
 
 def test_function_post_without_fs_fails(tmp_path):
-    function_files(str(tmp_path), [0, 30, 24], [0, 0, 0], [0, 0, 0])
-    for name, col in (("func_quiet.txt", 7),):
-        tab = m.read_table(os.path.join(tmp_path, name), 8)
-        tab[:, col] = 0.0
-        write(os.path.join(tmp_path, name), tab)
+    function_files(str(tmp_path), CODES, TONE, [0] * 6, [0] * 6)
+    tab = m.read_table(os.path.join(tmp_path, "func_out.txt"), 10)
+    tab[:, 9] = 0.0
+    write(os.path.join(tmp_path, "func_out.txt"), tab)
     with pytest.raises(m.MeasureError):
         p.post_function(str(tmp_path))
 
 
-def test_function_post_missing_quiet_run_fails(tmp_path):
-    function_files(str(tmp_path), [0, 30, 24], [0, 0, 0], [0, 0, 0])
-    os.remove(os.path.join(tmp_path, "func_quiet.txt"))
+def test_function_post_late_fs_fails(tmp_path):
+    function_files(str(tmp_path), CODES, TONE, [0] * 6, [0] * 6, fs_len=1.5e-6)
+    with pytest.raises(m.MeasureError):
+        p.post_function(str(tmp_path))
+
+
+def test_function_post_without_tone_fails(tmp_path):
+    function_files(str(tmp_path), CODES, [0] * 6, [0] * 6, [0] * 6)
     with pytest.raises(m.MeasureError):
         p.post_function(str(tmp_path))
 

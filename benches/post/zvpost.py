@@ -127,48 +127,47 @@ def post_ccii(d):
     out("thd_db", m.thd_db(tab[:, 0], tab[:, 1], F_TONE, 2e-6, 6e-6))
 
 
-QUIET_STOP = 11e-6      # the tone-free run of the function bench repeats the loads before this
-
-
 def post_function(d):
-    sched = m.read_table(os.path.join(d, "func_sched.txt"), 2)
+    """func_sched.txt: code, load time, tone on (0/1); func_out.txt: t, vin, vout, X1 - vin,
+    X2 - Y2, fs/vddd (each after its own time column). Gains come from the loads with the
+    tone on; W2's settling after fs from the loads without it; excursions from every load
+    but the first (the reset state's code)."""
+    sched = m.read_table(os.path.join(d, "func_sched.txt"), 3)
     tab = m.read_table(os.path.join(d, "func_out.txt"), 10)
-    quiet = m.read_table(os.path.join(d, "func_quiet.txt"), 8)
     t, vi, vo, ex1, ex2, fsn = tab[:, 0], tab[:, 1], tab[:, 3], tab[:, 5], tab[:, 7], tab[:, 9]
-    tq, voq, ex1q, ex2q, fsq = quiet[:, 0], quiet[:, 1], quiet[:, 3], quiet[:, 5], quiet[:, 7]
     codes = [int(round(c)) for c in sched[:, 0]]
     loads = list(sched[:, 1])
+    tone = [bool(round(x)) for x in sched[:, 2]]
     if len(codes) < 2 or any(b <= a for a, b in zip(loads, loads[1:])):
         raise m.MeasureError("func_sched.txt: load times must rise")
     period = 1.0 / F_TONE
     errs, exc1, exc2, settle = [], [], [], []
     for k, (code, t_load) in enumerate(zip(codes, loads)):
         t_end = (loads[k + 1] if k + 1 < len(loads) else t[-1]) - 0.1e-6
-        gain = 20 * np.log10(m.tone_amplitude(t, vo, F_TONE, t_end - 2 * period, t_end)
-                             / m.tone_amplitude(t, vi, F_TONE, t_end - 2 * period, t_end))
-        errs.append(abs(gain - (6 + code)))
-        print(f"code{code:02d}_gain_db = {gain:.6g}")
-        if k == 0:
-            continue        # the reset state's code: fs from reset fell before this load
-        if code // 6 != codes[k - 1] // 6:
-            t_fs = m.first_crossing(t, fsn, 0.5, t_load, rising=False)
-            if t_fs + 1e-6 > t_end - 2 * period + 1e-12:
+        t_fs = None
+        if k > 0:
+            sel = (t >= t_load) & (t <= t_load + 0.5e-6)
+            exc1.append(float(np.max(np.abs(ex1[sel]))))
+            exc2.append(float(np.max(np.abs(ex2[sel]))))
+            if code // 6 != codes[k - 1] // 6:        # a change of c1 raises fs
+                t_fs = m.first_crossing(t, fsn, 0.5, t_load, rising=False)
+        if tone[k]:
+            if t_fs is not None and t_fs + 1e-6 > t_end - 2 * period + 1e-12:
                 raise m.MeasureError(f"code {code}: fs falls at {t_fs:.3g} s, too late to measure")
-        for tt, e1, e2 in ((t, ex1, ex2), (tq, ex1q, ex2q)):
-            if t_load + 0.5e-6 <= tt[-1]:
-                sel = (tt >= t_load) & (tt <= t_load + 0.5e-6)
-                exc1.append(float(np.max(np.abs(e1[sel]))))
-                exc2.append(float(np.max(np.abs(e2[sel]))))
-        # every change of c1 raises fs; W2's settling is judged in the tone-free run
-        if code // 6 != codes[k - 1] // 6 and t_end <= QUIET_STOP:
-            t_fs = m.first_crossing(tq, fsq, 0.5, t_load, rising=False)
-            if t_fs + 2e-6 > t_end - period + 1e-12:
+            gain = 20 * np.log10(m.tone_amplitude(t, vo, F_TONE, t_end - 2 * period, t_end)
+                                 / m.tone_amplitude(t, vi, F_TONE, t_end - 2 * period, t_end))
+            errs.append(abs(gain - (6 + code)))
+            print(f"code{code:02d}_gain_db = {gain:.6g}")
+        elif t_fs is not None:
+            if t_fs + 1e-6 + period > t_end - period + 1e-12:
                 raise m.MeasureError(f"code {code}: fs falls at {t_fs:.3g} s, too late to judge")
-            dc1 = m.mean_level(tq, voq, F_TONE, t_fs + 1e-6, t_fs + 1e-6 + period)
-            dcf = m.mean_level(tq, voq, F_TONE, t_end - period, t_end)
+            dc1 = m.mean_level(t, vo, F_TONE, t_fs + 1e-6, t_fs + 1e-6 + period)
+            dcf = m.mean_level(t, vo, F_TONE, t_end - period, t_end)
             settle.append(abs(dc1 - dcf))
+    if not errs:
+        raise m.MeasureError("no load with the tone on")
     if not settle:
-        raise m.MeasureError("no change of the stage-1 code inside the tone-free run")
+        raise m.MeasureError("no change of the stage-1 code without the tone")
     out("gain_err_db", max(errs))
     out("x1_exc_mv", max(exc1) * 1e3)
     out("x2_exc_mv", max(exc2) * 1e3)
