@@ -18,9 +18,12 @@
 * devices' body effect (about +0.56 V of Vgs at 2.25 V of source-body bias) leaves no room at
 * 4.5 V: the PMOS x gate would sit near 0.2 V (design-review finding DR8, second option:
 * tub capacitance counted in the phase margin).
-* Currents (tt): chains 100 uA, followers 100 uA, x pair 500 uA quiescent, z mirrors 500 uA.
-* Densities: followers and diodes W/L = 60/1 (N) and 100/1 (P) at 100 uA, the x devices five
-* times wider at 500 uA, so x - y cancels at equal density.
+* Currents (tt): chains 200 uA, followers 200 uA, x pair 500 uA quiescent, z mirrors 500 uA.
+* Densities: followers and diodes W/L = 120/1 (N) and 200/1 (P) at 200 uA, the x devices
+* 2.5 times wider at 500 uA, so x - y cancels at equal density. The chains run at 200 uA
+* rather than 100 uA: the diodes' lower 1/gm drives the x gates harder, which halves X's
+* inductive rise at 100 MHz (rx 253 -> 158 ohm at tt). The rise, times 64 in stage 1's
+* feedback impedance, dipped the 41 dB response and kept bw_ratio at 0.498 (ff_cold).
 
 .subckt zv_ccii y x z vdd vss ib
 
@@ -61,34 +64,34 @@ XMPR2 vcn  vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=25 l=2 as=15 ad=7.5 ps=
 XMNCB vcn  vcn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ---- NMOS path: follower MNf, diodes MNd1 MNd2, output MNx ----
-* current sources, wide-swing cascoded: 200 uA sink at na (8 x MNB, 640 um2), 100 uA source
-* into nc (1 x MPR, 800 um2)
-XMNSA nas  ib   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=160 l=4 as=60 ad=48 ps=46 pd=4.8
-XMNSAc na  vcn1 nas  vss  sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 as=36 ad=24 ps=43.6 pd=2.4
-XMPSC ncs  vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 as=72 ad=60 ps=47.2 pd=6
-XMPSCc nc  vcp1 ncs  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 as=40 ad=30 ps=38.13 pd=3.6
-* follower, 100 uA (200 uA sink less the 100 uA chain), 60 um2 for offset
-XMNf  nfd  y    na   na   sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 as=27 ad=18 ps=33.6 pd=2.4
+* current sources, wide-swing cascoded: 400 uA sink at na (16 x MNB, 1280 um2), 200 uA source
+* into nc (2 x MPR, 1600 um2)
+XMNSA nas  ib   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=320 l=4 as=108 ad=96 ps=50.8 pd=9.6
+XMNSAc na  vcn1 nas  vss  sky130_fd_pr__nfet_g5v0d10v5 w=160 l=1 as=60 ad=48 ps=46 pd=4.8
+XMPSC ncs  vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=400 l=4 as=132 ad=120 ps=53.2 pd=12
+XMPSCc nc  vcp1 ncs  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 as=72 ad=60 ps=47.2 pd=6
+* follower, 200 uA (400 uA sink less the 200 uA chain), 120 um2 for offset
+XMNf  nfd  y    na   na   sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1 as=48 ad=36 ps=44.8 pd=3.6
 * bootstrap cascode: gate on nc = y + Vgs puts MNf's drain near y, so MNf runs at Vds = Vgs
 * like the diodes (no DIBL offset) and its gds drops out of beta
-XMNfc vdd  nc   nfd  nfd  sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 as=27 ad=18 ps=33.6 pd=2.4
+XMNfc vdd  nc   nfd  nfd  sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1 as=48 ad=36 ps=44.8 pd=3.6
 * level shift: two diodes at the follower's density; MNd1 matches MNf, MNd2 matches MNx
-XMNd1 nb   nb   na   na   sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 as=27 ad=18 ps=33.6 pd=2.4
-XMNd2 nc   nc   nb   nb   sky130_fd_pr__nfet_g5v0d10v5 w=60 l=1 as=27 ad=18 ps=33.6 pd=2.4
-* x device: 5 x the diode width for 500 uA at equal density; gm sets rx
+XMNd1 nb   nb   na   na   sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1 as=48 ad=36 ps=44.8 pd=3.6
+XMNd2 nc   nc   nb   nb   sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1 as=48 ad=36 ps=44.8 pd=3.6
+* x device: 2.5 x the diode width for 500 uA at equal density; gm sets rx
 XMNx  dn   nc   x    x    sky130_fd_pr__nfet_g5v0d10v5 w=300 l=1 as=101.25 ad=90 ps=48.3 pd=9.6
 
 * ---- PMOS path: follower MPf, diodes MPd1 MPd2, output MPx (mirror image) ----
-XMPSA pas  vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=400 l=4 as=132 ad=120 ps=53.2 pd=12
-XMPSAc pa  vcp1 pas  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 as=72 ad=60 ps=47.2 pd=6
-XMNSC pcs  ib   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 as=36 ad=24 ps=43.6 pd=2.4
-XMNSCc pc  vcn1 pcs  vss  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 as=24 ad=12 ps=42.4 pd=1.2
-* follower 100 uA, 100 um2 for offset (PMOS Avt is 1.5 x the NMOS one)
-XMPf  pfd  y    pa   pa   sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 as=40 ad=30 ps=38.13 pd=3.6
+XMPSA pas  vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=800 l=4 as=252 ad=240 ps=65.2 pd=24
+XMPSAc pa  vcp1 pas  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=400 l=1 as=132 ad=120 ps=53.2 pd=12
+XMNSC pcs  ib   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=160 l=4 as=60 ad=48 ps=46 pd=4.8
+XMNSCc pc  vcn1 pcs  vss  sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 as=36 ad=24 ps=43.6 pd=2.4
+* follower 200 uA, 200 um2 for offset (PMOS Avt is 1.5 x the NMOS one)
+XMPf  pfd  y    pa   pa   sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 as=72 ad=60 ps=47.2 pd=6
 * bootstrap cascode, mirror image of MNfc
-XMPfc vss  pc   pfd  pfd  sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 as=40 ad=30 ps=38.13 pd=3.6
-XMPd1 pb   pb   pa   pa   sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 as=40 ad=30 ps=38.13 pd=3.6
-XMPd2 pc   pc   pb   pb   sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 as=40 ad=30 ps=38.13 pd=3.6
+XMPfc vss  pc   pfd  pfd  sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 as=72 ad=60 ps=47.2 pd=6
+XMPd1 pb   pb   pa   pa   sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 as=72 ad=60 ps=47.2 pd=6
+XMPd2 pc   pc   pb   pb   sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 as=72 ad=60 ps=47.2 pd=6
 XMPx  dp   pc   x    x    sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 as=161.54 ad=150 ps=55.26 pd=15.6
 
 * ---- z mirrors: wide-swing cascoded, 1:1, input node = mirror gate ----

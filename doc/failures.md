@@ -26,7 +26,8 @@ come from schematic runs of the named bench or block deck at the named corner.
    N-to-P reference transfer (MNRa 20 um2, MPR 50 um2) sets the ratio of the P sources to the
    N sinks, and its mismatch moves both follower currents in the same direction. Fix: the P
    reference runs at 100 uA in MNRa 80/4 and MPR 200/4; sources at L = 4 with twice the width.
-   Sigma 2.23 mV (met, with little margin; the plan's budget of 1.6 mV is not reached).
+   Sigma 2.23 mV, then 1.89 mV with the chains at 200 uA (item 8), against the plan's budget
+   of 1.6 mV.
 
 ## zv_cfol and the loop
 
@@ -42,21 +43,44 @@ come from schematic runs of the named bench or block deck at the named corner.
 7. **Netlist rejected: device already exists.** Cause: ngspice names are not case-sensitive, so
    the replica XMNr clashed with the reference XMNR. Fix: replicas renamed XMNo4 and XMPo4.
 
-## The ladders and the bandwidth ratio (open)
+## The ladders and the bandwidth ratio
 
 8. **Bandwidth at 6 dB of 124 MHz against 19 MHz at 41 dB (ratio 0.155 against 0.5)** (bw
-   bench, tt). Cause: the X node's capacitance C_X. Its current is sensed like the loop's error
-   current, which puts a zero at G/(2 pi C_X Zf) in the closed-loop gain. On the low-gain taps
-   the sense resistance is large (Rs about 3.7 kohm at G = 2, 5.2 kohm at G = 1), so that zero
-   falls near the pole and the gain stays near 6 dB well past the loop's crossover. At 41 dB
-   the tap's Rs is a few ohm and the zero is far away.
-   Attempt 1 (recorded here): junction geometry of multi-finger devices instead of
-   single-finger perimeters, and a 36 dB switch of 200/440 um. Ratio 0.26 (bw 18.8 / 71.7 MHz),
-   still unmet. A smaller switch at 40/80 um changed little (0.27) and cost bandwidth at 41 dB,
-   so the large switch was kept.
-   Open: C_X is mostly the x devices and the sense switches on X. A fix must either make C_X
-   much smaller than G·Cp on the low-gain taps, or cancel the zero. The row stays in
-   signoff/pending with its figures.
+   bench, tt, the first cut). Two causes:
+   - The X node's capacitance C_X. Its current is sensed like the loop's error current, which
+     puts a zero at G/(2 pi C_X Zf) in the closed-loop gain. On the low-gain taps the sense
+     resistance is large (Rs about 3.7 kohm at G = 2, 5.2 kohm at G = 1), so the zero falls
+     near the pole and the 6 dB gain holds well past the loop's crossover.
+   - The X port's inductive rise: |Zx| goes from 98 ohm at 1 MHz to 253 ohm at 100 MHz at tt,
+     because the x devices' gates are driven through the diode chain. Times 64 in stage 1's
+     feedback impedance, this bends the 41 dB response: a dip of about 2.4 dB near 22 MHz,
+     then a peak near 55 MHz where the inductance resonates with Cp.
+
+   Attempt 1: junction geometry of multi-finger devices instead of single-finger perimeters,
+   and a 36 dB switch of 200/440 um. Ratio 0.26 (bw 18.8 / 71.7 MHz). A 40/80 um switch gave
+   0.27 and lost bandwidth at 41 dB, so the large switch was kept. Meanwhile the faster output
+   stage and the L = 4 references of items 4 to 6 brought the first full run to 0.498 at
+   ff_cold and 0.54 to 0.63 elsewhere. The 41 dB response still dips about 2.4 dB.
+
+   Tried and dropped (bw bench, tt and ff_cold):
+   - 3 pF across each diode chain, to drive the x gates at high frequency. The dip deepened
+     (ratio 0.25).
+   - A larger Cp (0.5 and 0.7 pF of MIM instead of 0.35). The ratio was met, but bw at 41 dB
+     fell to 12 MHz at ss_hot (0.7 pF), too close to the 10 MHz row.
+
+   Attempt 2 (kept): the chains, followers and their sources at twice the current and width
+   (200 uA, same density). The x gates see half the impedance: |Zx| at 100 MHz falls to
+   158 ohm at tt. Results over the five corners (sim runs):
+   - bw_ratio 0.546 to 0.691 (met);
+   - bw at 41 dB 44.7 to 99.7 MHz;
+   - the dip about 2.1 dB;
+   - offset sigma 1.89 mV;
+   - power 31.7 mW at tt (from 27.7 mW).
+
+   Still open:
+   - **Margin:** the ratio at ff_cold is 0.546, about 9% over the limit.
+   - **The dip** is still about 2.1 dB.
+   - **Power** is over the plan's 25 mW budget. The row's limit is 35 mW.
 
 ## Benches
 
@@ -81,3 +105,16 @@ come from schematic runs of the named bench or block deck at the named corner.
 15. **Latch check in the logic test passed a latch.** Cause: the cell pattern did not match
     yosys's upper-case latch cell names. Fix: the pattern lists $_DLATCH*, $_SR_*, $dlatch*,
     $adlatch and $sr.
+16. **Switch: zv_sw0 came up off at every corner.** Cause: a 12 um PMOS gate on the node that
+    must stay low coupled it to vdd during the ramp. Fix: a small buffer on that node, and
+    asymmetric 32 fF MIMs that decide the latch as vdd rises.
+17. **Switch: 4 of 80 mismatch samples of zv_sw came up on** (ss_cold, 100 us ramp, after its
+    latch was made weaker for speed). Cause: the sizing asymmetry alone was about 2x in current,
+    below the PMOS mismatch. Fix: a series NMOS gated by vddd in the keeper of the node that
+    must come up high; the MIMs stay.
+18. **Switch: overlap of 3.3 ns at tt and 4.5 ns at ss_hot, toff spread over 2.5 ns across
+    corners** (a chain of unbalanced inverters). Fix: a balanced chain, with the turn-off delay
+    set by a poly resistor and a MIM (about 1.5 ns); overlap 1.5 to 4.5 ns at every corner.
+19. **Switch: idle current read up to 24 uA just after an edge.** Cause: numerical ringing of
+    the trapezoidal method, not current. Fix: the switch bench uses gear integration and reads
+    idle current 150 ns or more after an edge.
