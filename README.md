@@ -32,48 +32,57 @@ are still to come (signoff/pending lists them).
 line is its verdict, and only SIGNOFF PASS is signed off. This first cut ends SIGNOFF OPEN:
 every failing item stands in signoff/pending.
 
-Every figure below comes from the **schematic** (transistors with estimated wire loads; no
-extracted layout yet, and no model yet). The run that made each figure is named in the "run"
-column:
-- "signoff run" is `signoff run signoff/vga.toml`, made on 2026-12-24 before the last changes
-  to the function bench.
-- "function sim" is `signoff sim signoff/vga.toml function --corner C`.
-- "sim" is `signoff sim signoff/vga.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`.
+Every figure below comes from the **schematic**: transistors with estimated wire loads, no
+extracted layout yet, and no model yet. They were made by `signoff run signoff/vga.toml` in
+the CI check of a clean clone, on 2026-12-24, on the design as committed. Power at the other
+corners comes from `signoff sim signoff/vga.toml power --corner ...` on the same design, for the
+record only: the row judges tt alone.
 
-| row (locked) | limit | tt | worst corner | status | run |
-|---|---|---|---|---|---|
-| bw_41db: -3 dB bandwidth at 41 dB | >= 10 MHz | 62.7 MHz | 43.0 MHz (ss_hot) | met on the schematic; extracted pending | signoff run |
-| bw_ratio: bw at 41 dB / bw at 6 dB | >= 0.5 | 0.541 | 0.498 (ff_cold) | **pending** (missed at ff_cold) | signoff run |
-| hp_corner: interstage lower corner | <= 100 kHz | 53.6 kHz | 69.9 kHz (ff_cold) | met | signoff run |
-| gain_error: all 36 codes at 1 MHz | <= 1 dB | 0.145 dB | 0.205 dB (ss_hot) | met | signoff run |
-| step_error: 35 steps at 1 MHz | <= 0.3 dB | 0.086 dB | 0.087 dB (ff_hot) | met | signoff run |
-| thd: 0.8 Vpp out, 1 MHz, 41 dB | <= -40 dB | -75.4 dB | -66.7 dB (ss_hot) | met | signoff run |
-| offset_sigma: stage 1 at 36 dB, 30 samples | <= 2.5 mV | 2.23 mV | (tt only) | met | signoff run |
-| pm_stage1: least over the taps | >= 45 deg | 72.8 deg | 68.4 deg (ff_cold) | met on the schematic; extracted pending | signoff run |
-| pm_stage2: least over the taps | >= 45 deg | 55.8 deg | 50.7 deg (ff_hot) | met on the schematic; extracted pending | signoff run |
-| power: 5.0 V, typical | <= 35 mW | 27.7 mW | (tt only; 54.9 mW at ff_hot for the record) | met | signoff run; sim |
-| model_bw: model vs transistors | <= 10 % | - | - | **pending**: no model yet | - |
-| function_tt: whole IP with the logic | <= 1 dB | see below | (tt only) | see below | function sim |
-| function: the same at every corner | <= 1 dB | see below | see below | see below | signoff run |
-| startup: vdd at 90% to bias within 5% | <= 10 us | 0.69 us | 1.42 us (ff_cold) | met | signoff run |
-| logic_bench, logic_reset | 0 | - | - | **pending**: logic bench not built | - |
-| logic_clock, logic_setup, logic_hold, logic_route | - | - | - | **pending**: flow not built | - |
-| bw_41db_stretch (gates nothing) | >= 20 MHz | 62.7 MHz | 43.0 MHz (ss_hot) | met on the schematic | signoff run |
-| noise stretch (gates nothing), .noise estimate | <= 20 nV/rtHz | 17.6 | 21.7 (ss_hot) | missed at ss_hot | signoff run |
+| row (locked) | limit | tt | worst corner | status |
+|---|---|---|---|---|
+| bw_41db: -3 dB bandwidth at 41 dB | >= 10 MHz | 69.4 MHz | 44.7 MHz (ss_hot) | met on the schematic; extracted pending |
+| bw_ratio: bw at 41 dB / bw at 6 dB | >= 0.5 | 0.583 | 0.546 (ff_cold) | met on the schematic; extracted pending |
+| hp_corner: interstage lower corner | <= 100 kHz | 53.9 kHz | 70.3 kHz (ff_cold) | met |
+| gain_error: all 36 codes at 1 MHz | <= 1 dB | 0.142 dB | 0.201 dB (ss_hot) | met |
+| step_error: 35 steps at 1 MHz | <= 0.3 dB | 0.086 dB | 0.087 dB (ff_hot) | met |
+| thd: 0.8 Vpp out, 1 MHz, 41 dB | <= -40 dB | -72.8 dB | -63.5 dB (ss_hot) | met |
+| offset_sigma: stage 1 at 36 dB, 30 samples | <= 2.5 mV | 1.89 mV | (tt only) | met |
+| pm_stage1: least over the taps | >= 45 deg | 72.7 deg | 68.9 deg (ff_cold) | met on the schematic; extracted pending |
+| pm_stage2: least over the taps | >= 45 deg | 55.9 deg | 50.8 deg (ff_hot) | met on the schematic; extracted pending |
+| power: 5.0 V, typical | <= 35 mW | 31.7 mW | (tt only) | met |
+| model_bw: model vs transistors | <= 10 % | - | - | **pending**: no model yet |
+| function_tt: whole IP with the logic | <= 1 dB | 0.114 dB | (tt only) | met |
+| function: the same at every corner | <= 1 dB | 0.114 dB | 0.172 dB (ss_hot) | met |
+| startup: vdd at 90% to bias within 5% | <= 10 us | 0.76 us | 1.00 us (ss_cold) | met |
+| logic_bench, logic_reset | 0 | - | - | **pending**: logic bench not built |
+| logic_clock, logic_setup, logic_hold, logic_route | - | - | - | **pending**: flow not built |
+| bw_41db_stretch (gates nothing) | >= 20 MHz | 69.4 MHz | 44.7 MHz (ss_hot) | met on the schematic |
+| noise stretch (gates nothing), .noise estimate | <= 20 nV/rtHz | 17.3 | 21.7 (ss_hot) | missed at ss_hot |
 
-Function bench (whole IP, the gain logic in d_cosim, codes 0, 30, 24, 35, 29, 6, 5, 17):
-at tt (function sim): largest gain error 0.117 dB over the eight codes, **function_tt met**;
-W2 0.05 mV from its final DC 1 us after fs falls (tone-free part, DR4); X-node excursions in
-the 0.5 us after a load up to 372 mV on X1 and 123 mV on X2 (DR6; short spikes at the switch
-edges). The other four corners: FUNCTION_CORNERS
+The function bench runs the whole IP with the gain logic in d_cosim, loading codes 0, 30, 24,
+35, 29, 6, 5 and 17.
+- **Gain:** the largest error over the eight codes is 0.10 to 0.17 dB over the five corners.
+- **W2 settling (DR4):** in the tone-free part, W2 is 0.03 to 0.09 mV from its final DC 1 us
+  after fs falls.
+- **X-node excursions (DR6):** in the 0.5 us after a load they reach 67 to 360 mV on X1 and
+  81 to 197 mV on X2. These are short spikes at the switch edges.
+- **Power at the other corners** (the sim run, for the record only): 17.2 mW at ss_cold,
+  29.9 mW at ss_hot, 36.4 mW at ff_cold and 62.9 mW at ff_hot. It moves with the
+  constant-gm bias current, which spreads about 3 to 1 over the corners.
+
+![gain against frequency, codes 35 and 0](doc/plots/response.png)
+![gain error on all 36 codes](doc/plots/gain_error.png)
+
+The plots are from the same run, drawn by doc/plots/plots.py.
 
 Notes on the figures:
-- **The 41 dB response is not a single pole.** It peaks 0.5 dB near 5 MHz, dips about
-  2.4 dB near 22 MHz (stage 1's own response dips 2.6 dB there), rises again near 45 MHz and
-  then falls. The -3 dB point of the row is therefore near 63 MHz at tt. A deeper dip at some
-  corner would bring the figure down to about 17 MHz.
+- **The 41 dB response is not a single pole.** It peaks 0.3 dB near 5 MHz, dips about
+  2.1 dB near 20 MHz, rises again near 50 MHz and then falls. The dip comes from the X port's
+  inductive rise, multiplied by 64 in stage 1's feedback impedance. The row's -3 dB point is
+  therefore near 69 MHz at tt. A dip 0.9 dB deeper at some corner would bring the figure
+  down to about 20 MHz (doc/failures.md, item 8).
 - **The 6 dB band is lifted by the X node's capacitance** (doc/failures.md, item 8). This is
-  why bw_ratio is marginal.
+  why bw_ratio has only 9% of margin at ff_cold.
 - **The gain error is mostly systematic.** Each stage loses about 0.05 to 0.1 dB to beta and
   Zf/Zt. Stage 2's taps are counted in 48 units, so they lie within 0.082 dB of j dB.
 - **The noise figure includes** the 200 ohm source (1.8 nV/rtHz). The sense switches' share
