@@ -24,7 +24,12 @@ $(VVP): rtl/gain_ctrl.sv rtl/gain_ctrl_cosim.sv
 
 # every bench at the typical corner, one after another (the figures as signoff sim prints them)
 results: $(VVP)
-	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner $(CORNER) | grep -v '^Not a sign-off' || exit 1; done
+	@mkdir -p build
+	@for b in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$b --corner $(CORNER) > build/results.$$b.txt 2>&1; st=$$?; \
+	  grep -v '^Not a sign-off' build/results.$$b.txt; \
+	  [ $$st -eq 0 ] || { echo "bench $$b failed (exit $$st)"; exit 1; }; \
+	done
 
 sim: $(VVP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
