@@ -72,15 +72,22 @@ def test_offset_post(tmp_path):
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_power_post_takes_the_code_that_draws_most(tmp_path, order):
-    rows = [(0, 0.020, 1e-9), (35, 0.025, 2e-9)]
+    rows = [(c, 0.020, 1e-9) for c in (0, 7, 14, 21, 28, 35)]
+    rows[5 if order else 0] = (rows[5 if order else 0][0], 0.025, 2e-9)
     write(tmp_path / "power.txt", rows if order else rows[::-1])
     f = figures(p.post_power, tmp_path)
     assert f["p_mw"] == pytest.approx(25.000002)
-    assert f["p_code"] == 35
+    assert f["p_code"] == (35 if order else 0)
 
 
 def test_power_post_negative_fails(tmp_path):
-    write(tmp_path / "power.txt", [(0, -0.02, 0), (35, 0.02, 0)])
+    write(tmp_path / "power.txt", [(c, -0.02 if c == 0 else 0.02, 0) for c in (0, 7, 14, 21, 28, 35)])
+    with pytest.raises(m.MeasureError):
+        p.post_power(str(tmp_path))
+
+
+def test_power_post_missing_code_fails(tmp_path):
+    write(tmp_path / "power.txt", [(c, 0.02, 0) for c in (0, 7, 14, 21, 35)])
     with pytest.raises(m.MeasureError):
         p.post_power(str(tmp_path))
 

@@ -108,11 +108,14 @@ def post_offset(d):
     out("vos_mv", w1 / 64.0 * 1e3)
 
 
+POWER_CODES = {0, 7, 14, 21, 28, 35}     # every tap of both ladders
+
+
 def post_power(d):
     tab = m.read_table(os.path.join(d, "power.txt"), 3)
     codes = {int(round(c)) for c in tab[:, 0]}
-    if codes != {0, 35}:
-        raise m.MeasureError("power.txt must hold codes 0 and 35")
+    if codes != POWER_CODES or len(tab) != len(POWER_CODES):
+        raise m.MeasureError(f"power.txt must hold codes {sorted(POWER_CODES)} once each")
     total = tab[:, 1] + tab[:, 2]
     if np.any(total <= 0):
         raise m.MeasureError("power.txt holds a power that is not positive")

@@ -77,14 +77,18 @@ The plots are from the same run, drawn by doc/plots/plots.py.
 
 Notes on the figures:
 - **The 41 dB response is not a single pole.** It peaks 0.3 dB near 5 MHz, dips about
-  2.1 dB near 20 MHz, rises again near 50 MHz and then falls. The dip comes from the X port's
+  2.1 dB near 20 MHz (bw bench data at tt, from the same run), rises again near 50 MHz and
+  then falls. The dip comes from the X port's
   inductive rise, multiplied by 64 in stage 1's feedback impedance. The row's -3 dB point is
   therefore near 69 MHz at tt. A dip 0.9 dB deeper at some corner would bring the figure
   down to about 20 MHz (doc/failures.md, item 8).
 - **The 6 dB band is lifted by the X node's capacitance** (doc/failures.md, item 8). This is
   why bw_ratio has only 9% of margin at ff_cold.
-- **The gain error is mostly systematic.** Each stage loses about 0.05 to 0.1 dB to beta and
-  Zf/Zt. Stage 2's taps are counted in 48 units, so they lie within 0.082 dB of j dB.
+- **The gain error is mostly systematic.** In the gain bench of the same run, every code lies
+  between -0.20 and +0.14 dB of nominal over the five corners (doc/plots/gain_error.png).
+  Part of the code-to-code ripple of up to 0.1 dB is stage 2's tap count. Its taps lie in 48
+  units, so they fall within 0.082 dB of j dB; that 0.082 dB is arithmetic on the unit
+  counts, not a simulation.
 - **The noise figure includes** the 200 ohm source (1.8 nV/rtHz). The sense switches' share
   is estimated by hand (0.3 nV/rtHz), because the kit's fully-on NMOS gives wrong noise.
 

@@ -1,27 +1,31 @@
 # Design failures
 
-Each failure met while designing, with its cause and its fix (or why it is still open). Figures
-come from schematic runs of the named bench or block deck at the named corner.
+Each failure met while designing, with its cause and its fix (or why it is still open). All
+figures are from the schematic. Each names where it came from:
+- a project bench (its deck in benches/), run with `signoff sim` or `signoff run` at the named
+  corner, sometimes on an earlier state of the blocks;
+- or a scratch deck, which was a throw-away ngspice deck not kept in the project. These are
+  marked "scratch", and their figures cannot be rerun from the repository.
 
 ## zv_ccii (the compensated CCII+)
 
 1. **No headroom with bodies at the rails.** A first count of the stack with every body at its
    rail put the PMOS x device's gate near 0.2 V at x = 2.25 V (the 5 V PMOS needs 2.08 V of
-   |Vgs| at 2.25 V of source-body bias, against 1.48 V at none; device runs at tt).
+   |Vgs| at 2.25 V of source-body bias, against 1.48 V at none; scratch device deck at tt).
    Cause: the g5v0d10v5 devices' body effect (about +0.56 V of Vgs at 2.25 V).
    Fix: every device of both signal paths has its body on its own source (PMOS in own
    n-wells, NMOS in isolated p-wells), the design review's second option for DR8.
 2. **Systematic x - y of +10.7 mV at ff_hot and -5.2 mV at ss_cold, beta 0.980** (first
-   cut, block deck, x open). Cause: the follower ran at Vds 3.4 V against its matching diode's
+   cut; scratch block deck, x open, the precursor of the ccii bench). Cause: the follower ran at Vds 3.4 V against its matching diode's
    Vds = Vgs (DIBL and channel-length modulation), and the follower current is a difference of
    an N-mirror and a P-mirror copy whose references ran at unequal Vds. Fix: a bootstrap
    cascode on each follower (gate on the chain's top node) so the follower runs at Vds = Vgs,
    and wide-swing cascodes on every source and both references. Then x - y stayed within
-   1.9 mV at all five corners and beta rose to 0.991 to 0.996.
+   1.9 mV at all five corners and beta rose to 0.991 to 0.996 (same scratch deck).
 3. **Systematic x - y of 48 mV at ff_hot after enlarging the references.** Cause: the
    references were lengthened to L = 4 while the sources stayed at L = 2, so the mirror
    ratios moved with the threshold's length dependence. Fix: every mirror device of the
-   follower currents at L = 4; x - y within 1.2 mV at all five corners (ccii bench).
+   follower currents at L = 4; x - y within 1.2 mV at all five corners (scratch block deck).
 4. **Offset sigma 4.36 mV against 2.5 mV** (offset bench, 30 samples, tt). Cause: the
    N-to-P reference transfer (MNRa 20 um2, MPR 50 um2) sets the ratio of the P sources to the
    N sinks, and its mismatch moves both follower currents in the same direction. Fix: the P
@@ -35,11 +39,14 @@ come from schematic runs of the named bench or block deck at the named corner.
    Cause: slow non-dominant poles: the z mirrors at L = 2 and the output follower's devices at
    L = 1 put excess phase of 68 deg at the 65 MHz crossover. Fix: z mirrors at L = 1 (+13 deg),
    output follower at L = 0.5 with half the width (+16 deg), stage-2 Zf raised to 5.5 kohm:
-   58 deg at tt, 54 deg at ff_hot (the worst of the three corners run).
+   58 deg at tt, 54 deg at ff_hot (the loop bench's stage-2 part at code 35 alone, at tt,
+   ff_cold and ff_hot). The full loop bench later gave 50.8 deg at ff_hot, the worst corner
+   (signoff run, every tap).
 6. **Output stage quiescent current 620 uA instead of 250 uA** after the move to L = 0.5.
    Cause: the output devices run at a larger Vds than the diodes they match, and at L = 0.5
    DIBL lowers their threshold. Fix: output pair narrowed to 2.7 x the diodes (about 330 uA);
-   an OFC draws 2.69 mA instead of 3.29 mA.
+   an OFC draws 2.69 mA instead of 3.29 mA (scratch deck: one OFC closed on a resistive
+   string at 36 dB, tt).
 7. **Netlist rejected: device already exists.** Cause: ngspice names are not case-sensitive, so
    the replica XMNr clashed with the reference XMNR. Fix: replicas renamed XMNo4 and XMPo4.
 
@@ -51,9 +58,11 @@ come from schematic runs of the named bench or block deck at the named corner.
      puts a zero at G/(2 pi C_X Zf) in the closed-loop gain. On the low-gain taps the sense
      resistance is large (Rs about 3.7 kohm at G = 2, 5.2 kohm at G = 1), so the zero falls
      near the pole and the 6 dB gain holds well past the loop's crossover.
-   - The X port's inductive rise: |Zx| goes from 98 ohm at 1 MHz to 253 ohm at 100 MHz at tt,
+   - The X port's inductive rise: |Zx| goes from 98 ohm at 1 MHz to 253 ohm at 100 MHz at tt
+     (ccii bench's rx figures; the slope in between from a scratch deck),
      because the x devices' gates are driven through the diode chain. Times 64 in stage 1's
-     feedback impedance, this bends the 41 dB response: a dip of about 2.4 dB near 22 MHz,
+     feedback impedance, this bends the 41 dB response (bw bench data, tt): a dip of about
+     2.4 dB near 22 MHz,
      then a peak near 55 MHz where the inductance resonates with Cp.
 
    Attempt 1: junction geometry of multi-finger devices instead of single-finger perimeters,
@@ -63,8 +72,8 @@ come from schematic runs of the named bench or block deck at the named corner.
    ff_cold and 0.54 to 0.63 elsewhere. The 41 dB response still dips about 2.4 dB.
 
    Tried and dropped (bw bench, tt and ff_cold):
-   - 3 pF across each diode chain, to drive the x gates at high frequency. The dip deepened
-     (ratio 0.25).
+   - 3 pF across each diode chain (ideal capacitors, a scratch variant only), to drive the x
+     gates at high frequency. The dip deepened (ratio 0.25).
    - A larger Cp (0.5 and 0.7 pF of MIM instead of 0.35). The ratio was met, but bw at 41 dB
      fell to 12 MHz at ss_hot (0.7 pF), too close to the 10 MHz row.
 
@@ -118,3 +127,8 @@ come from schematic runs of the named bench or block deck at the named corner.
 19. **Switch: idle current read up to 24 uA just after an edge.** Cause: numerical ringing of
     the trapezoidal method, not current. Fix: the switch bench uses gear integration and reads
     idle current 150 ns or more after an edge.
+20. **Function bench: every run gave no value in the first full sign-off run.** The deck ran a
+    second transient after `reset`, and ngspice's Icarus co-simulation cannot run twice in one
+    deck ("This VVP simulation has already run"). The second run then had no logic, and an
+    ngspice error voids a run. Fix: one transient, whose first 11 us carry no tone (for W2's
+    settling) and the rest the tone (for the gains).

@@ -8,7 +8,7 @@ result. Unless said otherwise, results come from the schematic (no layout exists
 
 | finding | handled in | shown by | last result |
 |---|---|---|---|
-| DR1: stage 1's systematic offset x 63 drives W1 to a rail at the temperature ends | ip/ccii.spice: compensated translinear CCII+, same-type Vgs differences at equal density, bootstrap cascodes on the followers, wide-swing cascoded sources; cascoded z mirrors | gain bench, figure gain.w1_dc_v (W1 - vcm at codes 30 and 35); ccii bench, vos_mv; the gain, thd and function rows at every corner | w1_dc_v 0.030 to 0.120 V over the five corners (budget 0.4 V); ccii bench x - y 0.04 to 0.89 mV over the five corners; gain, thd and function rows met at every corner. With 3 sigma: the offset bench's 30 samples give sigma(W1) = 121 mV, so systematic + 3 sigma reaches about 0.48 V at ff_hot: **over the 0.4 V budget** |
+| DR1: stage 1's systematic offset x 63 drives W1 to a rail at the temperature ends | ip/ccii.spice: compensated translinear CCII+, same-type Vgs differences at equal density, bootstrap cascodes on the followers, wide-swing cascoded sources; cascoded z mirrors | gain bench, figure gain.w1_dc_v (W1 - vcm at codes 30 and 35); ccii bench, vos_mv; the gain, thd and function rows at every corner | w1_dc_v 0.030 to 0.120 V over the five corners (budget 0.4 V); ccii bench x - y 0.04 to 0.89 mV over the five corners; gain, thd and function rows met at every corner. With 3 sigma: the offset bench's 30 samples give sigma(W1) = 121 mV at tt (mismatch runs only at tt). So 0.12 V systematic at ff_hot plus 3 x 121 mV, added by hand, reaches about 0.48 V: **over the 0.4 V budget** |
 | DR2: a single-pole model with open-loop Cp misses the bandwidth | the model (not built yet) | the model bench (not built yet) | **not built**: stands in signoff/pending (model, model_bw) |
 | DR3: vcm carries the string-1 return and z replica currents | ip/vga.spice: z of both OFCs to vdd; ip/lad1.spice: the string's own vcm line with 0.1 ohm of estimated metal; benches/inc/dut.inc: source referred to the bench's vcm, output read against it | gain bench: all 36 codes again with the bench's vcm behind 50 ohm (figures err_vcm50_db, step_err_vcm50_db) | the 50 ohm run moves the gain error by at most 0.0005 dB at every corner (err_db 0.129 to 0.201 dB against err_vcm50_db 0.129 to 0.201 dB) |
 | DR4: a coarse change steps W1's DC and Cc passes it on | ip/cc.spice: fast-settle switch from Y2 to vcm closed by fs; rtl/gain_ctrl.sv: fs for 32 clocks after each c1 change and after reset | function bench, tone-free part (codes 0 -> 30 -> 24): figure w2_settle_mv, W2's distance from its final DC 1 us after fs falls | 0.03 to 0.09 mV at every corner (1% of 0.4 V is 4 mV) |
