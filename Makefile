@@ -3,6 +3,9 @@
 #   make test            the project's tests, then the sign-off check whole (signoff run)
 #   make sim BENCH=gain [CORNER=tt]   one bench at one corner while working
 #   make rtl             compile rtl/gain_ctrl.sv for ngspice's d_cosim (build/rtl)
+#   make layout          draw the OFC cell (build/layout) and its PNG
+#   make extract         extract it (signoff extract) and merge its fingers for the IP's runs
+#   make stress crossings mismatch   runs outside CI, recorded in doc/runs/ (runs/extra.toml)
 # `signoff` is the project's sign-off tool (on PATH); only SIGNOFF PASS is signed off.
 
 PYTHON  ?= python3
@@ -12,7 +15,7 @@ CORNER  ?= tt
 VVP     := build/rtl/gain_ctrl.vvp
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl results sim test pytest signoff clean
+.PHONY: all rtl results sim test pytest signoff clean layout extract stress crossings mismatch
 
 all: results
 
@@ -23,7 +26,7 @@ $(VVP): rtl/gain_ctrl.sv rtl/gain_ctrl_cosim.sv
 	iverilog -g2012 -s gain_ctrl_cosim -o $@ rtl/gain_ctrl.sv rtl/gain_ctrl_cosim.sv
 
 # every bench at the typical corner, one after another (the figures as signoff sim prints them)
-results: $(VVP)
+results: $(VVP) extract
 	@mkdir -p build
 	@for b in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$b --corner $(CORNER) > build/results.$$b.txt 2>&1; st=$$?; \
@@ -31,16 +34,50 @@ results: $(VVP)
 	  [ $$st -eq 0 ] || { echo "bench $$b failed (exit $$st)"; exit 1; }; \
 	done
 
-sim: $(VVP)
+sim: $(VVP) extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 pytest: $(VVP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VVP)
+signoff: $(VVP) extract
+	signoff run signoff/ofc.toml
 	signoff run $(CONFIG)
 
 test: pytest signoff
+
+# the drawn OFC cell: its four Magic cells, the top (build/layout/zv_ofc.gds), its PNG
+layout:
+	mkdir -p build/layout
+	for s in ccii_core ccii_bias tia cfol ofc; do \
+	  test -f layout/$$s.tcl || { echo "layout/$$s.tcl is missing"; exit 1; }; \
+	  magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/$$s.tcl </dev/null || exit 1; \
+	done
+	$${PYTHON_EXE:-python3} doc/plots/ofc_layout.py
+
+# the IP's runs simulate the drawn cell's extraction with its fingers merged (m = count)
+extract: layout
+	signoff extract signoff/ofc.toml zv_ofc
+	$(PYTHON) layout/merge_fingers.py build/extracted/zv_ofc.spice build/extracted/zv_ofc_m.spice
+
+# ---- runs outside CI, each recorded with its command and exit status ----
+EXTRA := runs/extra.toml
+CROSS := x_ss_cold_rclow,x_ff_hot_4v5,x_ss_hot_5v5
+ALL5  := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+stress: $(VVP) extract
+	runs/record.sh doc/runs/stress.md "bw with 20 fF from W1 to ib1" \
+	  signoff sim $(EXTRA) bw_w1ib bw --corner tt,ss_hot -j 4 --out build/signoff/stress
+
+crossings: $(VVP) extract
+	runs/record.sh doc/runs/crossings.md "Corner crossings, each block's shortest bench" \
+	  signoff sim $(EXTRA) ccii bias sw bw --corner $(CROSS) -j 6 --out build/signoff/crossings
+
+mismatch: $(VVP) extract
+	runs/record.sh doc/runs/mismatch_offset.md "Offset, 30 fixed-seed samples at every corner" \
+	  signoff sim $(EXTRA) offset --corner $(ALL5) --samples 30 -j 6 --out build/signoff/mismatch_offset
+	runs/record.sh doc/runs/mismatch_gain.md "Gain and step errors, 30 fixed-seed samples at tt" \
+	  signoff sim $(EXTRA) gain --corner tt --samples 30 -j 6 --out build/signoff/mismatch_gain
 
 clean:
 	rm -rf build

@@ -1,14 +1,7 @@
-* bias: block bench of zv_bias (start-up on 1 us and 100 us supply ramps, currents, gm*R)
-*
-* Copy a: vdd ramps 0 -> {vdd} in 1 us; copy b: in 100 us. Each output feeds the OFC's
-* input device as the block sees it, a diode-connected nfet_g5v0d10v5 10/2 um, through a
-* 0 V ammeter. Copy c: constant {vdd}, its ib1 on a swept source for the output compliance.
-* Figures: ib1_ua, ib2_ua (final, copy a), t_us (worst of both ramps: vdd at 90% to I(ib1)
-* within 5% of its final value for good), idd_ua (copy a, after start-up), gm_r (xmn1's gm
-* times the resistor's V/I), isu_ua (start-up pull-up current left after start-up),
-* ims_na (start-up injector current after start-up), icomp_pct (span of I(ib1) over a pin
-* voltage of 0.8 to 2.2 V, in % of its mean), imatch_pct (systematic |ib1 - ib2| in % of ib1).
+* bias: block bench of zv_bias: start-up on 1 us and 100 us ramps, currents, gm*R
 
+* copy a: vdd 0 -> {vdd} in 1 us; each output into an OFC input diode (nfet 10/2) through
+* a 0 V ammeter
 vdda vdda 0 pwl(0 0 1u {vdd})
 xa ia1 ia2 vdda 0 zv_bias
 vma1 ia1 da1 0
@@ -16,6 +9,7 @@ vma2 ia2 da2 0
 xla1 da1 da1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xla2 da2 da2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
+* copy b: the same on a 100 us ramp
 vddb vddb 0 pwl(0 0 100u {vdd})
 xb ib1 ib2 vddb 0 zv_bias
 vmb1 ib1 db1 0
@@ -23,6 +17,7 @@ vmb2 ib2 db2 0
 xlb1 db1 db1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xlb2 db2 db2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
+* copy c: constant {vdd}, ib1 on a swept source for the output compliance
 vddc vddc 0 {vdd}
 xc ic1 ic2 vddc 0 zv_bias
 vpin ic1 0 1.2
@@ -36,7 +31,8 @@ save @m.xa.xmn1.msky130_fd_pr__nfet_g5v0d10v5[gm] @r.xa.xr.rbody[i]
 save @m.xa.xmsu3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xa.xms.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 2n 150u 0 20n
 
-* final values, at the end of the run (50 us after the slow ramp ends)
+* final values at the end of the run (50 us after the slow ramp ends): ib1_ua, ib2_ua of
+* copy a; imatch_pct, systematic |ib1 - ib2| in % of ib1
 let n = length(time) - 1
 let ia1 = i(vma1)
 let ia2 = i(vma2)
@@ -50,7 +46,8 @@ echo "ib2_ua = $&ib2u"
 let mt = 100*abs(ia1[n] - ia2[n])/ia1[n]
 echo "imatch_pct = $&mt"
 
-* start-up time of each ramp; a failed meas leaves the value it had before: preset it
+* t_us: worst of both ramps, vdd at 90% to I(ib1) within 5% of its final value for good;
+* a failed meas leaves the value it had before: preset it
 let started = 1
 if ifa < 1e-6
   echo "bias did not start on the 1 us ramp: I(ib1) = $&ib1u uA at the end"
@@ -112,7 +109,8 @@ else
   echo "no start-up time printed: the bias did not start on every ramp"
 end
 
-* supply current and the start-up circuit's leftovers, after start-up
+* after start-up: idd_ua (copy a), isu_ua (pull-up current left), ims_na (injector xms
+* current left)
 let idd = -i(vdda)
 let iddu = idd[n]*1e6
 echo "idd_ua = $&iddu"

@@ -1,7 +1,4 @@
-* Zarvia bandwidth bench: AC response of the whole IP, schematic, at code 35 (41 dB) and
-* code 0 (6 dB): upper -3 dB points (rows bw_41db, bw_ratio, bw_41db_stretch) and the lower
-* corner set by the interstage coupling (row hp_corner), each -3 dB from the 1 MHz gain.
-* Writes bw_c35.txt and bw_c0.txt (f, gain dB, f, phase deg); benches/post/zvpost.py bw.
+* Zarvia bandwidth bench: AC response of the whole IP at codes 35 and 0, schematic
 .param code=35 vin_ac=1 vin_amp=0 fin=1meg rcm=10 tone_td=0
 .include benches/inc/dut.inc
 .include benches/inc/lines.inc
@@ -12,6 +9,8 @@
 .include ip/vga.spice
 .control
 set num_threads=1
+* bw_c35.txt, bw_c0.txt: f, gain dB, f, phase deg; zvpost.py bw takes -3 dB from the 1 MHz
+* gain: upper points (bw_41db, bw_ratio, bw_41db_stretch), coupling corner (hp_corner)
 shell rm -f bw_c35.txt bw_c0.txt
 alter vcode dc = 35
 ac dec 40 1k 1g

@@ -1,32 +1,23 @@
 * Zarvia IF VGA: gain select logic at its pins (zv_ctl, Icarus in d_cosim)
-*
-* Needs build/rtl/gain_ctrl.vvp (see benches/inc/gain_ctrl.inc for the command).
-* Clock 100 MHz at vddd levels, 0.1 ns edges, rising crossings at 2.5 + 10k ns;
-* inputs change on falling crossings and reach the pins through 50 ohm, each pin
-* with 2 fF (about a sky130hd input, 1.7 to 1.8 fF in the tt Liberty).
-* Sequence: rst_n low until 57.5 ns, then loads (one clock wide) of
-*   code 0 at 102.5 ns, 30 at 602.5, 24 at 1102.5, 35 at 1602.5, 40 at 2102.5, 5 at 2602.5.
-* Each output drives 50 fF.
-* Figures:
-*   onehot_err  sample times (every 5 ns from 5 ns: 2.5 ns before or after a
-*               clock crossing) at which a ladder has not exactly one tap on
-*   code_err    sample times at which the decoded (c1, c2) is not the code loaded
-*   fs_clocks   length of the fs pulse after the 0 -> 30 change, in clocks (half-clock samples)
-*   fs_reset_ok 1 if fs is high during reset and after it, and low before the 0 -> 30 load
-*   clamp_ok    1 if clamp is low before the load of 40, high after it, low after 5
 
+* needs build/rtl/gain_ctrl.vvp (command in benches/inc/gain_ctrl.inc)
 .include benches/inc/gain_ctrl.inc
 
 vddd vddd 0 {vddd}
 
+* clock 100 MHz, rising crossings at 2.5 + 10k ns; inputs change on falling crossings and
+* reach each pin through 50 ohm with 2 fF (a sky130hd input: 1.7 to 1.8 fF, tt Liberty)
 vclk clk_s 0 pulse(0 {vddd} 2.45n 0.1n 0.1n 4.9n 10n)
 rclk clk_s clk 50
 cclk clk 0 2f
 
+* rst_n low until 57.5 ns
 vrst rst_s 0 pwl(0 0 57.45n 0 57.55n {vddd})
 rrst rst_s rst_n 50
 crst rst_n 0 2f
 
+* loads, one clock wide: code 0 at 102.5 ns, 30 at 602.5, 24 at 1102.5, 35 at 1602.5,
+* 40 at 2102.5, 5 at 2602.5
 vld ld_s 0 pwl(0 0 97.45n 0 97.55n {vddd} 107.45n {vddd} 107.55n 0
 +  597.45n 0 597.55n {vddd} 607.45n {vddd} 607.55n 0
 +  1097.45n 0 1097.55n {vddd} 1107.45n {vddd} 1107.55n 0
@@ -101,19 +92,22 @@ let c2 = (v(g2_1) gt th) + 2 * (v(g2_2) gt th) + 3 * (v(g2_3) gt th)
 * codes loaded: 0 (0,0), 30 (5,0), 24 (4,0), 35 (5,5), 40 -> 35 (5,5), 5 (0,5)
 let e1 = 5 * (time gt 602.5n) - (time gt 1102.5n) + (time gt 1602.5n) - 5 * (time gt 2602.5n)
 let e2 = 5 * (time gt 1602.5n)
+* onehot_err: samples with a ladder not one-hot; code_err: samples whose decoded (c1, c2)
+* is not the code loaded
 let use = time gt 2.5n
 let bad1h = ((on1 ne 1) + (on2 ne 1)) gt 0
 let badcode = (bad1h + (c1 ne e1) + (c2 ne e2)) gt 0
 let onehot_err = mean(bad1h * use) * length(use)
 let code_err = mean(badcode * use) * length(use)
 
-* fs: two samples a clock; the window 505..1100 ns holds only the 0 -> 30 pulse
+* fs_clocks: the fs pulse after the 0 -> 30 change, in clocks (two samples a clock); the
+* window 505..1100 ns holds only that pulse
 let fshi = v(fs) gt th
 let win = (time gt 502.5n) * (time lt 1100n)
 let fs_clocks = mean(fshi * win) * length(win) / 2
-* fs high in reset (30 ns) and after it (350 ns), low before the 0 -> 30 load (595 ns)
+* fs_reset_ok: fs high at 30 ns (reset) and 350 ns, low at 595 ns (before the 0 -> 30 load)
 let fs_reset_ok = fshi[6] * fshi[70] * (1 - fshi[119])
-* clamp low before the load of 40 (2100 ns), high after it (2105, 2595), low after 5 (2605)
+* clamp_ok: clamp low at 2100 ns (before 40), high at 2105 and 2595, low at 2605 (after 5)
 let clhi = v(clamp) gt th
 let clamp_ok = (1 - clhi[420]) * clhi[421] * clhi[519] * (1 - clhi[521])
 let t_chk = (abs(time[6] - 30n) lt 0.1n) * (abs(time[70] - 350n) lt 0.1n)

@@ -1,18 +1,8 @@
-* Zarvia function bench: the whole IP on transistors with the gain logic (rtl/gain_ctrl.sv in
-* ngspice's d_cosim, benches/inc/gain_ctrl.inc) loading codes every 3.5 us (rows
-* function_tt, function). One transient (the co-simulation cannot be run twice in a deck):
-*   0 to 11 us, no tone: codes 0 -> 30 -> 24. W2's distance from its final DC 1 us after fs
-*     falls (design-review finding DR4; with a tone on, Cc would keep the tone's value at the
-*     instant fs opens, which is no settling error).
-*   from 11 us, a 1 MHz tone of 3.565 mV (0.8 Vpp out at 41 dB): codes 0, 30, 24, 35, 29, 6,
-*     5, 17, across both ladders' boundaries. Each code's gain is the tone's amplitude at
-*     vout over vin over the two whole periods that end 0.1 us before the next load (at least
-*     1 us after fs falls).
-* The X-node excursions in the 0.5 us after each load are printed for DR6.
-* Writes func_out.txt and func_sched.txt (code, load time, tone on); benches/post/zvpost.py
-* function.
+* Zarvia function bench: the whole IP on transistors, the gain logic loading codes
+* tone from 11 us: 1 MHz, 3.565 mV (0.8 Vpp out at 41 dB)
 .param code=0 vin_ac=0 vin_amp=3.565m fin=1meg rcm=10 tone_td=11u
 .include benches/inc/dut.inc
+* the gain logic: rtl/gain_ctrl.sv in ngspice's d_cosim
 .include benches/inc/gain_ctrl.inc
 .include ip/ofc.spice
 .include ip/lad1.spice
@@ -46,6 +36,13 @@ VLOAD lds 0 PWL(0 0 0.5u 0 0.5001u {vddd} 0.52u {vddd} 0.5201u 0 4u 0 4.0001u {v
 .control
 set num_threads=1
 shell rm -f func_out.txt func_sched.txt
+* func_sched.txt: code, load time, tone on; a load every 3.5 us
+* to 11 us, no tone: codes 0 -> 30 -> 24, for W2's distance from its final DC 1 us after fs
+* falls (a coarse change steps W1's DC and Cc passes it on; with a tone, Cc would keep the
+* tone's value at the instant fs opens, which is no settling error)
+* from 11 us, with the tone: 0, 30, 24, 35, 29, 6, 5, 17, across both ladders' boundaries;
+* each gain: vout over vin amplitude over the two whole periods ending 0.1 us before the
+* next load (at least 1 us after fs falls)
 echo "0 0.5e-6 0" > func_sched.txt
 echo "30 4.0e-6 0" >> func_sched.txt
 echo "24 7.5e-6 0" >> func_sched.txt
@@ -57,8 +54,11 @@ echo "29 25.0e-6 1" >> func_sched.txt
 echo "6 28.5e-6 1" >> func_sched.txt
 echo "5 32.0e-6 1" >> func_sched.txt
 echo "17 35.5e-6 1" >> func_sched.txt
+* one transient: the co-simulation cannot be run twice in a deck
 tran 1n 39u 0 2n
 linearize v(vin) v(vcm) v(vout) v(xdut.x1) v(xdut.x2) v(xdut.y2) v(fs) v(vddd)
+* func_out.txt: vin, vout, X1 and X2 excursions (in the 0.5 us after each load: the tap
+* switches' make before break), fs; benches/post/zvpost.py function (function_tt, function)
 let vi = v(vin) - v(vcm)
 let vo = v(vout) - v(vcm)
 let ex1 = v(xdut.x1) - v(vin)

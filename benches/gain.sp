@@ -1,8 +1,4 @@
-* Zarvia gain bench: AC gain at 1 MHz on all 36 codes, schematic (rows gain_error and
-* step_error); W1's DC distance from vcm at codes 30 and 35 (design-review finding DR1); and
-* the same 36 gains with the bench's vcm behind 50 ohm instead of 10 (DR3).
-* Writes gain_codes.txt (code, gain dB at 10 ohm, gain dB at 50 ohm) and w1_dc.txt (code,
-* W1 - vcm in V); benches/post/zvpost.py gain turns them into the figures.
+* Zarvia gain bench: AC gain at 1 MHz on all 36 codes, schematic
 .param code=35 vin_ac=1 vin_amp=0 fin=1meg rcm=10 tone_td=0
 .include benches/inc/dut.inc
 .include benches/inc/lines.inc
@@ -13,6 +9,9 @@
 .include ip/vga.spice
 .control
 set num_threads=1
+* gain_codes.txt: code, gain dB with vcm behind 10 ohm and 50 ohm (a current on vcm would
+* move the gain); w1_dc.txt: code, W1 - vcm at codes 30 and 35 (stage 1's systematic offset
+* x 63 would take W1 to a rail); benches/post/zvpost.py gain: gain_error, step_error
 shell rm -f gain_codes.txt w1_dc.txt
 let k = 0
 while k < 36

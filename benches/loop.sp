@@ -1,13 +1,7 @@
-* Zarvia loop bench: phase margin of each OFC loop on every tap, schematic (rows pm_stage1,
-* pm_stage2), by Middlebrook's double injection at each stage's output, between the OFC's
-* w pin (node w1o / w2o) and the rest of the stage (ladder, coupling, load).
-* The IP is built here from its blocks exactly as in zv_vga (ip/vga.spice) but for the two
-* injection points; tests/test_benches.py holds the two netlists equal.
-* Stage 1: codes 0, 6, ..., 30 (taps 0..5); stage 2: codes 30..35 (taps 0..5), stage 1 at
-* 36 dB. Writes loop_s<stage>_tv_c<code> and loop_s<stage>_ti_c<code> (f, Re, f, Im), where
-* Tv = -v(wo)/v(w) with the voltage injected at w, and Ti = -i(OFC into w)/i(w into the rest)
-* with a current injected into w; benches/post/zvpost.py loop combines them.
+* Zarvia loop bench: phase margin of each OFC loop on every tap, schematic
 .param code=35 vin_ac=0 vin_amp=0 fin=1meg rcm=10
+* Middlebrook's double injection at each OFC's w pin (w1o, w2o), between the OFC and the
+* rest of its stage (ladder, coupling, load)
 .param vi1=0 ii1=0 vi2=0 ii2=0
 VDD   vdd   0     {vdd}
 VDDD  vddd  0     {vddd}
@@ -23,14 +17,15 @@ CL    vout  vcm   2p
 .include ip/lad1.spice
 .include ip/lad2.spice
 .include ip/cc.spice
-* ---- zv_vga's body, with the injection points ----
+* ---- zv_vga's body as in ip/vga.spice but for the injection points (tests/test_benches.py
+* holds the two equal) ----
 XBIAS ib1 ib2 vdd 0 zv_bias
-XOFC1 vin x1 w1o vdd vdd 0 ib1 zv_ofc
+XOFC1 vin x1 w1o vdd vdd 0 ib1 vcm vcm zv_ofc
 VI1   w1 w1o dc 0 ac {vi1}
 II1   0 w1 dc 0 ac {ii1}
 XLAD1 w1 x1 vcm g1_0n g1_1 g1_2 g1_3 g1_4 g1_5 vdd 0 vddd zv_lad1
 XCC   w1 y2 vcm fs vdd 0 vddd zv_cc
-XOFC2 y2 x2 w2o vdd vdd 0 ib2 zv_ofc
+XOFC2 y2 x2 w2o vdd vdd 0 ib2 vcm vcm zv_ofc
 VI2   vout w2o dc 0 ac {vi2}
 II2   0 vout dc 0 ac {ii2}
 XLAD2 vout x2 vcm g2_0n g2_1 g2_2 g2_3 g2_4 g2_5 vdd 0 vddd zv_lad2
@@ -38,9 +33,12 @@ CW1   w1  0 40f
 CWY2  y2  0 40f
 .control
 set num_threads=1
+* loop_s<stage>_tv_c<code>: f, Re, f, Im of Tv = -v(wo)/v(w), voltage injected at w;
+* loop_s<stage>_ti_c<code>: Ti = -i(OFC into w)/i(w into the rest), current injected into w;
+* benches/post/zvpost.py loop combines them (pm_stage1, pm_stage2)
 shell rm -f loop_s1_t* loop_s2_t*
-* every code listed runs both stages: stage 1 sees taps 0..5 at codes 0..30, stage 2 taps
-* 0..5 at codes 30..35
+* every code runs both stages: stage 1 taps 0..5 at codes 0..30, stage 2 taps 0..5 at codes
+* 30..35 (stage 1 at 36 dB)
 foreach c 0 6 12 18 24 30 31 32 33 34 35
   alter vcode dc = $c
   * stage 1

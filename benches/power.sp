@@ -1,9 +1,4 @@
 * Zarvia power bench: quiescent power from vdd and vddd, averaged over 1 us of a transient
-* (an operating point can leave latches undecided). It runs codes 0, 7, 14, 21, 28 and 35,
-* which select every tap of both ladders (c1 = c2 = 0 ... 5), not all 36 codes: with no
-* signal, only which switch of each ladder is on changes with the code, and the switches draw
-* no static current. The row takes the code that draws most. Writes power.txt (code, vdd W,
-* vddd W); benches/post/zvpost.py power.
 .param code=35 vin_ac=0 vin_amp=0 fin=1meg rcm=10 tone_td=0
 .include benches/inc/dut.inc
 .include benches/inc/lines.inc
@@ -15,8 +10,12 @@
 .control
 set num_threads=1
 shell rm -f power.txt
+* codes 0, 7, ..., 35 select every tap of both ladders (c1 = c2 = 0 ... 5): with no signal
+* only the switch that is on changes with the code, and switches draw no static current;
+* power.txt: code, vdd W, vddd W; zvpost.py power takes the code that draws most
 foreach c 0 7 14 21 28 35
   alter vcode dc = $c
+  * a transient: an operating point can leave latches undecided
   tran 2n 2u
   meas tran idd avg i(VDD) from=1u to=2u
   meas tran iddd avg i(VDDD) from=1u to=2u

@@ -1,19 +1,7 @@
-* Zarvia start-up bench: the whole IP from both supplies at 0, schematic (row startup;
-* design-review finding DR5). Four runs: vdd ramps in 1 us or 100 us, either first (vddd
-* still at 0, coming up 20 us after vdd is up) or last (vddd up first). The tap lines sit at
-* their reset level (all low: tap 0 of each ladder), as the unpowered or resetting logic
-* leaves them.
-* Figures (benches/post/zvpost.py startup, from startup_r<run> and startup_taps.txt):
-*   t_us   worst, over the four runs, of the time from vdd at 90% to the IP's bias settled:
-*          v(ib1) and v(ib2) (the OFC reference diodes' gate, ~8 /V of gm/I, so 2 mV is
-*          about 2% of current) within 2 mV of their final values, and the vdd current
-*          within 5% of its final value, whichever comes last
-*   taps1_on, taps2_on  taps conducting in each ladder when vdd passes 3 V (a tap conducts
-*          when its gate drive nodes gn > vdd/2 and gp < vdd/2), the worst |count - 1|
-*          printed as tap_err
-*   w1_end_v, w2_end_v  |W - vcm| at the end of the runs (a ladder without a tap leaves
-*          its W at a rail)
+* Zarvia start-up bench: the whole IP from both supplies at 0, schematic
 .param code=0 vin_ac=0 vin_amp=0 fin=1meg rcm=10
+* four runs: vdd ramps in 1 us or 100 us, first (vddd 20 us after vdd is up) or last
+* (vddd first): the level shifters must come up defined with vdd up before vddd
 .param trise=1u tdd=0 tddd=30u
 VDD   vdd   0     PWL(0 0 {tdd+1n} 0 {tdd+1n+trise} {vdd})
 VDDD  vddd  0     PWL(0 0 {tddd+1n} 0 {tddd+1n+1u} {vddd})
@@ -26,6 +14,8 @@ XDUT  vin vout vcm g1_0n g1_1 g1_2 g1_3 g1_4 g1_5 g2_0n g2_1 g2_2 g2_3 g2_4 g2_5
 +     zv_vga
 RL    vout  vcm   10k
 CL    vout  vcm   2p
+* tap lines at their reset level (all low: tap 0 of each ladder), as the unpowered or
+* resetting logic leaves them
 RG10 g1_0n 0 1k
 RG11 g1_1  0 1k
 RG12 g1_2  0 1k
@@ -77,7 +67,8 @@ while r <= runs
   end
   reset
   tran 5n $&tstop 0 20n
-  * taps conducting when vdd passes 3 V: ladder, tap, gn, gp
+  * taps conducting when vdd passes 3 V (gn > vdd/2 and gp < vdd/2): ladder, tap, gn, gp;
+  * zvpost.py startup gives taps1_on, taps2_on and the worst |count - 1| as tap_err
   let gn3 = 999
   let gp3 = 999
   meas tran gn3 find v(xdut.xlad1.xs0.xc.gn) when v(vdd)=3 rise=1
@@ -138,6 +129,10 @@ while r <= runs
   meas tran gn3 find v(xdut.xlad2.xs5.xc.gn) when v(vdd)=3 rise=1
   meas tran gp3 find v(xdut.xlad2.xs5.xc.gp) when v(vdd)=3 rise=1
   echo "$&r 2 5 $&gn3 $&gp3" >> startup_taps.txt
+  * startup_r<run>: zvpost.py startup gives t_us, the worst of the four runs from vdd at 90%
+  * to the bias settled: v(ib1), v(ib2) within 2 mV of final (gm/I ~8 /V: about 2% of
+  * current) and the vdd current within 5%, whichever is last; w1_end_v, w2_end_v: |W - vcm|
+  * at the end (a ladder without a tap leaves its W at a rail)
   linearize v(vdd) v(xdut.ib1) v(xdut.ib2) i(VDD) v(xdut.w1) v(vout) v(vcm)
   let w1 = v(xdut.w1) - v(vcm)
   let w2 = v(vout) - v(vcm)

@@ -1,50 +1,30 @@
-* Zarvia tap switch (zv_sw, zv_sw0): Ron, switching times, make-before-break, idle current, state with vddd at 0, capacitance at a
-*
-* Lines en/enn are driven through 1 kohm with 0.1 ns edges from sources at {vddd}; a and b
-* sit at {vdd}/2. The large cell is the stage-1 36 dB tap (wn=400 wp=880), the small one
-* wn=10 wp=22. Parts:
-*  1. static Ron: 100 uA into b, back to a through the closed gate; Ron = (v(b)-v(a))/100 uA
-*  2. timing: three large cells with a and b held at {vdd}/2 (no current through the gate);
-*     Ron(t) = 1/(gds of the gate's NMOS + gds of its PMOS), read from the devices, so the
-*     gate-drive displacement currents do not enter it (gds leaves out the diffusion series
-*     resistance, about 0.2 ohm on the large cell, so each threshold is taken against the
-*     cell's own gds reading). Edges: E1 at 200 ns (A on, B off),
-*     E2 at 400 ns (B on, C = zv_sw0 off), E3 at 600 ns (C on, A off). ton: line 50% to
-*     Ron < 2x its settled on value; toff: line 50% to Ron > 100x its on value.
-*     Idle currents per cell from its own vdd and vddd ammeters, averaged over the last
-*     50 ns of the four 200 ns windows (each cell is seen on and off).
-*  3. supplies: vdd ramped in 1 us and 100 us with vddd at 0, vddd later (lines low); vddd
-*     first, then vdd (lines low, and lines high); vddd lost and restored with vdd up.
-*     A cell is read as on if v(b) > 0.9 v(a) and off if v(b) < 0.1 v(a), with
-*     a = vdd/2 of its own ramped supply and 10 kohm from b to ground.
-*  4. AC at 10 MHz: capacitance at a with b held (AC ground), large cell on and off;
-*     1/Re(Y) at a is printed as ron_ac_ohm, a check that the operating point has it on.
-* Figures: ron_ohm, ron_small_ohm; ton_ns, toff_ns, overlap_ns (zv_sw pair at E1);
-* overlap_min_ns, overlap_max_ns over E1..E3; ton_sw0_ns (E3), toff_sw0_ns (E2); idd_na,
-* iddd_na; off_at_vddd0 (1: zv_sw off and zv_sw0 on after the 1 us and the 100 us ramps);
-* supply_order_ok (1: every supply order ends in the commanded state); hold_after_vddd_loss
-* (1: the last written state held with vddd at 0); cap_a_ff, cap_a_off_ff, ron_ac_ohm.
-* Gear integration: trapezoidal integration rings in the capacitor currents for about
-* 100 ns after an edge and reads as tens of uA of supply current.
+* Zarvia tap switch bench (zv_sw, zv_sw0): Ron, timing, idle current, supply order, C at a
 
+* gear: trapezoidal integration rings in the capacitor currents for about 100 ns after an
+* edge and reads as tens of uA of supply current
 .options method=gear
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
-* ---- 1. static Ron ----
+* ---- 1. static Ron: 100 uA into b, back to a through the closed gate ----
+* lines en/enn: 1 kohm from sources at {vddd}, 0.1 ns edges; a and b at {vdd}/2
 vlr lrx 0 {vddd}
 rlr lrx lr 1k
 vral ral 0 {vdd/2}
+* the large cell, wn=400 wp=880, is the stage-1 36 dB tap
 xrl ral rbl lr vdd 0 vddd zv_sw wn=400 wp=880
 irl ral rbl 100u
 rrl rbl ral 10meg
 vras ras 0 {vdd/2}
+* the small cell
 xrs ras rbs lr vdd 0 vddd zv_sw wn=10 wp=22
 irs ras rbs 100u
 rrs rbs ras 10meg
 
-* ---- 2. timing and idle current ----
+* ---- 2. timing and idle current: three large cells, a and b at {vdd}/2, no current
+* through the gate; E1 200 ns (A on, B off), E2 400 ns (B on, C = zv_sw0 off), E3 600 ns
+* (C on, A off); each cell's own vdd and vddd ammeters ----
 vla lax 0 pwl(0 0 200n 0 200.1n {vddd} 600n {vddd} 600.1n 0)
 rla lax la 1k
 vlb lbx 0 pwl(0 {vddd} 200n {vddd} 200.1n 0 400n 0 400.1n {vddd})
@@ -63,7 +43,8 @@ xta ta tb la vdda 0 vddda zv_sw wn=400 wp=880
 xtb ta tb lb vddb 0 vdddb zv_sw wn=400 wp=880
 xtc ta tb lc vddc 0 vdddc zv_sw0 wn=400 wp=880
 
-* ---- 3. supplies ----
+* ---- 3. supplies: each cell's a at vdd/2 of its own ramped supply, 10 kohm from b to
+* ground ----
 * u1: vdd in 1 us with vddd at 0, vddd at 30 us; lines low
 vu1 u1 0 pwl(0 0 2u 0 3u {vdd})
 vd1 d1 0 pwl(0 0 30u 0 31u {vddd})
@@ -121,7 +102,7 @@ xu5z au5 bu5z l5 u5 0 d5 zv_sw0 wn=400 wp=880
 ru5s bu5s 0 10k
 ru5z bu5z 0 10k
 
-* ---- 4. capacitance at a ----
+* ---- 4. capacitance at a, b held (AC ground), large cell on and off ----
 vca ca 0 dc {vdd/2} ac 1
 vcb cb 0 {vdd/2}
 xcn ca cb lr vdd 0 vddd zv_sw wn=400 wp=880
@@ -133,7 +114,8 @@ xcf co cob z0 vdd 0 vddd zv_sw wn=400 wp=880
 .control
 set num_threads=1
 
-* ---- 4. AC: capacitance at a (b held), and the real part as a check that the cell is on ----
+* ---- 4. AC at 10 MHz: cap_a_ff, cap_a_off_ff; ron_ac_ohm = 1/Re(Y) at a, a check that the
+* operating point has the cell on ----
 ac lin 1 10meg 10meg
 let ycn = -i(vca)
 let yco = -i(vco)
@@ -153,13 +135,16 @@ save v(vddd) v(la) v(lb) v(lc) v(ral) v(rbl) v(ras) v(rbs)
 + @m.xta.xc.xtn.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xta.xc.xtp.msky130_fd_pr__pfet_g5v0d10v5[gds]
 + @m.xtb.xc.xtn.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xtb.xc.xtp.msky130_fd_pr__pfet_g5v0d10v5[gds]
 + @m.xtc.xc.xtn.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xtc.xc.xtp.msky130_fd_pr__pfet_g5v0d10v5[gds]
+* Ron(t) = 1/(gds NMOS + gds PMOS) read from the devices, without the gate-drive
+* displacement currents; gds leaves out ~0.2 ohm of diffusion on the large cell, so each
+* threshold is taken against the cell's own gds reading
 tran 5p 800n 0 50p
 let rta = 1/(@m.xta.xc.xtn.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xta.xc.xtp.msky130_fd_pr__pfet_g5v0d10v5[gds])
 let rtb = 1/(@m.xtb.xc.xtn.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xtb.xc.xtp.msky130_fd_pr__pfet_g5v0d10v5[gds])
 let rtc = 1/(@m.xtc.xc.xtn.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xtc.xc.xtp.msky130_fd_pr__pfet_g5v0d10v5[gds])
 meas tran vl find v(vddd) at=100n > /dev/null
 let vh = vl/2
-* static Ron, settled
+* static Ron, settled: ron_ohm, ron_small_ohm = (v(b) - v(a))/100 uA
 meas tran val find v(ral) at=790n > /dev/null
 meas tran vbl find v(rbl) at=790n > /dev/null
 meas tran vas find v(ras) at=790n > /dev/null
@@ -176,6 +161,9 @@ let rc2 = 2*rc_on
 let ra100 = 100*ra_on
 let rb100 = 100*rb_on
 let rc100 = 100*rc_on
+* ton: line 50% to Ron < 2x its settled on value; toff: line 50% to Ron > 100x it;
+* ton_ns, toff_ns, overlap_ns at E1 (zv_sw pair), overlap_min_ns, overlap_max_ns over
+* E1..E3, ton_sw0_ns at E3, toff_sw0_ns at E2
 * E1: A on (zv_sw), B off (zv_sw)
 meas tran e1a when v(la)=vh rise=1 > /dev/null
 meas tran e1b when v(lb)=vh fall=1 > /dev/null
@@ -212,8 +200,8 @@ end
 if ov3 > ovmax
   let ovmax = ov3
 end
-* idle currents: last 50 ns of each 200 ns window, each cell, worst magnitude; a .meas
-* that fails leaves the 1 A preset in place, so it cannot pass for a small current
+* idle currents idd_na, iddd_na: last 50 ns of each 200 ns window (each cell on and off),
+* worst magnitude; a failed .meas leaves the 1 A preset, so it cannot pass for small
 let idd = 0
 let iddd = 0
 foreach s vma vmb vmc
@@ -252,7 +240,9 @@ echo "toff_sw0_ns = $&toff0"
 echo "idd_na = $&idd_na"
 echo "iddd_na = $&iddd_na"
 
-* ---- 3: supplies ----
+* ---- 3: supplies: off_at_vddd0 (1: zv_sw off, zv_sw0 on after both ramps),
+* supply_order_ok (1: every order ends as commanded), hold_after_vddd_loss (1: last state
+* held with vddd at 0) ----
 save v(au1) v(bu1s) v(bu1z) v(au2) v(bu2s) v(bu2z)
 + v(au3) v(bu3s) v(bu3z) v(bu3t) v(bu3y) v(au4) v(bu4s) v(bu4z) v(bu4t) v(bu4y)
 + v(au5) v(bu5s) v(bu5z)

@@ -1,45 +1,34 @@
-* zv_cfol: class-AB output current follower of the OFC (the architecture, Blocks: cfol.spice).
-*
-* g  high-impedance input (the TIA's gain node)
-* w  output, drives the gain string, the interstage capacitor or the load
-* z  current output: I(z) = I(w) (4 x the quarter-size replicas of the output devices),
-*    returned to vdd in the VGA's voltage mode
-* ib the OFC's bias line (25 uA per W/L = 10/2)
-*
-* The output pair is reached from g through a follower and two diodes of its own type, as in
-* zv_ccii, so its quiescent current is a same-type ratio and
-* does not move with the NMOS-PMOS threshold difference over temperature. Bodies of the
-* signal devices on their own sources: with bodies at the rails the NMOS output device would
-* need 1.8 V of Vgs at w = 2.65 V and run out of supply at 4.5 V.
-* Signal devices at L = 0.5 (half the width of an L = 1 design at the same density): the
-* chain and gate nodes then sit far above the loop's crossover (L = 1 cost 16 deg of
-* stage-2 phase margin). Output range at 4.5 V slow-cold: about 1.8 to 3.0 V. The offset g - w lies inside the OFC
-* loop and does not reach the gain.
+* zv_cfol: class-AB output current follower of the OFC
+* g in (gain node); w out, 1.8 to 3.0 V at 4.5 V ss_cold; z out, I(z) = I(w); ib: 25 uA in
 
 .subckt zv_cfol g w z vdd vss ib
 
-* ---- local P reference ----
+* ---- own reference: 25 uA from zv_ccii into MNB, 10/2 (W on the sinks stays here) ----
+XMNB  ib   ib   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMNR  vbp  ib   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMPR  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=25 l=2 as=15 ad=7.5 ps=27.4 pd=1.2
 
 * ---- NMOS path: chain 50 uA, follower 50 uA (100 uA sink less the chain) ----
+* g reaches the pair through a follower and two own-type diodes: Iq is a same-type ratio.
+* L = 0.5 keeps the poles far above crossover (L = 1 cost 16 deg of stage-2 margin); the
+* g - w offset lies inside the loop. Bodies: na island (MNf, MNd1), the rest on w
 XMNSA na   ib   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 as=24 ad=12 ps=42.4 pd=1.2
 XMPSC nc   vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=50 l=2 as=22.5 ad=15 ps=28.6 pd=2.4
 XMNf  vdd  g    na   na   sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
 XMNd1 nb   nb   na   na   sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XMNd2 nc   nc   nb   nb   sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XMNd2 nc   nc   nb   w    sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
 * output NMOS, drain on vdd: 2.7 x the diodes' width; at L = 0.5 its larger Vds (less
 * threshold by DIBL) gives about 330 uA quiescent (620 uA at 5 x, seen at tt)
 XMNo  vdd  nc   w    w    sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 as=24 ad=12 ps=42.4 pd=1.2
 * replica, a quarter of MNo, into the z mirror diode MPZ1
 XMNo4 zn   nc   w    w    sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-* ---- PMOS path, mirror image ----
+* ---- PMOS path, mirror image; pa well under MPf, MPd1, the rest on w ----
 XMPSA pa   vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 as=40 ad=30 ps=38.13 pd=3.6
 XMNSC pc   ib   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMPf  vss  g    pa   pa   sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 as=15 ad=7.5 ps=27.4 pd=1.2
 XMPd1 pb   pb   pa   pa   sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 as=15 ad=7.5 ps=27.4 pd=1.2
-XMPd2 pc   pc   pb   pb   sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 as=15 ad=7.5 ps=27.4 pd=1.2
+XMPd2 pc   pc   pb   w    sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 as=15 ad=7.5 ps=27.4 pd=1.2
 XMPo  vss  pc   w    w    sky130_fd_pr__pfet_g5v0d10v5 w=65 l=0.5 as=29.25 ad=19.5 ps=36.1 pd=2.4
 XMPo4 zp   pc   w    w    sky130_fd_pr__pfet_g5v0d10v5 w=16.25 l=0.5 as=4.712 ad=4.712 ps=33.08 pd=33.08
 

@@ -1,25 +1,14 @@
-* zv_lad2: stage-2 gain ladder with Kelvin tap selection (the architecture, Blocks:
-* lad2.spice).
-*
-* w     stage-2 output (vout), top of the string
-* x     the OFC's X port, through one switch and sense resistor
-* vcm   common-mode pin
-* g0n   tap 0 (0 dB, X to W) select, active low: zv_sw0, on with vddd at 0 (DR5)
-* g1..g5  taps 1..5 (1 ... 5 dB), active high
-*
-* String: 48 identical res_high_po units (5.73 x 2.24 um, 200 ohm), Rt = 9.6 kohm; tap j at
-* n_j = 48, 43, 38, 34, 30, 27 units above vcm, G_j = 48/n_j: 0, 0.955, 2.018, 2.990, 4.082,
-* 4.998 dB, within 0.082 dB of j dB (the fewest units a tap can be counted in to 0.1 dB).
-* Rt = 9.6 kohm keeps the load on vout light beside the 10 kohm of the bench.
-* Sense resistance for Zf2(j) = Rt*(1 - 1/G_j) + G_j*(rx + Rs_j) ~ 5.5 kohm on every tap,
-* 10/20 switches (218 ohm at tt) plus
-*   j 0: 5182   j 1: 3713   j 2: 2453   j 3: 1594   j 4: 870   j 5: 413 ohm
-* Zf2 = 5.5 kohm, two thirds of stage 1's 8.3 kohm, puts stage 2's band 1.5 x stage 1's; at
-* 4.6 kohm its phase margin fell to 46 deg at ff_hot.
+* zv_lad2: stage-2 gain ladder with Kelvin tap selection
+* w: vout, string top; x: OFC2's X; vcm; g0n: tap 0 (0 dB, X to W), active low, zv_sw0
+* (on with vddd at 0); g1..g5: taps 1..5 (1 ... 5 dB), active high
 
 .subckt zv_lad2 w x vcm g0n g1 g2 g3 g4 g5 vdd vss vddd
 * estimated metal of the vcm connection (about 0.1 ohm)
 RMET  vcm  bot  0.1
+* 48 identical res_high_po units (5.73 x 2.24 um, 200 ohm), Rt = 9.6 kohm: a light load on
+* vout beside the bench's 10 kohm. Tap j at n_j = 48, 43, 38, 34, 30, 27 units, G_j =
+* 48/n_j: 0, 0.955, 2.018, 2.990, 4.082, 4.998 dB, within 0.082 dB of j dB (the fewest
+* units for 0.1 dB)
 * bot -> t5: 27 units, 5400 ohm
 XRU01 bot n1 vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 XRU02 n1 n2 vss sky130_fd_pr__res_high_po w=5.73 l=2.24
@@ -74,7 +63,10 @@ XRU45 n44 n45 vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 XRU46 n45 n46 vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 XRU47 n46 n47 vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 XRU48 n47 w vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-* ---- sense paths ----
+* ---- sense paths: 10/20 switch (218 ohm at tt) plus Rs_j, so that Zf2(j) = Rt*(1 - 1/G_j)
+* + G_j*(rx + Rs_j) is about 5.5 kohm on every tap: two thirds of stage 1's 8.3 kohm, stage
+* 2's band 1.5 x stage 1's (at 4.6 kohm its phase margin fell to 46 deg at ff_hot) ----
+* Rs_j, ohm: j 0: 5182  j 1: 3713  j 2: 2453  j 3: 1594  j 4: 870  j 5: 413
 XS0   w    s0   g0n  vdd vss vddd zv_sw0 wn=10  wp=20
 XRS0  s0   x    vss  sky130_fd_pr__res_high_po w=0.69 l=9.89
 XS1   t1   s1   g1   vdd vss vddd zv_sw  wn=10  wp=20

@@ -1,24 +1,19 @@
-* zv_vga: Zarvia IF VGA, 6 to 41 dB in 1 dB steps (the architecture, block diagram).
-*
-* vin   input (from the mixer through 200 ohm; referred to vcm)
-* vout  output W2 (2 pF || 10 kohm load in the benches)
-* vcm   common-mode pin (vdd/2 from the bench, 10 ohm with 100 nF)
-* g1_0n g1_1..g1_5  stage-1 tap lines (6, 12, ..., 36 dB); tap 0 active low
-* g2_0n g2_1..g2_5  stage-2 tap lines (0, 1, ..., 5 dB); tap 0 active low
-* fs    fast-settle line, high for 32 clocks after each stage-1 change and after reset
-* vdd   4.5 to 5.5 V; vss; vddd the 1.8 V logic supply of the tap lines
-*
-* Stage 1: OFC1 with ladder 1 (G = 2 ... 64, binary); stage 2: OFC2 with ladder 2
-* (G = 1 ... 1.778); Cc/Rb between them. z of both OFCs returns to vdd (voltage mode): no
-* replica current enters vcm (design-review finding DR3). Ladder 1 has its own vcm line.
+* zv_vga: Zarvia IF VGA, 6 to 41 dB in 1 dB steps, two OFC stages
+* vin: from the mixer via 200 ohm, referred to vcm; vout: W2; vcm: vdd/2; g1_*, g2_*: tap
+* lines, tap 0 active low; fs: fast-settle line; vdd 4.5 to 5.5 V; vddd: 1.8 V logic
 
 .subckt zv_vga vin vout vcm g1_0n g1_1 g1_2 g1_3 g1_4 g1_5 g2_0n g2_1 g2_2 g2_3 g2_4 g2_5
 + fs vdd vss vddd
 XBIAS ib1 ib2 vdd vss zv_bias
-XOFC1 vin x1 w1 vdd vdd vss ib1 zv_ofc
+* stage 1, 6 to 36 dB (G = 2 ... 64); z of both OFCs returns to vdd, so no replica
+* current enters vcm
+XOFC1 vin x1 w1 vdd vdd vss ib1 vcm vcm zv_ofc
+* ladder 1 returns on its own vcm line
 XLAD1 w1 x1 vcm g1_0n g1_1 g1_2 g1_3 g1_4 g1_5 vdd vss vddd zv_lad1
+* Cc/Rb; fs high for 32 clocks after each stage-1 change and after reset
 XCC   w1 y2 vcm fs vdd vss vddd zv_cc
-XOFC2 y2 x2 vout vdd vdd vss ib2 zv_ofc
+* stage 2, 0 to 5 dB (G = 1 ... 1.778)
+XOFC2 y2 x2 vout vdd vdd vss ib2 vcm vcm zv_ofc
 XLAD2 vout x2 vcm g2_0n g2_1 g2_2 g2_3 g2_4 g2_5 vdd vss vddd zv_lad2
 * wire-load estimates between the blocks (about 200 um each)
 CW1   w1  vss 40f

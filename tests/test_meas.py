@@ -62,6 +62,30 @@ def test_bandwidth_single_pole(fc):
     assert m.bandwidth(f, mag, 1e6) == pytest.approx(fc, rel=0.02)
 
 
+def test_ripple_single_pole_droop():
+    f = sweep()
+    mag = 20 * np.log10(np.abs(lowpass(f, 40e6, 100.0)))
+    # |H(20 MHz)/H(1 MHz)| on a 40 MHz pole: 10 log(1.25) - 10 log(1 + 1/1600) = 0.966 dB
+    assert m.ripple_db(f, mag, 1e6, 1e6, 20e6) == pytest.approx(0.966, abs=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ripple_sees_peak_and_dip_alike(sign):
+    f = sweep()
+    mag = 40 + sign * 1.5 * np.exp(-((np.log10(f) - 7.0) / 0.05) ** 2)   # +-1.5 dB at 10 MHz
+    assert m.ripple_db(f, mag, 1e6, 1e6, 20e6) == pytest.approx(1.5, abs=0.05)
+    # outside the band it is not counted
+    assert m.ripple_db(f, mag, 1e6, 1e6, 5e6) < 0.01
+
+
+def test_ripple_band_outside_sweep_fails():
+    f = sweep()
+    with pytest.raises(m.MeasureError):
+        m.ripple_db(f, np.zeros_like(f), 1e6, 1e6, 1e12)
+    with pytest.raises(m.MeasureError):
+        m.ripple_db(f[::-1], np.zeros_like(f), 1e6, 1e6, 20e6)
+
+
 def test_bandwidth_is_referred_to_the_reference_not_the_peak():
     f = sweep()
     # two-pole response with peaking: -3 dB below the 1 MHz value, past the peak

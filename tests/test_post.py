@@ -94,17 +94,32 @@ def test_power_post_missing_code_fails(tmp_path):
 
 # ---- bandwidth ------------------------------------------------------------------------------------
 
-def test_bw_post(tmp_path):
+def bw_files(d, fc35, fc0):
     f = np.logspace(3, 9, 241)
-    for code, gain, fc in ((35, 112.0, 20e6), (0, 2.0, 50e6)):
+    for code, gain, fc in ((35, 112.0, fc35), (0, 2.0, fc0)):
         h = gain * (1j * f / 50e3) / (1 + 1j * f / 50e3) / (1 + 1j * f / fc)
-        write(tmp_path / f"bw_c{code}.txt",
+        write(os.path.join(d, f"bw_c{code}.txt"),
               [(fi, 20 * math.log10(abs(hi)), fi, math.degrees(np.angle(hi))) for fi, hi in zip(f, h)])
+
+
+def test_bw_post(tmp_path):
+    bw_files(str(tmp_path), 20e6, 50e6)
     v = figures(p.post_bw, tmp_path)
     assert v["bw41_mhz"] == pytest.approx(20.0, rel=0.03)
     assert v["bw6_mhz"] == pytest.approx(50.0, rel=0.03)
     assert v["ratio"] == pytest.approx(0.4, rel=0.05)
     assert v["fhp_khz"] == pytest.approx(50.0, rel=0.03)
+    # single poles: 20 MHz is -3.0 dB on a 20 MHz pole, -0.64 dB on a 50 MHz one
+    assert v["ripple35_db"] == pytest.approx(3.0, abs=0.05)
+    assert v["ripple0_db"] == pytest.approx(0.64, abs=0.03)
+    assert v["ripple_db"] == pytest.approx(3.0, abs=0.05)
+
+
+@pytest.mark.parametrize("fcs", [(20e6, 50e6), (50e6, 20e6)])
+def test_bw_post_ripple_takes_the_worse_code(tmp_path, fcs):
+    bw_files(str(tmp_path), *fcs)
+    v = figures(p.post_bw, tmp_path)
+    assert v["ripple_db"] == pytest.approx(3.0, abs=0.05)
 
 
 # ---- loop ------------------------------------------------------------------------------------------
@@ -141,17 +156,62 @@ def test_loop_post_missing_code_fails(tmp_path):
         p.post_loop(str(tmp_path))
 
 
+@pytest.mark.parametrize("worst", [0, 1])
+def test_ofc_post_takes_the_lesser_margin(tmp_path, worst):
+    f = np.logspace(4, 9.5, 111)
+    for k, (stage, code) in enumerate(p.OFC_NETWORKS):
+        p2 = 40e6 if k == worst else 200e6
+        t = 300.0 / ((1 + 1j * f / 1e5) * (1 + 1j * f / p2))
+        r = 0.3
+        for kind, x in (("tv", t * (1 + r) + r), ("ti", t * (1 + 1 / r) + 1 / r)):
+            write(tmp_path / f"loop_s{stage}_{kind}_c{code}", [(fi, v.real, fi, v.imag) for fi, v in zip(f, x)])
+    v = figures(p.post_ofc, tmp_path)
+    names = [f"pm{s}_c{c}_deg" for s, c in p.OFC_NETWORKS]
+    assert v["pm_deg"] == pytest.approx(v[names[worst]])
+    assert v[names[worst]] < v[names[1 - worst]] - 10
+    # crossover near 27 MHz on a 40 MHz second pole: PM = 90 - atan(27/40) = 56 deg
+    assert 50 < v["pm_deg"] < 62
+
+
+def test_ofc_post_missing_network_fails(tmp_path):
+    with pytest.raises(m.MeasureError):
+        p.post_ofc(str(tmp_path))
+
+
 # ---- THD ---------------------------------------------------------------------------------------------
 
-def test_thd_post(tmp_path):
+def thd_files(d, vos_h2):
     t = np.arange(0, 12e-6, 1e-9)
     vo = 0.4 * np.sin(2 * math.pi * 1e6 * t) + 0.004 * np.sin(4 * math.pi * 1e6 * t)
     w1 = 0.2 * np.sin(2 * math.pi * 1e6 * t) + 0.0002 * np.sin(6 * math.pi * 1e6 * t)
-    write(tmp_path / "thd_out.txt", list(zip(t, vo, t, w1)))
+    write(os.path.join(d, "thd_out.txt"), list(zip(t, vo, t, w1)))
+    for case, h2 in zip(p.THD_VOS_CASES, vos_h2):
+        v = 0.4 * np.sin(2 * math.pi * 1e6 * t) + h2 * np.sin(4 * math.pi * 1e6 * t)
+        write(os.path.join(d, f"thd_vos_{case}"), list(zip(t, v)))
+
+
+def test_thd_post(tmp_path):
+    thd_files(str(tmp_path), (0.0004, 0.04, 0.0004, 0.004))
     v = figures(p.post_thd, tmp_path)
     assert v["thd_db"] == pytest.approx(-40.0, abs=0.05)
     assert v["thd_w1_db"] == pytest.approx(-60.0, abs=0.05)
     assert v["vout_pp_v"] == pytest.approx(0.8, rel=1e-3)
+    assert v["thd_c30p_db"] == pytest.approx(-60.0, abs=0.05)
+    assert v["thd_c30m_db"] == pytest.approx(-20.0, abs=0.05)
+    assert v["thd_c35m_db"] == pytest.approx(-40.0, abs=0.05)
+
+
+@pytest.mark.parametrize("h2", [(0.04, 0.0004, 0.0004, 0.0004), (0.0004, 0.0004, 0.0004, 0.04)])
+def test_thd_post_vos_takes_the_worst_case(tmp_path, h2):
+    thd_files(str(tmp_path), h2)
+    assert figures(p.post_thd, tmp_path)["thd_vos_db"] == pytest.approx(-20.0, abs=0.05)
+
+
+def test_thd_post_missing_vos_case_fails(tmp_path):
+    thd_files(str(tmp_path), (0.0004,) * 4)
+    os.remove(tmp_path / "thd_vos_c35m")
+    with pytest.raises(m.MeasureError):
+        p.post_thd(str(tmp_path))
 
 
 # ---- function ----------------------------------------------------------------------------------------

@@ -1,7 +1,6 @@
-* Zarvia bench harness: static tap lines for a code (0..35 = 6..41 dB) held as the voltage
-* of node code (source VCODE, set with `alter vcode dc = N`; its start value is .param
-* code), decoded as the gain logic does (c1 = code/6, c2 = code%6; tap 0 active low), each
-* line driven at vddd levels through 1 kohm. fs is held low (only the logic closes it).
+* Zarvia bench harness: static tap lines for a code (0..35 = 6..41 dB)
+* code: node voltage set by `alter vcode dc = N` (start: .param code), decoded as the logic
+* does: c1 = code/6, c2 = code%6, tap 0 active low
 VCODE code 0 {code}
 BG10 s10 0 V = floor(v(code)/6) == 0 ? 0 : v(vddd)
 BG11 s11 0 V = floor(v(code)/6) == 1 ? v(vddd) : 0
@@ -15,7 +14,9 @@ BG22 s22 0 V = v(code) - 6*floor(v(code)/6) == 2 ? v(vddd) : 0
 BG23 s23 0 V = v(code) - 6*floor(v(code)/6) == 3 ? v(vddd) : 0
 BG24 s24 0 V = v(code) - 6*floor(v(code)/6) == 4 ? v(vddd) : 0
 BG25 s25 0 V = v(code) - 6*floor(v(code)/6) == 5 ? v(vddd) : 0
+* fs held low (only the logic closes it)
 VFS  sfs 0 0
+* each line at vddd levels through 1 kohm
 RG10 s10 g1_0n 1k
 RG11 s11 g1_1  1k
 RG12 s12 g1_2  1k

@@ -94,6 +94,18 @@ def bandwidth(freq, mag_db, f_ref):
     return _crossing(freq, mag_db, ref - 3.0, start, +1)
 
 
+def ripple_db(freq, mag_db, f_ref, f_lo, f_hi):
+    """Largest |gain(f) - gain(f_ref)| over the sweep's points from f_lo to f_hi."""
+    freq, mag_db = _check_sweep(freq, mag_db)
+    if not (freq[0] <= f_ref <= freq[-1] and freq[0] <= f_lo < f_hi <= freq[-1]):
+        raise MeasureError("reference or band outside the sweep")
+    ref = float(np.interp(math.log10(f_ref), np.log10(freq), mag_db))
+    sel = (freq >= f_lo) & (freq <= f_hi)
+    if np.count_nonzero(sel) < 2:
+        raise MeasureError("fewer than two points in the band")
+    return float(np.max(np.abs(mag_db[sel] - ref)))
+
+
 def lower_corner(freq, mag_db, f_ref):
     """Lower -3 dB frequency: where the gain first falls 3 dB below its value at f_ref,
     searching downward from f_ref."""

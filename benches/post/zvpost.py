@@ -73,6 +73,23 @@ def post_loop(d):
         out(f"fc{stage}_max_mhz", max(v[1] for v in margins.values()) / 1e6)
 
 
+OFC_NETWORKS = ((1, 30), (2, 34))       # (stage, code) closed by benches/ofc.sp
+
+
+def post_ofc(d):
+    margins = []
+    for stage, code in OFC_NETWORKS:
+        f, tv = _complex(d, f"loop_s{stage}_tv_c{code}")
+        f2, ti = _complex(d, f"loop_s{stage}_ti_c{code}")
+        if f.shape != f2.shape or np.any(f != f2):
+            raise m.MeasureError(f"stage {stage} code {code}: the two sweeps differ")
+        pm, fc = m.phase_margin(f, m.middlebrook(tv, ti))
+        out(f"pm{stage}_c{code}_deg", pm)
+        out(f"fc{stage}_c{code}_mhz", fc / 1e6)
+        margins.append(pm)
+    out("pm_deg", min(margins))
+
+
 def _sweep(d, name):
     tab = m.read_table(os.path.join(d, name), 4)
     return tab[:, 0], tab[:, 1]
@@ -89,6 +106,11 @@ def post_bw(d):
     out("ratio", bw41 / bw6)
     out("fhp_khz", fhp / 1e3)
     out("peak41_db", float(np.max(g35) - np.interp(6.0, np.log10(f35), g35)))
+    r35 = m.ripple_db(f35, g35, F_TONE, F_TONE, 20e6)
+    r0 = m.ripple_db(f0, g0, F_TONE, F_TONE, 20e6)
+    out("ripple35_db", r35)
+    out("ripple0_db", r0)
+    out("ripple_db", max(r35, r0))
 
 
 def post_thd(d):
@@ -97,6 +119,17 @@ def post_thd(d):
     out("thd_db", m.thd_db(t, vo, F_TONE, 4e-6, 12e-6))
     out("vout_pp_v", 2 * m.tone_amplitude(t, vo, F_TONE, 4e-6, 12e-6))
     out("thd_w1_db", m.thd_db(t, w1, F_TONE, 4e-6, 12e-6))
+    worst = None
+    for case in THD_VOS_CASES:
+        tab = m.read_table(os.path.join(d, f"thd_vos_{case}"), 2)
+        thd = m.thd_db(tab[:, 0], tab[:, 1], F_TONE, 4e-6, 12e-6)
+        out(f"thd_{case}_db", thd)
+        worst = thd if worst is None else max(worst, thd)
+    out("thd_vos_db", worst)
+
+
+# codes 30 and 35 with the stage-1 input offset at +3 sigma and -3 sigma (benches/thd.sp)
+THD_VOS_CASES = ("c30p", "c30m", "c35p", "c35m")
 
 
 def post_offset(d):
@@ -211,7 +244,7 @@ def post_startup(d):
     out("w2_end_v", max(w[1] for w in w_end))
 
 
-POSTS = {"startup": post_startup, "function": post_function, "ccii": post_ccii, "gain": post_gain, "loop": post_loop, "bw": post_bw, "thd": post_thd,
+POSTS = {"ofc": post_ofc, "startup": post_startup, "function": post_function, "ccii": post_ccii, "gain": post_gain, "loop": post_loop, "bw": post_bw, "thd": post_thd,
          "offset": post_offset, "power": post_power}
 
 

@@ -1,0 +1,76 @@
+* OFC cell bench: the drawn OFC closed on its least stable networks, phase margin
+.param code=35 vin_ac=0 vin_amp=0 fin=1meg rcm=10
+* Middlebrook's double injection at each OFC's w pin, as in the loop bench
+.param vi1=0 ii1=0 vi2=0 ii2=0
+VDD   vdd   0     {vdd}
+VDDD  vddd  0     {vddd}
+VCMS  vcms  0     {vdd/2}
+RCM   vcms  vcm   {rcm}
+CCM   vcm   0     100n
+VSRC  src   vcm   dc 0
+RSRC  src   vin   200
+RL    vout  vcm   10k
+CL    vout  vcm   2p
+.include benches/inc/lines.inc
+.include ip/bias.spice
+.include ip/sw.spice
+.include ip/ofc.spice
+.include ip/lad1.spice
+.include ip/lad2.spice
+.include ip/cc.spice
+* ---- the IP from its blocks with zv_bias, with the injection points ----
+XBIAS ib1 ib2 vdd 0 zv_bias
+XOFC1 vin x1 w1o vdd vdd 0 ib1 vcm vcm zv_ofc
+VI1   w1 w1o dc 0 ac {vi1}
+II1   0 w1 dc 0 ac {ii1}
+XLAD1 w1 x1 vcm g1_0n g1_1 g1_2 g1_3 g1_4 g1_5 vdd 0 vddd zv_lad1
+XCC   w1 y2 vcm fs vdd 0 vddd zv_cc
+XOFC2 y2 x2 w2o vdd vdd 0 ib2 vcm vcm zv_ofc
+VI2   vout w2o dc 0 ac {vi2}
+II2   0 vout dc 0 ac {ii2}
+XLAD2 vout x2 vcm g2_0n g2_1 g2_2 g2_3 g2_4 g2_5 vdd 0 vddd zv_lad2
+CW1   w1  0 40f
+CWY2  y2  0 40f
+.control
+set num_threads=1
+shell rm -f loop_s1_t* loop_s2_t*
+* stage 1 on ladder 1's 36 dB tap (code 30, least margin in the loop bench at every corner)
+* with its real load (ladder, Cc into stage 2); stage 2 on ladder 2's 4 dB tap (code 34);
+* benches/post/zvpost.py ofc prints pm_deg, the lesser
+foreach c 30 34
+  alter vcode dc = $c
+  * stage 1
+  alter vi1 acmag = 1
+  ac dec 20 10k 3g
+  let tv = -v(w1o)/v(w1)
+  let tvr = real(tv)
+  let tvi = imag(tv)
+  wrdata loop_s1_tv_c$c tvr tvi
+  alter vi1 acmag = 0
+  alter ii1 acmag = 1
+  ac dec 20 10k 3g
+  let iin = i(vi1)
+  let ti = iin/(1 - iin)
+  let tir = real(ti)
+  let tii = imag(ti)
+  wrdata loop_s1_ti_c$c tir tii
+  alter ii1 acmag = 0
+  * stage 2
+  alter vi2 acmag = 1
+  ac dec 20 10k 3g
+  let tv = -v(w2o)/v(vout)
+  let tvr = real(tv)
+  let tvi = imag(tv)
+  wrdata loop_s2_tv_c$c tvr tvi
+  alter vi2 acmag = 0
+  alter ii2 acmag = 1
+  ac dec 20 10k 3g
+  let iin = i(vi2)
+  let ti = iin/(1 - iin)
+  let tir = real(ti)
+  let tii = imag(ti)
+  wrdata loop_s2_ti_c$c tir tii
+  alter ii2 acmag = 0
+end
+.endc
+.end

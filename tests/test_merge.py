@@ -1,0 +1,68 @@
+"""Known-answer tests of layout/merge_fingers.py on a small netlist (tests/cases/fingers.spice)."""
+
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+import merge_fingers as mf  # noqa: E402
+
+CASE = os.path.join(ROOT, "tests", "cases", "fingers.spice")
+
+
+def devices(lines):
+    out = {}
+    for ln in lines:
+        w = ln.split()
+        if w and w[0].startswith("XM"):
+            p = dict(x.split("=") for x in w[6:])
+            out[(w[2], float(p["w"]))] = (w[1], w[3], w[5], {k: float(v) for k, v in p.items()})
+    return out
+
+
+def test_merge_counts_and_sums():
+    lines = mf.merge(open(CASE).readlines())
+    dev = devices(lines)
+    assert len(dev) == 3                                  # X1..X4 merged; X5, X6 apart
+    d, s, model, p = dev[("g", 10.0)]
+    assert p["m"] == 4 and p["l"] == 1
+    # in a -> b orientation the drain areas are 1, 1, 1, 3 and the source areas 2, 2, 2, 2
+    if d == "a":
+        assert p["ad"] == pytest.approx(1.5) and p["as"] == pytest.approx(2.0)
+    else:
+        assert p["as"] == pytest.approx(1.5) and p["ad"] == pytest.approx(2.0)
+    assert dev[("g", 5.0)][3]["m"] == 1
+    assert dev[("g2", 10.0)][2] == "sky130_fd_pr__pfet_g5v0d10v5"
+
+
+def test_other_lines_pass_through_in_place():
+    lines = mf.merge(open(CASE).readlines())
+    assert lines[-1] == ".ends t"
+    assert "X7 a b vss sky130_fd_pr__res_high_po_0p35 l=53.8" in lines
+    assert "C0 a vss 1.5f" in lines
+    assert lines.index(".subckt t a b g g2 vss") < min(i for i, ln in enumerate(lines) if ln.startswith("XM"))
+
+
+def test_spice_suffixes():
+    assert mf.number("1.48102k") == pytest.approx(1481.02)
+    assert mf.number("3meg") == pytest.approx(3e6)
+    assert mf.number("2m") == pytest.approx(2e-3)
+
+
+@pytest.mark.parametrize("bad", [
+    "X1 a g b vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=3 as=2 ps=4 w=ten l=1",
+    "X1 a g b vss sky130_fd_pr__nfet_g5v0d10v5 pd=3 as=2 ps=4 w=10 l=1",
+    "X1 a g b vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=3 as=2 ps=4 w=10 l=1 m=2",
+])
+def test_garbled_device_fails(bad):
+    with pytest.raises(mf.MergeError):
+        mf.merge([".subckt t a b g vss", bad, ".ends t"])
+
+
+def test_main_fails_on_missing_or_empty_input(tmp_path):
+    assert mf.main(["merge_fingers.py", str(tmp_path / "none.spice"), str(tmp_path / "o")]) == 1
+    (tmp_path / "empty.spice").write_text("* nothing\n")
+    assert mf.main(["merge_fingers.py", str(tmp_path / "empty.spice"), str(tmp_path / "o")]) == 1
+    assert mf.main(["merge_fingers.py", CASE, str(tmp_path / "o.spice")]) == 0

@@ -1,9 +1,12 @@
 # Design failures
 
-Each failure met while designing, with its cause and its fix (or why it is still open). All
-figures are from the schematic. Each names where it came from:
+Each failure met while designing, with its cause and its fix (or why it is still open). Items
+1 to 20 are from the schematic; items 21 on say whether a figure is from the schematic or the
+extracted cell. Each names where it came from:
 - a project bench (its deck in benches/), run with `signoff sim` or `signoff run` at the named
   corner, sometimes on an earlier state of the blocks;
+- a variant: the project's files copied outside the repository with one named change, run
+  with `signoff sim` (marked "variant"; rerun by making that change);
 - or a scratch deck, which was a throw-away ngspice deck not kept in the project. These are
   marked "scratch", and their figures cannot be rerun from the repository.
 
@@ -58,12 +61,9 @@ figures are from the schematic. Each names where it came from:
      puts a zero at G/(2 pi C_X Zf) in the closed-loop gain. On the low-gain taps the sense
      resistance is large (Rs about 3.7 kohm at G = 2, 5.2 kohm at G = 1), so the zero falls
      near the pole and the 6 dB gain holds well past the loop's crossover.
-   - The X port's inductive rise: |Zx| goes from 98 ohm at 1 MHz to 253 ohm at 100 MHz at tt
-     (ccii bench's rx figures; the slope in between from a scratch deck),
-     because the x devices' gates are driven through the diode chain. Times 64 in stage 1's
-     feedback impedance, this bends the 41 dB response (bw bench data, tt): a dip of about
-     2.4 dB near 22 MHz,
-     then a peak near 55 MHz where the inductance resonates with Cp.
+   - A dip of about 2.4 dB near 22 MHz at 41 dB (bw bench data, tt). It was first put down to
+     the X port's inductive rise times 64; that was wrong (item 21): it was a loop through the
+     OFC's shared bias line.
 
    Attempt 1: junction geometry of multi-finger devices instead of single-finger perimeters,
    and a 36 dB switch of 200/440 um. Ratio 0.26 (bw 18.8 / 71.7 MHz). A 40/80 um switch gave
@@ -86,9 +86,9 @@ figures are from the schematic. Each names where it came from:
    - offset sigma 1.89 mV;
    - power 31.7 mW at tt (from 27.7 mW).
 
-   Still open:
-   - **Margin:** the ratio at ff_cold is 0.546, about 9% over the limit.
-   - **The dip** is still about 2.1 dB.
+   Then still open (both closed by items 21 to 25):
+   - **Margin:** the ratio at ff_cold was 0.546, about 9% over the limit.
+   - **The dip** was still about 2.1 dB.
    - **Power** is over the plan's 25 mW budget. The row's limit is 35 mW.
 
 ## Benches
@@ -132,3 +132,59 @@ figures are from the schematic. Each names where it came from:
     deck ("This VVP simulation has already run"). The second run then had no logic, and an
     ngspice error voids a run. Fix: one transient, whose first 11 us carry no tone (for W2's
     settling) and the rest the tone (for the gains).
+
+## Repairs before drawing, and the drawn cell
+
+21. **The 41 dB response dipped 2.1 dB near 20 MHz, and 20 fF of wire from W1 to ib1 cut bw41 to
+    10.6 MHz.** Cause: W1 reached the OFC's shared bias line through zv_cfol's sinks, and
+    zv_ccii's x - y follows that line; stage 1 multiplies it by 64. X's inductance was not the
+    cause. Fix: zv_tia and zv_cfol each take their own 25 uA (cascoded copies from zv_ccii) into
+    their own diode, and zv_ccii's mirror gates sit behind a 200 kohm, 2.5 pF filter. The dip
+    is gone (bw bench, tt: 0.24 dB at code 35 from 1 to 20 MHz, schematic); with 20 fF added
+    the stress copy gives 47.7 MHz at tt and 31.0 MHz at ss_hot (`make stress`, schematic with
+    estimates).
+22. **With the dip gone, stage 1 peaked 2.85 dB at 50 MHz at 41 dB; phase margin 51 deg at
+    code 30** (bw and loop benches, tt, schematic). Cause: the bias-line loop had been lowering
+    the loop gain near crossover and hid the low margin. Fix: Cp from 0.35 to 0.61 pF (17.5 um
+    MIM): 63.5 and 65.1 deg at tt; 0.5 pF gave 59.6 and 60.7 deg (variants, loop bench, tt).
+23. **Wells of the x devices on X: bw_ratio 0.28 at tt, 0.27 at ss_cold, 0.28 at ff_cold**
+    (variant with the bodies on x and the well estimates on x, bw bench, schematic). Cause:
+    the wells' current is sensed as loop error current and lifts the low taps. Fix: the x,
+    d2 and bootstrap devices' island and n-well on xr, driven by a tenth-size replica of the x
+    pair: 1.49, 1.49 and 1.35 in the same variants with the replica (before item 25).
+24. **zv_ccii's THD at 0.45 Vpp fell to -51 dB** (ccii bench, tt) once the x - y correction
+    port was added. Cause: the port's NMOS pair sinking from pc had no drain voltage (pc sits
+    near 1 V, the pair's source near 1.4 V). Fix: a PMOS pair sourcing into pc (same sign):
+    -91 dB.
+25. **The 6 dB band fell to 31 MHz (ripple 1.49 dB at code 0, tt) once X's well capacitance
+    left X.** Cause: the low taps' sense resistors had been sized while that capacitance's
+    zero lifted the low codes. Fix: taps 0 to 3 of ladder 1 with shorter resistors: 50.6 MHz,
+    ripple 0.50 dB at tt (bw bench, schematic).
+26. **The correction port's 10 uA pairs reached only about +-4.7 mV at ss_cold, and their
+    uncascoded tails moved W1 by up to 31 mV at the fast corners** (the review of the
+    correction, scratch decks). Fix: 20 uA tails, cascoded.
+27. **Power rose to 34.4 mW at tt** (power bench, schematic) with the replica at a fifth of the
+    x pair, the bias copies and the correction pairs. Fix: replica at a tenth (0.7 deg of
+    margin lost). Open: 34.1 mW stays close to the 35 mW row and far over the 25 mW plan.
+28. **Flatness to 20 MHz: 1.0 dB at ss_cold and 1.3 dB at ss_hot against 0.5 dB** (bw bench,
+    every corner). Cause: at the slow corners the band itself (31 to 34 MHz at 41 dB) rolls off
+    before 20 MHz; a smaller Cp widens it but costs the phase margin of item 22. Open, listed in
+    signoff/pending.
+29. **thd bench: the offset cases gave no value.** Causes: ngspice's `reset` clears vectors, so
+    the loop counter vanished, and `alterparam` does not take a `$&` value. Fix: a `foreach`
+    over literal cases, the code as a shell variable set after `reset`.
+
+## Layout (the OFC cell, Magic)
+
+30. **hvntm.2 and mcon/met1 spacing where generator cells abutted on shared guard rings.**
+    Fix: 0.5 um between guard rings.
+31. **LU.3: p-diffusion over 15 um from an n-tap with 50 um PMOS fingers.** Fix: fingers of
+    25.6 um or less, in two rows.
+32. **capm.8 and capm.11 at the MIM capacitors:** vias under the bottom plate, and a top-plate
+    pad too close. Fix: bottom-plate vias beside the plate; the top-plate pad moved out.
+33. **Device cells overwritten between scripts:** Magic's generated names repeat from run to run.
+    Fix: each script renames its device cells after its own cell.
+34. **LVS: small NMOS tied to vss only through the p-well.** Fix: a metal-1 strap from their
+    guard rings to the rail.
+35. **g shorted to vss in zv_cfol** by a pad joining two vias across a rail connection. Fix:
+    join vias only on one bus.
