@@ -1,5 +1,5 @@
 # Zarvia IF VGA: build, benches and tests.
-#   make                 build the gain logic, run every bench at tt, print the results
+#   make                 build the gain logic and the cell, run every bench at tt
 #   make test            the project's tests, then the sign-off check whole (signoff run)
 #   make sim BENCH=gain [CORNER=tt]   one bench at one corner while working
 #   make rtl             compile rtl/gain_ctrl.sv for ngspice's d_cosim (build/rtl)

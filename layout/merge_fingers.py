@@ -1,10 +1,11 @@
-"""Merges the parallel fingers of Magic's extracted netlist into one instance with m per set.
+"""Merges the parallel fingers of Magic's extracted netlist into one device per set.
 
 Usage: merge_fingers.py IN.spice OUT.spice
 Magic gives each finger of a drawn MOS its own instance; ngspice then evaluates hundreds of
-devices. Fingers with the same model, gate, body, drain/source pair (either way round), W and
-L become one instance with m = their count and their mean junction areas and perimeters, so
-each still uses the model bin of its finger. Every other line (resistors, MIM capacitors,
+devices. Fingers with the same model, gate, body, drain/source pair (either way round) and L
+become one device whose W, junction areas and perimeters are their sums: the device the
+schematic has, with one mismatch draw for its whole area (a copy made with m would share one
+draw of a single finger's size). Every other line (resistors, MIM capacitors,
 parasitic capacitors, .subckt/.ends, comments) passes through unchanged. A line that cannot
 be read ends it with exit status 1.
 """
@@ -66,7 +67,7 @@ def merge(lines):
             if flip:                                   # one orientation a set
                 d, s = s, d
                 p["ad"], p["as"], p["pd"], p["ps"] = p["as"], p["ad"], p["ps"], p["pd"]
-            key = (model, g, b, d, s, p["w"], p["l"])
+            key = (model, g, b, d, s, p["l"])
             if key not in groups:
                 groups[key] = []
                 order.append(key)
@@ -81,11 +82,11 @@ def merge(lines):
             out.append(line)
     merged = []
     for i, key in enumerate(order):
-        model, g, b, d, s, w, l = key
+        model, g, b, d, s, l = key
         ps = groups[key]
-        n = len(ps)
-        geom = " ".join(f"{k}={sum(p[k] for p in ps) / n:.6g}" for k in GEOM)
-        merged.append(f"XM{i} {d} {g} {s} {b} {model} w={w:.6g} l={l:.6g} {geom} m={n}")
+        w = sum(p["w"] for p in ps)
+        geom = " ".join(f"{k}={sum(p[k] for p in ps):.6g}" for k in GEOM)
+        merged.append(f"XM{i} {d} {g} {s} {b} {model} w={w:.6g} l={l:.6g} {geom}")
     if where is None:
         where = len(out)
     return out[:where] + merged + out[where:]

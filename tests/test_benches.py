@@ -1,5 +1,5 @@
-"""The loop bench builds the IP from its blocks to reach the injection points: hold its
-netlist equal to zv_vga's (ip/vga.spice), so that the phase margins it prints are the IP's."""
+"""The loop and ofc benches build the IP from its blocks to reach the injection points: hold
+their netlists equal to zv_vga's (ip/vga.spice), so that the margins they print are the IP's."""
 
 import os
 import re
@@ -46,3 +46,11 @@ def test_loop_bench_is_the_ip():
     # the only other elements there are the four injection sources
     others = {ln.split()[0].lower() for ln in bench_lines if ln.split()[0][0] in "vViI"}
     assert others == {"vi1", "ii1", "vi2", "ii2"}
+
+
+def test_ofc_bench_is_the_ip():
+    vga = open(os.path.join(ROOT, "ip", "vga.spice")).read()
+    deck = open(os.path.join(ROOT, "benches", "ofc.sp")).read()
+    ip = elements(body(vga, r"^\.subckt\s+zv_vga", r"^\.ends"), {"vss": "0"})
+    bench_lines = body(deck, r"^\* ---- the IP from its blocks", r"^\.control")
+    assert elements(bench_lines, {"w1o": "w1", "w2o": "vout"}) == ip

@@ -18,23 +18,33 @@ def devices(lines):
         w = ln.split()
         if w and w[0].startswith("XM"):
             p = dict(x.split("=") for x in w[6:])
-            out[(w[2], float(p["w"]))] = (w[1], w[3], w[5], {k: float(v) for k, v in p.items()})
+            out[(w[2], w[4])] = (w[1], w[3], w[5], {k: float(v) for k, v in p.items()})
     return out
 
 
-def test_merge_counts_and_sums():
+def test_merge_sums_widths_and_geometry():
     lines = mf.merge(open(CASE).readlines())
     dev = devices(lines)
-    assert len(dev) == 3                                  # X1..X4 merged; X5, X6 apart
-    d, s, model, p = dev[("g", 10.0)]
-    assert p["m"] == 4 and p["l"] == 1
-    # in a -> b orientation the drain areas are 1, 1, 1, 3 and the source areas 2, 2, 2, 2
+    assert len(dev) == 2                                  # X1..X5 merged; X6 (other gate) apart
+    d, s, model, p = dev[("g", "vss")]
+    assert p["w"] == pytest.approx(45.0) and p["l"] == 1 and "m" not in p
+    # in a -> b orientation the drain areas are 1, 1, 1, 3, 1 and the source areas all 2
     if d == "a":
-        assert p["ad"] == pytest.approx(1.5) and p["as"] == pytest.approx(2.0)
+        assert p["ad"] == pytest.approx(7.0) and p["as"] == pytest.approx(10.0)
     else:
-        assert p["as"] == pytest.approx(1.5) and p["ad"] == pytest.approx(2.0)
-    assert dev[("g", 5.0)][3]["m"] == 1
-    assert dev[("g2", 10.0)][2] == "sky130_fd_pr__pfet_g5v0d10v5"
+        assert p["as"] == pytest.approx(7.0) and p["ad"] == pytest.approx(10.0)
+    assert p["pd"] + p["ps"] == pytest.approx(35.0)
+    assert dev[("g2", "vss")][2] == "sky130_fd_pr__pfet_g5v0d10v5"
+    assert dev[("g2", "vss")][3]["w"] == pytest.approx(10.0)
+
+
+def test_other_length_stays_apart():
+    extra = "X9 a g b vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=3 as=2 ps=4 w=10 l=2"
+    lines = open(CASE).read().splitlines()
+    lines.insert(lines.index(".ends t"), extra)
+    merged = mf.merge(lines)
+    assert sum(ln.startswith("XM") for ln in merged) == 3
+    assert any(ln.startswith("XM") and " l=2 " in ln + " " and "w=10 " in ln for ln in merged)
 
 
 def test_other_lines_pass_through_in_place():

@@ -1,5 +1,5 @@
-* four fingers of one device (two drawn the other way round), one of another width,
-* one of another gate, a resistor and a parasitic capacitor
+* five fingers of one device (two drawn the other way round, one narrower),
+* a device of another gate, a resistor and a parasitic capacitor
 .subckt t a b g g2 vss
 X1 a g b vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=3 as=2 ps=4 w=10 l=1
 X2 b g a vss sky130_fd_pr__nfet_g5v0d10v5 ad=2 pd=4 as=1 ps=3 w=10 l=1

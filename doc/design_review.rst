@@ -1,0 +1,186 @@
+Design review table
+===================
+
+The findings of the design reviews of Zarvia (the review of the plan, DR1 to DR8; of the
+first circuit, DR9 to DR11; of the repair and layout plan, DR12 to DR16; of the x - y
+correction, DR17 to DR23), each with its failing case, its severity, the fix or the reason
+for none, the test or run that covers it, and its last result. A miss stays listed as a miss.
+
+Runs named below:
+
+- **CI run**: ``signoff run signoff/vga.toml`` and ``signoff run signoff/ofc.toml``, the
+  README's test command, on 2026-12-24 on the design as committed. The OFC cell is its
+  extracted layout in both stages (Magic's C-only extraction, parallel fingers merged by
+  ``make extract``); zv_bias, the switches, ladders and coupling are schematic.
+- **schematic run**: ``signoff run signoff/vga.toml --only spec`` on the same design before
+  the cell was drawn, with the well and wire estimates of doc/wells.md in the schematic.
+- **variant**: the project's files copied outside the repository with one named change, run
+  with ``signoff sim``.
+- **records**: ``make stress``, ``make crossings``, ``make mismatch``, recorded in doc/runs/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 24 20 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - last result
+   * - DR1
+     - stage 1's systematic offset times 63 drives W1 to a rail at the temperature ends
+     - high
+     - compensated translinear CCII+ (same-type Vgs differences at equal density, bootstrap
+       cascodes, cascoded sources)
+     - gain bench ``w1_dc_v`` at codes 30 and 35, every corner; gain, thd and function rows
+     - CI run: w1_dc_v 0.005 to 0.113 V over the five corners; with 3 sigma of W1 (doc/runs/
+       mismatch_offset.md) see that record; rows met
+   * - DR2
+     - a single-pole model with open-loop Cp misses the bandwidth by 20 to 30%
+     - high
+     - the model is not built yet
+     - the model bench (not built)
+     - **not built**: pending (model, model_bw)
+   * - DR3
+     - vcm carries the string-1 return and the z replica currents
+     - medium
+     - z of both OFCs to vdd; string 1's own vcm line with 0.1 ohm of metal; benches read
+       against the bench's vcm
+     - gain bench, all codes again with vcm behind 50 ohm (``err_vcm50_db``)
+     - CI run: moves the gain error by at most 0.0001 dB at every corner
+   * - DR4
+     - a coarse change steps W1's DC and Cc passes it on
+     - high
+     - fast-settle switch from Y2 to vcm, closed by fs for 32 clocks
+     - function bench ``w2_settle_mv`` (W2 from its final DC 1 us after fs falls)
+     - CI run: FUNCTION_SETTLE
+   * - DR5
+     - with 5 V up before 1.8 V the level shifters are undefined
+     - high
+     - latch decided with vddd at 0; the lowest taps' switches on; binary registers
+     - startup bench ``tap_err`` (both supply orders, two ramps); sw bench ``off_at_vddd0``
+     - CI run: tap_err 0 at every corner; records: off_at_vddd0 = 1 at the three crossings
+   * - DR6
+     - make-before-break that needs a second clock edge leaves two taps on
+     - medium
+     - all lines on one clock edge; the switch turns on faster than it turns off
+     - function bench ``x1_exc_mv``, ``x2_exc_mv``; sw bench ``overlap_ns``; the logic bench's
+       stopped-clock case (not built)
+     - CI run: FUNCTION_EXC; records: overlap 1.5 to 4.1 ns at the crossings; logic bench
+       **not built**
+   * - DR7
+     - the offset budget counted only the followers
+     - medium
+     - every term sized; matched devices as separate instances
+     - offset row (30 fixed-seed samples, tt); doc/runs/mismatch_offset.md at every corner
+     - CI run: sigma OFFSET_SIGMA mV (row 2.5 mV)
+   * - DR8
+     - the follower's gain and distortion had no budget
+     - medium
+     - bootstrap cascodes, bodies by potential
+     - ccii bench ``beta``, ``thd_db`` at 0.45 Vpp
+     - records (crossings): beta 0.994 to 0.995, THD -75 to -86 dB (budget -55 dB)
+   * - DR9
+     - the well capacitance on X is missing; bw_ratio 0.36 to 0.43 once counted
+     - high
+     - the x devices' wells (and those of d2 and the bootstrap cascodes) on xr, driven by a
+       tenth-size replica of the x pair; every well carried in the schematic until extraction
+     - bw rows with the estimates (schematic run) and extracted (CI run); variant with the
+       bodies on x
+     - variant, bodies on x: ratio 0.28 (tt); schematic run: 0.85 to 0.97; CI run: 0.83 to
+       0.91
+   * - DR10
+     - the 41 dB dip is a loop through the bias line; 20 fF from W1 to ib1 gives 10.6 MHz
+     - high
+     - zv_tia and zv_cfol mirror from their own diodes, fed by cascoded copies; zv_ccii's
+       mirror gates behind a 200 kohm, 2.5 pF filter; no cascode on zv_cfol's sinks
+     - bw bench ``ripple_db`` at every corner; ``make stress`` (20 fF added); noise row
+     - CI run: ripple 0.05 to 0.32 dB at tt and the fast corners, **0.73 dB (ss_cold) and
+       0.98 dB (ss_hot): over the 0.5 dB budget**, a roll-off of the band, not a dip (pending,
+       ripple_20mhz); stress: 45.1 MHz (tt), 30.8 MHz (ss_hot) against the 20 MHz budget;
+       noise 14.4 nV/rtHz at tt (17.3 before)
+   * - DR11
+     - stage 1's output range at ss_cold does not hold its amplified offset with full swing
+     - high
+     - offset sigma lowered to OFFSET_SIGMA mV; the x - y correction port is in the cell, tied
+       off; no servo or trim built (DR17)
+     - thd bench ``thd_vos_db``: codes 30 and 35 at +-3 sigma (3.39 mV), every corner
+     - CI run: thd_vos_db -54.1 (ss_hot) to -71.2 dB (budget -40 dB)
+   * - DR12
+     - a single-pole Cp a stage cannot bring the cascade within 10%
+     - high
+     - the model's closed-loop factor with rx = rx0 + s*Lx (not built yet)
+     - the model bench (not built)
+     - **not built**: pending (model)
+   * - DR13
+     - lowering the low taps' sense resistance does not cure DR9
+     - medium
+     - not used for DR9 (the replica is); taps 0 to 3 of ladder 1 were shortened later only to
+       equalise the bands once X's wells were off X
+     - bw_ratio and pm_stage2 at every corner
+     - CI run: ratio 0.83 to 0.91; pm_stage2 59.0 to 63.8 deg
+   * - DR14
+     - matched sets span wells at different potentials
+     - high
+     - bodies by potential: islands na, xr (zv_ccii), na, w (zv_cfol) and their n-wells;
+       matched sets inside one island
+     - lvs of signoff/ofc.toml; offset row; gain ``w1_dc_v``
+     - CI run: lvs passes; offset and w1_dc_v as DR1 and DR7
+   * - DR15
+     - a fault patched into the drawn cell's schematic changes nothing simulated
+     - medium
+     - the layout fault patches layout/tia.tcl (Cp at its former size), caught by lvs; circuit
+       faults wait for blocks that stay schematic
+     - faults check of signoff/ofc.toml
+     - CI run: the fault is caught (faults passes)
+   * - DR16
+     - sizing alone cannot give stage 1 the range DR11 asks for
+     - high
+     - the correction port is in zv_ccii (two 20 uA pairs on nc and pc); the lower offset met
+       DR11's cases without a servo or trim
+     - ccii bench ``port_up_mv``, ``port_down_mv``; ``thd_vos_db``
+     - records (crossings): port range +-11.3 to +-17.5 mV at x; thd_vos_db as DR11
+   * - DR17
+     - a servo fights an offset that does not depend on the tap and throws W1 by 0.2 to 0.6 V
+       after a coarse step up
+     - high
+     - no servo built; a static trim at 36 dB is preferred if a correction is ever needed
+     - none while no servo is built
+     - not built (pending, offset_correction)
+   * - DR18
+     - the correction's range falls short at ss_cold (+-4.7 mV with 10 uA tails)
+     - medium
+     - 20 uA tails, cascoded
+     - ccii bench ``port_up_mv``, ``port_down_mv``
+     - signoff sim ccii at tt: +-13 mV; records (crossings): +-11.3 mV at ss_cold with low R
+   * - DR19
+     - a servo's capacitor starts at a rail at power-up (windup)
+     - medium
+     - no servo built
+     - none while no servo is built
+     - not applicable to the circuit as built
+   * - DR20
+     - with a servo, the offset row would read the servo's leftover error
+     - medium
+     - the port is tied to vcm in the offset bench, as in the IP; the row is before trim
+     - offset row
+     - CI run: sigma OFFSET_SIGMA mV
+   * - DR21
+     - the tied port's uncascoded tails move W1 by up to 31 mV at the fast corners
+     - low
+     - cascoded tails
+     - gain ``w1_dc_v`` at every corner
+     - CI run: 0.084 (ff_cold) and 0.099 V (ff_hot)
+   * - DR22
+     - an NMOS pair sinking from pc has no drain voltage
+     - low
+     - a PMOS pair sourcing into pc
+     - ccii bench ``thd_db``
+     - signoff sim ccii at tt: -91 dB (-51 dB with the NMOS pair)
+   * - DR23
+     - the static trim is not specified
+     - low
+     - not built
+     - none
+     - not built (pending, offset_correction)

@@ -188,3 +188,14 @@ extracted cell. Each names where it came from:
     guard rings to the rail.
 35. **g shorted to vss in zv_cfol** by a pad joining two vias across a rail connection. Fix:
     join vias only on one bus.
+36. **The IP's runs on the extracted cell took several times longer** (gain bench past 8 min a
+    corner against about 2 min on the schematic; one operating point 13.4 s against 3.8 s,
+    scratch timing at tt). Cause: Magic extracts every finger as its own device (535 MOS
+    instances against 89 in the schematic). Fix: layout/merge_fingers.py joins each set of
+    parallel fingers; the operating point is then 3.8 s (scratch, tt). The IP's configuration
+    names that netlist as its `extracted` view.
+37. **offset_sigma 4.13 mV against 2.5 mV** on the first merged netlist (signoff run, tt, 30
+    samples). Cause: the merge wrote each set as one finger with m = count, and copies made
+    with m share one mismatch draw of a single finger's area. Fix: each set becomes one device
+    of the summed width and junction geometry, as in the schematic (89 devices and the
+    dummies): 1.55 mV (signoff sim offset, tt, 30 samples, extracted cell).
