@@ -9,9 +9,11 @@ for none, the test or run that covers it, and its last result. A miss stays list
 Runs named below:
 
 - **CI run**: ``signoff run signoff/vga.toml`` and ``signoff run signoff/ofc.toml``, the
-  README's test command, on 2026-12-24 on the design as committed. The OFC cell is its
-  extracted layout in both stages (Magic's C-only extraction, parallel fingers merged by
-  ``make extract``); zv_bias, the switches, ladders and coupling are schematic.
+  README's test command, on 2026-12-24. The OFC cell is its extracted layout in both stages
+  (Magic's C-only extraction, parallel fingers merged by ``make extract``); zv_bias, the
+  switches, ladders and coupling are schematic. That vga run wrote each finger set as one
+  finger with m = count (README, Results); its offset figure is replaced by ``signoff sim
+  signoff/vga.toml offset --corner tt`` on the committed merge, 1.55 mV.
 - **schematic run**: ``signoff run signoff/vga.toml --only spec`` on the same design before
   the cell was drawn, with the well and wire estimates of doc/wells.md in the schematic.
 - **variant**: the project's files copied outside the repository with one named change, run
@@ -34,8 +36,7 @@ Runs named below:
      - compensated translinear CCII+ (same-type Vgs differences at equal density, bootstrap
        cascodes, cascoded sources)
      - gain bench ``w1_dc_v`` at codes 30 and 35, every corner; gain, thd and function rows
-     - CI run: w1_dc_v 0.005 to 0.113 V over the five corners; with 3 sigma of W1 (doc/runs/
-       mismatch_offset.md) see that record; rows met
+     - CI run: w1_dc_v 0.005 to 0.113 V over the five corners; sigma(W1) 99 mV at tt (signoff sim offset, extracted), so 0.113 + 3 x 0.099 = 0.41 V by hand, **at the 0.4 V budget**; rows met
    * - DR2
      - a single-pole model with open-loop Cp misses the bandwidth by 20 to 30%
      - high
@@ -54,7 +55,7 @@ Runs named below:
      - high
      - fast-settle switch from Y2 to vcm, closed by fs for 32 clocks
      - function bench ``w2_settle_mv`` (W2 from its final DC 1 us after fs falls)
-     - CI run: FUNCTION_SETTLE
+     - CI run: 0.027 to 0.084 mV at every corner (1% of 0.4 V is 4 mV)
    * - DR5
      - with 5 V up before 1.8 V the level shifters are undefined
      - high
@@ -67,14 +68,14 @@ Runs named below:
      - all lines on one clock edge; the switch turns on faster than it turns off
      - function bench ``x1_exc_mv``, ``x2_exc_mv``; sw bench ``overlap_ns``; the logic bench's
        stopped-clock case (not built)
-     - CI run: FUNCTION_EXC; records: overlap 1.5 to 4.1 ns at the crossings; logic bench
+     - CI run: X1 up to 61 to 255 mV, X2 up to 59 to 147 mV in the 0.5 us after a load, with the gain right later (function row met); records: overlap 1.5 to 4.1 ns at the crossings; logic bench
        **not built**
    * - DR7
      - the offset budget counted only the followers
      - medium
      - every term sized; matched devices as separate instances
      - offset row (30 fixed-seed samples, tt); doc/runs/mismatch_offset.md at every corner
-     - CI run: sigma OFFSET_SIGMA mV (row 2.5 mV)
+     - signoff sim offset, tt, extracted: sigma 1.55 mV (row 2.5 mV); 1.11 mV on the schematic run; other corners **not recorded yet** (make mismatch)
    * - DR8
      - the follower's gain and distortion had no budget
      - medium
@@ -103,10 +104,10 @@ Runs named below:
    * - DR11
      - stage 1's output range at ss_cold does not hold its amplified offset with full swing
      - high
-     - offset sigma lowered to OFFSET_SIGMA mV; the x - y correction port is in the cell, tied
+     - offset sigma 1.55 mV (1.89 before); the x - y correction port is in the cell, tied
        off; no servo or trim built (DR17)
      - thd bench ``thd_vos_db``: codes 30 and 35 at +-3 sigma (3.39 mV), every corner
-     - CI run: thd_vos_db -54.1 (ss_hot) to -71.2 dB (budget -40 dB)
+     - CI run at 3.39 mV (3 x the schematic's 1.11 mV): thd_vos_db -54.1 (ss_hot) to -71.2 dB (budget -40 dB); the deck now uses 4.64 mV (3 x 1.55 mV), not yet recorded here
    * - DR12
      - a single-pole Cp a stage cannot bring the cascade within 10%
      - high
@@ -165,7 +166,7 @@ Runs named below:
      - medium
      - the port is tied to vcm in the offset bench, as in the IP; the row is before trim
      - offset row
-     - CI run: sigma OFFSET_SIGMA mV
+     - signoff sim offset, tt, extracted: sigma 1.55 mV
    * - DR21
      - the tied port's uncascoded tails move W1 by up to 31 mV at the fast corners
      - low

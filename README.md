@@ -55,8 +55,14 @@ line is its verdict, and only SIGNOFF PASS is signed off. `signoff run signoff/o
 drawn cell alone) ends SIGNOFF PASS; `signoff run signoff/vga.toml` (the IP) ends SIGNOFF OPEN:
 every failing item stands in signoff/pending.
 
-The figures below were made by `signoff run signoff/vga.toml` on 2026-12-24 on the design as
-committed, the README's test command (make test). "Extracted" means the OFC cell is its
+The figures below were made by `signoff run signoff/vga.toml` on 2026-12-24, the README's test
+command, on the design as committed except for one step: that run simulated the extraction
+with each set of fingers written as one finger with m = count (doc/failures.md, item 37), which
+gave a false offset_sigma of 4.13 mV; the offset figure is from `signoff sim signoff/vga.toml
+offset --corner tt` on the committed merge (each set one device of the summed width). The
+other figures of that run move by a few percent with the merge (bw at 41 dB at tt 44.8 MHz
+there, 44.3 MHz with the committed merge, `signoff sim ... bw --corner tt`); the thd offset
+cases of the table below used 3.39 mV, and the deck now uses 4.64 mV (3 x 1.55 mV). "Extracted" means the OFC cell is its
 extracted layout in both stages (Magic's C-only extraction with parallel fingers merged, `make
 extract`) while the other blocks are schematic; signoff's own lines print such mixed runs as
 "on the schematic". The schematic column is the same rows run before the cell was drawn, with
@@ -70,14 +76,14 @@ the well and wire estimates of doc/wells.md (`signoff run signoff/vga.toml --onl
 | gain_error: all 36 codes at 1 MHz | <= 1 dB | extracted | 0.136 dB | 0.182 dB (ss_hot) | 0.174 dB | met |
 | step_error: 35 steps at 1 MHz | <= 0.3 dB | extracted | 0.086 dB | 0.088 dB (ff_hot) | 0.087 dB | met |
 | thd: 0.8 Vpp out, 1 MHz, 41 dB | <= -40 dB | extracted | -78.3 dB | -64.7 dB (ss_hot) | -65.5 dB | met |
-| offset_sigma: stage 1 at 36 dB, 30 samples | <= 2.5 mV | extracted | OFFSET_SIGMA mV | (tt only) | 1.11 mV | met |
+| offset_sigma: stage 1 at 36 dB, 30 samples | <= 2.5 mV | extracted | 1.55 mV | (tt only) | 1.11 mV | met |
 | pm_stage1: least over the taps | >= 45 deg | extracted | 60.2 deg | 57.1 deg (ff_cold) | 59.9 deg | met |
 | pm_stage2: least over the taps | >= 45 deg | extracted | 61.8 deg | 59.0 deg (ff_hot) | 61.4 deg | met |
 | power: 5.0 V, typical | <= 35 mW | extracted | 34.1 mW | (tt only) | 34.1 mW | met |
 | model_bw: model vs transistors | <= 10 % | - | - | - | - | **pending**: no model yet |
-| function_tt: whole IP with the logic | <= 1 dB | extracted | FUNC_TT dB | (tt only) | 0.098 dB | met |
-| function: the same at every corner | <= 1 dB | extracted | FUNC_TT dB | FUNC_WORST | 0.149 dB | met |
-| startup: vdd at 90% to bias within 5% | <= 10 us | extracted | 4.1 us | STARTUP_WORST | 6.3 us | met |
+| function_tt: whole IP with the logic | <= 1 dB | extracted | 0.110 dB | (tt only) | 0.098 dB | met |
+| function: the same at every corner | <= 1 dB | extracted | 0.110 dB | 0.158 dB (ss_hot) | 0.149 dB | met |
+| startup: vdd at 90% to bias within 5% | <= 10 us | extracted | 4.1 us | 6.6 us (ss_cold) | 6.3 us | met |
 | logic_bench, logic_reset | 0 | - | - | - | - | **pending**: logic bench not built |
 | logic_clock, logic_setup, logic_hold, logic_route | - | - | - | - | - | **pending**: flow not built |
 | bw_41db_stretch (gates nothing) | >= 20 MHz | extracted | 44.8 MHz | 30.7 MHz (ss_hot) | 30.9 MHz | met |
@@ -91,15 +97,19 @@ Budgets of the repairs, from the same run (extracted) unless named:
   gone (0.06 dB at code 35, tt); what remains at the slow corners is the band's own roll-off
   (30.7 MHz at 41 dB at ss_hot).
 - **THD with offset** (`thd_vos_db`, codes 30 and 35 with stage 1's input offset at +3 and -3
-  sigma, 3.39 mV, sigma from the offset row at tt; budget -40 dB): -54.1 dB (ss_hot) to
-  -71.2 dB (ff_cold).
-- **Stress** (`make stress`, doc/runs/stress.md; 20 fF added from W1 to ib1, extracted cell):
+  sigma, 3.39 mV in that run; budget -40 dB): -54.1 dB (ss_hot) to -71.2 dB (ff_cold). At
+  4.64 mV (the committed deck, sigma 1.55 mV) it is not yet recorded here: the CI run prints it.
+- **Stress** (`make stress`, doc/runs/stress.md; 20 fF added from W1 to ib1, extracted cell
+  with the m = count merge):
   bw at 41 dB 45.1 MHz at tt and 30.8 MHz at ss_hot (budget 20 MHz); before the repair it was
   10.6 and 9.4 MHz (the design review's own runs).
-- **Corner crossings** (`make crossings`, doc/runs/crossings.md: slow and cold with passives
-  low; fast and hot at 4.5 V with passives high; slow and hot at 5.5 V): every block works and
-  every bw row is met; flatness misses at two of them (1.14 and 0.94 dB).
-- **Mismatch** (`make mismatch`): doc/runs/mismatch_offset.md and doc/runs/mismatch_gain.md.
+- **Corner crossings** (`make crossings`, doc/runs/crossings.md, on the m = count merge: slow
+  and cold with passives low; fast and hot at 4.5 V with passives high; slow and hot at 5.5 V):
+  every block works and every bw row is met; flatness misses at two of them (1.14 and
+  0.94 dB).
+- **Mismatch** (`make mismatch`, 30 samples of the offset bench at every corner and of the gain
+  bench at tt): **not recorded yet**; the first attempt ran on the m = count merge, whose
+  mismatch is wrong, and was stopped and discarded.
 - **Power** 34.1 mW at tt against the plan's 25 mW (signoff/pending, power_budget).
 
 Notes on the figures:
