@@ -9,11 +9,10 @@ for none, the test or run that covers it, and its last result. A miss stays list
 Runs named below:
 
 - **CI run**: ``signoff run signoff/vga.toml`` and ``signoff run signoff/ofc.toml``, the
-  README's test command, on 2026-12-24. The OFC cell is its extracted layout in both stages
-  (Magic's C-only extraction, parallel fingers merged by ``make extract``); zv_bias, the
-  switches, ladders and coupling are schematic. That vga run wrote each finger set as one
-  finger with m = count (README, Results); its offset figure is replaced by ``signoff sim
-  signoff/vga.toml offset --corner tt`` on the committed merge, 1.55 mV.
+  README's test command, in the CI check of a clean clone on 2026-12-24 on the design as
+  committed. The OFC cell is its extracted layout in both stages (Magic's C-only extraction,
+  parallel fingers merged by ``make extract``); zv_bias, the switches, ladders and coupling
+  are schematic.
 - **schematic run**: ``signoff run signoff/vga.toml --only spec`` on the same design before
   the cell was drawn, with the well and wire estimates of doc/wells.md in the schematic.
 - **variant**: the project's files copied outside the repository with one named change, run
@@ -36,7 +35,7 @@ Runs named below:
      - compensated translinear CCII+ (same-type Vgs differences at equal density, bootstrap
        cascodes, cascoded sources)
      - gain bench ``w1_dc_v`` at codes 30 and 35, every corner; gain, thd and function rows
-     - CI run: w1_dc_v 0.005 to 0.113 V over the five corners; sigma(W1) 99 mV at tt (signoff sim offset, extracted), so 0.113 + 3 x 0.099 = 0.41 V by hand, **at the 0.4 V budget**; rows met
+     - CI run: w1_dc_v 0.009 to 0.097 V over the five corners; sigma(W1) 99 mV at tt (signoff sim offset, extracted), so 0.097 + 3 x 0.099 = 0.39 V by hand, just inside the 0.4 V budget; rows met
    * - DR2
      - a single-pole model with open-loop Cp misses the bandwidth by 20 to 30%
      - high
@@ -68,14 +67,14 @@ Runs named below:
      - all lines on one clock edge; the switch turns on faster than it turns off
      - function bench ``x1_exc_mv``, ``x2_exc_mv``; sw bench ``overlap_ns``; the logic bench's
        stopped-clock case (not built)
-     - CI run: X1 up to 61 to 255 mV, X2 up to 59 to 147 mV in the 0.5 us after a load, with the gain right later (function row met); records: overlap 1.5 to 4.1 ns at the crossings; logic bench
+     - CI run: X1 up to 64 to 289 mV, X2 up to 62 to 154 mV in the 0.5 us after a load, with the gain right later (function row met); records: overlap 1.5 to 4.1 ns at the crossings; logic bench
        **not built**
    * - DR7
      - the offset budget counted only the followers
      - medium
      - every term sized; matched devices as separate instances
      - offset row (30 fixed-seed samples, tt); doc/runs/mismatch_offset.md at every corner
-     - signoff sim offset, tt, extracted: sigma 1.55 mV (row 2.5 mV); 1.11 mV on the schematic run; other corners **not recorded yet** (make mismatch)
+     - CI run: sigma 1.55 mV (row 2.5 mV); 1.11 mV on the schematic run; other corners **not recorded yet** (make mismatch)
    * - DR8
      - the follower's gain and distortion had no budget
      - medium
@@ -90,15 +89,15 @@ Runs named below:
      - bw rows with the estimates (schematic run) and extracted (CI run); variant with the
        bodies on x
      - variant, bodies on x: ratio 0.28 (tt); schematic run: 0.85 to 0.97; CI run: 0.83 to
-       0.91
+       0.92
    * - DR10
      - the 41 dB dip is a loop through the bias line; 20 fF from W1 to ib1 gives 10.6 MHz
      - high
      - zv_tia and zv_cfol mirror from their own diodes, fed by cascoded copies; zv_ccii's
        mirror gates behind a 200 kohm, 2.5 pF filter; no cascode on zv_cfol's sinks
      - bw bench ``ripple_db`` at every corner; ``make stress`` (20 fF added); noise row
-     - CI run: ripple 0.05 to 0.32 dB at tt and the fast corners, **0.73 dB (ss_cold) and
-       0.98 dB (ss_hot): over the 0.5 dB budget**, a roll-off of the band, not a dip (pending,
+     - CI run: ripple 0.23 to 0.32 dB at tt and the fast corners, **0.77 dB (ss_cold) and
+       1.05 dB (ss_hot): over the 0.5 dB budget**, a roll-off of the band, not a dip (pending,
        ripple_20mhz); stress: 45.1 MHz (tt), 30.8 MHz (ss_hot) against the 20 MHz budget;
        noise 14.4 nV/rtHz at tt (17.3 before)
    * - DR11
@@ -107,7 +106,7 @@ Runs named below:
      - offset sigma 1.55 mV (1.89 before); the x - y correction port is in the cell, tied
        off; no servo or trim built (DR17)
      - thd bench ``thd_vos_db``: codes 30 and 35 at +-3 sigma (3.39 mV), every corner
-     - CI run at 3.39 mV (3 x the schematic's 1.11 mV): thd_vos_db -54.1 (ss_hot) to -71.2 dB (budget -40 dB); the deck now uses 4.64 mV (3 x 1.55 mV), not yet recorded here
+     - CI run at 4.64 mV (3 x 1.55 mV): thd_vos_db -52.3 (ss_hot) to -73.6 dB (budget -40 dB)
    * - DR12
      - a single-pole Cp a stage cannot bring the cascade within 10%
      - high
@@ -120,7 +119,7 @@ Runs named below:
      - not used for DR9 (the replica is); taps 0 to 3 of ladder 1 were shortened later only to
        equalise the bands once X's wells were off X
      - bw_ratio and pm_stage2 at every corner
-     - CI run: ratio 0.83 to 0.91; pm_stage2 59.0 to 63.8 deg
+     - CI run: ratio 0.83 to 0.92; pm_stage2 59.1 to 64.4 deg
    * - DR14
      - matched sets span wells at different potentials
      - high
@@ -166,13 +165,13 @@ Runs named below:
      - medium
      - the port is tied to vcm in the offset bench, as in the IP; the row is before trim
      - offset row
-     - signoff sim offset, tt, extracted: sigma 1.55 mV
+     - CI run: sigma 1.55 mV
    * - DR21
      - the tied port's uncascoded tails move W1 by up to 31 mV at the fast corners
      - low
      - cascoded tails
      - gain ``w1_dc_v`` at every corner
-     - CI run: 0.084 (ff_cold) and 0.099 V (ff_hot)
+     - CI run: 0.088 (ff_cold) and 0.097 V (ff_hot)
    * - DR22
      - an NMOS pair sinking from pc has no drain voltage
      - low

@@ -55,50 +55,46 @@ line is its verdict, and only SIGNOFF PASS is signed off. `signoff run signoff/o
 drawn cell alone) ends SIGNOFF PASS; `signoff run signoff/vga.toml` (the IP) ends SIGNOFF OPEN:
 every failing item stands in signoff/pending.
 
-The figures below were made by `signoff run signoff/vga.toml` on 2026-12-24, the README's test
-command, on the design as committed except for one step: that run simulated the extraction
-with each set of fingers written as one finger with m = count (doc/failures.md, item 37), which
-gave a false offset_sigma of 4.13 mV; the offset figure is from `signoff sim signoff/vga.toml
-offset --corner tt` on the committed merge (each set one device of the summed width). The
-other figures of that run move by a few percent with the merge (bw at 41 dB at tt 44.8 MHz
-there, 44.3 MHz with the committed merge, `signoff sim ... bw --corner tt`); the thd offset
-cases of the table below used 3.39 mV, and the deck now uses 4.64 mV (3 x 1.55 mV). "Extracted" means the OFC cell is its
-extracted layout in both stages (Magic's C-only extraction with parallel fingers merged, `make
-extract`) while the other blocks are schematic; signoff's own lines print such mixed runs as
-"on the schematic". The schematic column is the same rows run before the cell was drawn, with
-the well and wire estimates of doc/wells.md (`signoff run signoff/vga.toml --only spec`).
+The figures below were made by the CI check of a clean clone (`.ci/run`, the README's test
+command: `signoff run` on signoff/ofc.toml and signoff/vga.toml) on 2026-12-24 on the design as
+committed; it took about 35 minutes on 8 cores. "Extracted" means the OFC cell is its
+extracted layout in both stages (Magic's C-only extraction with each set of parallel fingers
+merged into one device, `make extract`) while the other blocks are schematic; signoff's own
+lines print such mixed runs as "on the schematic". The schematic column is the same rows run
+before the cell was drawn, with the well and wire estimates of doc/wells.md (`signoff run
+signoff/vga.toml --only spec`).
 
 | row (locked) | limit | from | tt | worst corner (extracted) | schematic, worst | status |
 |---|---|---|---|---|---|---|
-| bw_41db: -3 dB bandwidth at 41 dB | >= 10 MHz | extracted | 44.8 MHz | 30.7 MHz (ss_hot) | 30.9 MHz | met |
-| bw_ratio: bw at 41 dB / bw at 6 dB | >= 0.5 | extracted | 0.880 | 0.830 (ff_cold) | 0.849 | met |
+| bw_41db: -3 dB bandwidth at 41 dB | >= 10 MHz | extracted | 44.3 MHz | 30.3 MHz (ss_hot) | 30.9 MHz | met |
+| bw_ratio: bw at 41 dB / bw at 6 dB | >= 0.5 | extracted | 0.883 | 0.826 (ff_cold) | 0.849 | met |
 | hp_corner: interstage lower corner | <= 100 kHz | extracted | 52.9 kHz | 69.2 kHz (ff_cold) | 69.3 kHz | met |
-| gain_error: all 36 codes at 1 MHz | <= 1 dB | extracted | 0.136 dB | 0.182 dB (ss_hot) | 0.174 dB | met |
-| step_error: 35 steps at 1 MHz | <= 0.3 dB | extracted | 0.086 dB | 0.088 dB (ff_hot) | 0.087 dB | met |
-| thd: 0.8 Vpp out, 1 MHz, 41 dB | <= -40 dB | extracted | -78.3 dB | -64.7 dB (ss_hot) | -65.5 dB | met |
+| gain_error: all 36 codes at 1 MHz | <= 1 dB | extracted | 0.136 dB | 0.184 dB (ss_hot) | 0.174 dB | met |
+| step_error: 35 steps at 1 MHz | <= 0.3 dB | extracted | 0.086 dB | 0.087 dB (ff_hot) | 0.087 dB | met |
+| thd: 0.8 Vpp out, 1 MHz, 41 dB | <= -40 dB | extracted | -81.1 dB | -64.3 dB (ss_hot) | -65.5 dB | met |
 | offset_sigma: stage 1 at 36 dB, 30 samples | <= 2.5 mV | extracted | 1.55 mV | (tt only) | 1.11 mV | met |
-| pm_stage1: least over the taps | >= 45 deg | extracted | 60.2 deg | 57.1 deg (ff_cold) | 59.9 deg | met |
-| pm_stage2: least over the taps | >= 45 deg | extracted | 61.8 deg | 59.0 deg (ff_hot) | 61.4 deg | met |
+| pm_stage1: least over the taps | >= 45 deg | extracted | 60.6 deg | 57.3 deg (ff_cold) | 59.9 deg | met |
+| pm_stage2: least over the taps | >= 45 deg | extracted | 62.5 deg | 59.1 deg (ff_hot) | 61.4 deg | met |
 | power: 5.0 V, typical | <= 35 mW | extracted | 34.1 mW | (tt only) | 34.1 mW | met |
 | model_bw: model vs transistors | <= 10 % | - | - | - | - | **pending**: no model yet |
 | function_tt: whole IP with the logic | <= 1 dB | extracted | 0.110 dB | (tt only) | 0.098 dB | met |
-| function: the same at every corner | <= 1 dB | extracted | 0.110 dB | 0.158 dB (ss_hot) | 0.149 dB | met |
-| startup: vdd at 90% to bias within 5% | <= 10 us | extracted | 4.1 us | 6.6 us (ss_cold) | 6.3 us | met |
+| function: the same at every corner | <= 1 dB | extracted | 0.110 dB | 0.160 dB (ss_hot) | 0.149 dB | met |
+| startup: vdd at 90% to bias within 5% | <= 10 us | extracted | 4.1 us | 6.4 us (ss_cold) | 6.3 us | met |
 | logic_bench, logic_reset | 0 | - | - | - | - | **pending**: logic bench not built |
 | logic_clock, logic_setup, logic_hold, logic_route | - | - | - | - | - | **pending**: flow not built |
-| bw_41db_stretch (gates nothing) | >= 20 MHz | extracted | 44.8 MHz | 30.7 MHz (ss_hot) | 30.9 MHz | met |
-| noise stretch (gates nothing), .noise estimate | <= 20 nV/rtHz | extracted | 14.4 | 17.7 (ss_hot) | 17.7 | met |
+| bw_41db_stretch (gates nothing) | >= 20 MHz | extracted | 44.3 MHz | 30.3 MHz (ss_hot) | 30.9 MHz | met |
+| noise stretch (gates nothing), .noise estimate | <= 20 nV/rtHz | extracted | 14.3 | 17.7 (ss_hot) | 17.7 | met |
 | ofc_pm (signoff/ofc.toml): the drawn cell | >= 45 deg | extracted | 60.2 deg | 57.1 deg (ff_cold) | - | met |
 
 Budgets of the repairs, from the same run (extracted) unless named:
 - **Flatness** (`ripple_db`, the largest |gain(f) - gain(1 MHz)| from 1 to 20 MHz at codes 35
-  and 0; budget 0.5 dB): 0.28 dB at tt, 0.25 and 0.32 dB at ff_cold and ff_hot, **0.73 dB at
-  ss_cold and 0.98 dB at ss_hot**, missed (signoff/pending, ripple_20mhz). The bias-line dip is
+  and 0; budget 0.5 dB): 0.32 dB at tt, 0.23 and 0.32 dB at ff_cold and ff_hot, **0.77 dB at
+  ss_cold and 1.05 dB at ss_hot**, missed (signoff/pending, ripple_20mhz). The bias-line dip is
   gone (0.06 dB at code 35, tt); what remains at the slow corners is the band's own roll-off
-  (30.7 MHz at 41 dB at ss_hot).
+  (30.3 MHz at 41 dB at ss_hot).
 - **THD with offset** (`thd_vos_db`, codes 30 and 35 with stage 1's input offset at +3 and -3
-  sigma, 3.39 mV in that run; budget -40 dB): -54.1 dB (ss_hot) to -71.2 dB (ff_cold). At
-  4.64 mV (the committed deck, sigma 1.55 mV) it is not yet recorded here: the CI run prints it.
+  sigma, 4.64 mV from the offset row's 1.55 mV; budget -40 dB): -52.3 dB (ss_hot) to -73.6 dB
+  (ff_cold).
 - **Stress** (`make stress`, doc/runs/stress.md; 20 fF added from W1 to ib1, extracted cell
   with the m = count merge):
   bw at 41 dB 45.1 MHz at tt and 30.8 MHz at ss_hot (budget 20 MHz); before the repair it was
@@ -110,6 +106,9 @@ Budgets of the repairs, from the same run (extracted) unless named:
 - **Mismatch** (`make mismatch`, 30 samples of the offset bench at every corner and of the gain
   bench at tt): **not recorded yet**; the first attempt ran on the m = count merge, whose
   mismatch is wrong, and was stopped and discarded.
+- **W2's settling and X's excursions** (function bench, DR4 and DR6): W2 within 0.027 to
+  0.084 mV of its final DC 1 us after fs falls; X1 up to 64 to 289 mV and X2 up to 62 to
+  154 mV in the 0.5 us after a load, short spikes at the switch edges.
 - **Power** 34.1 mW at tt against the plan's 25 mW (signoff/pending, power_budget).
 
 Notes on the figures:
