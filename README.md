@@ -164,7 +164,7 @@ pytest, the SKY130 kit under $PDK_ROOT (sky130A), and `signoff`.
 | ip/lad1.spice, lad2.spice | the two gain strings with Kelvin tap selection |
 | ip/cc.spice, vga.spice | interstage coupling with fast settle; the IP |
 | layout/*.tcl | Magic scripts of the OFC cell: zv_ccii_core, zv_ccii_bias, zv_tia, zv_cfol, and the top zv_ofc |
-| layout/merge_fingers.py | merges the extraction's parallel fingers (m = count) for the IP's runs |
+| layout/merge_fingers.py | merges each set of the extraction's parallel fingers into one device for the IP's runs |
 | rtl/gain_ctrl.sv | the gain logic (and rtl/gain_ctrl_cosim.sv, its d_cosim wrapper for benches) |
 | benches/*.sp | one plain ngspice deck a row group, the cell's bench (ofc), and block decks (ccii, sw, bias, ctl) |
 | benches/post/ | the project's measurements (zvmeas.py) and the benches' figure scripts (zvpost.py) |
