@@ -34,7 +34,8 @@ CWY2  y2  0 40f
 .control
 set num_threads=1
 shell rm -f loop_s1_t* loop_s2_t*
-* stage 1 on ladder 1's 36 dB tap (code 30, least margin in the loop bench at every corner)
+* stage 1 on ladder 1's 36 dB tap (code 30; that tap, codes 30 to 35, has the least margin of
+* both loops in the loop bench at every corner)
 * with its real load (ladder, Cc into stage 2); stage 2 on ladder 2's 4 dB tap (code 34);
 * benches/post/zvpost.py ofc prints pm_deg, the lesser
 foreach c 30 34

@@ -60,14 +60,14 @@ Runs named below:
      - high
      - latch decided with vddd at 0; the lowest taps' switches on; binary registers
      - startup bench ``tap_err`` (both supply orders, two ramps); sw bench ``off_at_vddd0``
-     - CI run: tap_err 0 at every corner; records: off_at_vddd0 = 1 at the three crossings
+     - CI run: tap_err 0 at every corner; records: off_at_vddd0 = 1 at the three crossings (sw bench, schematic)
    * - DR6
      - make-before-break that needs a second clock edge leaves two taps on
      - medium
      - all lines on one clock edge; the switch turns on faster than it turns off
      - function bench ``x1_exc_mv``, ``x2_exc_mv``; sw bench ``overlap_ns``; the logic bench's
        stopped-clock case (not built)
-     - CI run: X1 up to 64 to 289 mV, X2 up to 62 to 154 mV in the 0.5 us after a load, with the gain right later (function row met); records: overlap 1.5 to 4.1 ns at the crossings; logic bench
+     - CI run: X1 up to 64 to 289 mV, X2 up to 62 to 154 mV in the 0.5 us after a load, with the gain right later (function row met); records: overlap 1.5 to 4.1 ns at the crossings (sw bench, schematic); logic bench
        **not built**
    * - DR7
      - the offset budget counted only the followers
@@ -80,7 +80,7 @@ Runs named below:
      - medium
      - bootstrap cascodes, bodies by potential
      - ccii bench ``beta``, ``thd_db`` at 0.45 Vpp
-     - records (crossings): beta 0.994 to 0.995, THD -75 to -86 dB (budget -55 dB)
+     - records (crossings, ccii block bench, schematic): beta 0.994 to 0.995, THD -75 to -86 dB (budget -55 dB)
    * - DR9
      - the well capacitance on X is missing; bw_ratio 0.36 to 0.43 once counted
      - high
@@ -88,7 +88,7 @@ Runs named below:
        tenth-size replica of the x pair; every well carried in the schematic until extraction
      - bw rows with the estimates (schematic run) and extracted (CI run); variant with the
        bodies on x
-     - variant, bodies on x: ratio 0.28 (tt); schematic run: 0.85 to 0.97; CI run: 0.83 to
+     - variant, bodies on x (schematic with estimates): ratio 0.28 (tt); schematic run: 0.85 to 0.97; CI run: 0.83 to
        0.92
    * - DR10
      - the 41 dB dip is a loop through the bias line; 20 fF from W1 to ib1 gives 10.6 MHz
@@ -140,7 +140,7 @@ Runs named below:
      - the correction port is in zv_ccii (two 20 uA pairs on nc and pc); the lower offset met
        DR11's cases without a servo or trim
      - ccii bench ``port_up_mv``, ``port_down_mv``; ``thd_vos_db``
-     - records (crossings): port range +-11.3 to +-17.5 mV at x; thd_vos_db as DR11
+     - records (crossings, ccii block bench, schematic): port range +-11.3 to +-17.5 mV at x; thd_vos_db as DR11
    * - DR17
      - a servo fights an offset that does not depend on the tap and throws W1 by 0.2 to 0.6 V
        after a coarse step up
@@ -153,7 +153,7 @@ Runs named below:
      - medium
      - 20 uA tails, cascoded
      - ccii bench ``port_up_mv``, ``port_down_mv``
-     - signoff sim ccii at tt: +-13 mV; records (crossings): +-11.3 mV at ss_cold with low R
+     - signoff sim ccii at tt, schematic block: +-13 mV; records (crossings, schematic block): +-11.3 mV at ss with low R, -40 C
    * - DR19
      - a servo's capacitor starts at a rail at power-up (windup)
      - medium
@@ -177,7 +177,7 @@ Runs named below:
      - low
      - a PMOS pair sourcing into pc
      - ccii bench ``thd_db``
-     - signoff sim ccii at tt: -91 dB (-51 dB with the NMOS pair)
+     - signoff sim ccii at tt, schematic block: -91 dB (-51 dB with the NMOS pair)
    * - DR23
      - the static trim is not specified
      - low

@@ -69,13 +69,13 @@ XMPd2 pc   pc   pb   xr   sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 as=72 ad=60 ps=
 XMPx  dp   pc   x    xr   sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 as=161.54 ad=150 ps=55.26 pd=15.6
 
 * ---- replica of x driving the xr bodies: a tenth of the x pair (50 uA), drains on the
-* rails; a fifth gave 0.7 deg more margin for 0.5 mW ----
+* rails; a fifth gave 0.7 deg more margin for 0.5 mW (loop bench, tt, schematic) ----
 XMNxr vdd  nc   xr   xr   sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 as=8.7 ad=8.7 ps=60.58 pd=60.58
 XMPxr vss  pc   xr   xr   sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 as=14.5 ad=14.5 ps=100.58 pd=100.58
 
 * ---- x - y correction: 20 uA pairs, cascoded tails; at tp = tn each moves 10 uA ----
 * N pair sinks from nc (N chain current down: x down); P pair sources into pc (P chain
-* current down less: x down too). 20 uA: +-9 mV at x at ss_cold (10 uA gave +-4.7 mV)
+* current down less: x down too). 20 uA: +-11.3 mV at x, ss with low R at -40 C (ccii bench); 10 uA gave +-4.7 mV at ss_cold
 XMT1  nc   tp   tcn  vss  sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMT2  vdd  tn   tcn  vss  sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMT5  tcs  ibf  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58

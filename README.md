@@ -45,7 +45,7 @@ of the four planted faults, the datasheet and the port note are still to come
 | zv_vga | vdd, vss, vddd | 4.5 to 5.5 V; ground; 1.62 to 1.98 V logic supply of the tap lines |
 | zv_ofc | y, x, w, z | high-impedance input, low-impedance X port, output, current output |
 | zv_ofc | ib | 25 uA bias current in |
-| zv_ofc | tp, tn | x - y correction: tp - tn up moves x down, +-11 to +-18 mV at +-1 V; tied to vcm in both stages of zv_vga |
+| zv_ofc | tp, tn | x - y correction: tp - tn up moves x down, +-11 to +-18 mV at +-1 V (ccii bench, schematic block, doc/runs/crossings.md); tied to vcm in both stages of zv_vga |
 | zv_ofc | vdd, vss | supply, ground |
 
 ## Results
@@ -116,7 +116,7 @@ Notes on the figures:
   OFC's shared bias line through zv_cfol's sinks, and stage 1 multiplied zv_ccii's response
   to that line by 64 (doc/failures.md, items 8 and 21). With own references and the filter the
   response is flat to 0.06 dB up to 20 MHz at code 35, tt.
-- **Noise**: 14.4 nV/rtHz at tt (17.3 before the repair; the bias line gave 8.0 of it), 11.9
+- **Noise**: 14.4 nV/rtHz at tt (17.3 in the first circuit's CI run, schematic; the design review's runs found 8.0 of it from the bias line), 11.9
   to 17.7 over the corners, including the 200 ohm source (1.8 nV/rtHz). The sense switches'
   share is estimated by hand (0.3 nV/rtHz), because the kit's fully-on NMOS gives wrong noise.
 - **The gain error is mostly systematic**; stage 2's taps lie in 48 units, within 0.082 dB of

@@ -172,7 +172,9 @@ extracted cell. Each names where it came from:
     signoff/pending.
 29. **thd bench: the offset cases gave no value.** Causes: ngspice's `reset` clears vectors, so
     the loop counter vanished, and `alterparam` does not take a `$&` value. Fix: a `foreach`
-    over literal cases, the code as a shell variable set after `reset`.
+    over literal cases, the code as a shell variable set after `reset`. The ccii bench's
+    port figures failed the same way (vectors are gone after each `op`); fix: shell variables
+    and an echo right after each `op`.
 
 ## Layout (the OFC cell, Magic)
 
