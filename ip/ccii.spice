@@ -33,7 +33,7 @@ XMNR2 vcp  ibf  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps
 XMPCB vcp  vcp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMPR2 vcn  vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=25 l=2 as=15 ad=7.5 ps=27.4 pd=1.2
 XMNCB vcn  vcn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 25 uA copies out to zv_tia and zv_cfol's own diodes (cascoded: W on their lines stays here)
+* 25 uA copies out to zv_tia and zv_cfol's own diodes (cascoded: w coupled onto them does not reach zv_ccii's mirror line)
 XMPTs ts   vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 as=22.5 ad=15 ps=28.6 pd=2.4
 XMPTc ibt  vcp1 ts   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=25 l=1 as=15 ad=7.5 ps=27.4 pd=1.2
 XMPOs os   vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 as=22.5 ad=15 ps=28.6 pd=2.4

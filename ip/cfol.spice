@@ -3,7 +3,7 @@
 
 .subckt zv_cfol g w z vdd vss ib
 
-* ---- own reference: 25 uA from zv_ccii into MNB, 10/2 (W on the sinks stays here) ----
+* ---- own reference: 25 uA from zv_ccii into MNB, 10/2 (w coupled onto the sinks stays on this line) ----
 XMNB  ib   ib   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMNR  vbp  ib   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMPR  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=25 l=2 as=15 ad=7.5 ps=27.4 pd=1.2
