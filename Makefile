@@ -64,20 +64,29 @@ extract: layout
 EXTRA := runs/extra.toml
 CROSS := x_ss_cold_rclow,x_ff_hot_4v5,x_ss_hot_5v5
 ALL5  := tt,ss_cold,ss_hot,ff_cold,ff_hot
+J     ?= 3
 
 stress: $(VVP) extract
 	runs/record.sh doc/runs/stress.md "bw with 20 fF from W1 to ib1" \
-	  signoff sim $(EXTRA) bw_w1ib bw --corner tt,ss_hot -j 4 --out build/signoff/stress
+	  signoff sim $(EXTRA) bw_w1ib bw --corner tt,ss_hot -j $(J) --out build/signoff/stress
 
 crossings: $(VVP) extract
 	runs/record.sh doc/runs/crossings.md "Corner crossings, each block's shortest bench" \
-	  signoff sim $(EXTRA) ccii bias sw bw --corner $(CROSS) -j 6 --out build/signoff/crossings
+	  signoff sim $(EXTRA) ccii bias sw bw --corner $(CROSS) -j $(J) --out build/signoff/crossings
 
 mismatch: $(VVP) extract
 	runs/record.sh doc/runs/mismatch_offset.md "Offset, 30 fixed-seed samples at every corner" \
-	  signoff sim $(EXTRA) offset --corner $(ALL5) --samples 30 -j 6 --out build/signoff/mismatch_offset
+	  signoff sim $(EXTRA) offset --corner $(ALL5) --samples 30 -j $(J) --out build/signoff/mismatch_offset
 	runs/record.sh doc/runs/mismatch_gain.md "Gain and step errors, 30 fixed-seed samples at tt" \
-	  signoff sim $(EXTRA) gain --corner tt --samples 30 -j 6 --out build/signoff/mismatch_gain
+	  signoff sim $(EXTRA) gain --corner tt --samples 30 -j $(J) --out build/signoff/mismatch_gain
 
 clean:
 	rm -rf build
+
+# ---- the real-number model over every code at each corner (doc/runs/model_sweep.md) ----
+.PHONY: sweep
+sweep: build/extracted/zv_ofc_m.spice
+	@mkdir -p build/model
+	signoff sim model/sweep.toml model_sweep --corner $(ALL5) -j 1 --out build/model/sweep \
+	  > build/model/sweep.log 2>&1; st=$$?; grep -v '^Not a sign-off' build/model/sweep.log; \
+	  $(PYTHON) model/sweep_record.py build/model/sweep $$st
