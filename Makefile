@@ -5,7 +5,7 @@
 #   make rtl             compile rtl/gain_ctrl.sv for ngspice's d_cosim (build/rtl)
 #   make layout          draw the OFC cell (build/layout) and its PNG
 #   make extract         extract it (signoff extract) and merge its fingers for the IP's runs
-#   make stress crossings mismatch   runs outside CI, recorded in doc/runs/ (runs/extra.toml)
+#   make stress crossings mismatch powers   runs outside CI, recorded in doc/runs/ (runs/extra.toml)
 # `signoff` is the project's sign-off tool (on PATH); only SIGNOFF PASS is signed off.
 
 PYTHON  ?= python3
@@ -15,7 +15,7 @@ CORNER  ?= tt
 VVP     := build/rtl/gain_ctrl.vvp
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl results sim test pytest signoff clean layout extract stress crossings mismatch
+.PHONY: all rtl results sim test pytest signoff clean layout extract stress crossings mismatch powers
 
 all: results
 
@@ -79,6 +79,11 @@ mismatch: $(VVP) extract
 	  signoff sim $(EXTRA) offset --corner $(ALL5) --samples 30 -j $(J) --out build/signoff/mismatch_offset
 	runs/record.sh doc/runs/mismatch_gain.md "Gain and step errors, 30 fixed-seed samples at tt" \
 	  signoff sim $(EXTRA) gain --corner tt --samples 30 -j $(J) --out build/signoff/mismatch_gain
+
+# supply power at every corner (the row judges tt alone), for the datasheet
+powers: $(VVP) extract
+	runs/record.sh doc/runs/power_corners.md "Supply power at every corner, code 35" \
+	  signoff sim $(EXTRA) power --corner $(ALL5) -j $(J) --out build/signoff/powers
 
 clean:
 	rm -rf build

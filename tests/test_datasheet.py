@@ -1,0 +1,61 @@
+"""Tests of the datasheet's table generator on small run folders in tests/cases."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
+import datasheet  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def test_spread_least_and_greatest_in_both_orders():
+    data = datasheet.collect(os.path.join(CASES, "datasheet_run"))
+    corners = data["bw"]["corners"]
+    # bw41: least at ss_hot, greatest at ff_cold; ratio the other way round
+    lo, typ, hi, n = datasheet.spread(corners, "bw41_mhz")
+    assert lo == ("ss_hot", 30.3) and hi == ("ff_cold", 61.5) and typ == 44.3 and n == 3
+    lo, typ, hi, n = datasheet.spread(corners, "ratio")
+    assert lo == ("ff_cold", 0.83) and hi == ("ss_hot", 0.92) and typ == 0.88
+
+
+def test_post_log_and_run_log_both_read():
+    data = datasheet.collect(os.path.join(CASES, "datasheet_run"))
+    assert set(data["bw"]["corners"]["tt"]) == {"bw41_mhz", "ratio"}
+
+
+def test_samples_mean_and_sigma():
+    data = datasheet.collect(os.path.join(CASES, "datasheet_run"))
+    text = datasheet.tables(data, "a test run")
+    # 1, 2, 3: mean 2, sample sigma 1
+    assert "| vos_mv | 2 | 1 | 1 | 3 |" in text
+    assert "| bw41_mhz | 30.3 (ss_hot) | 44.3 | 61.5 (ff_cold) |" in text
+
+
+def test_garbled_value_fails():
+    with pytest.raises(ValueError):
+        datasheet.collect(os.path.join(CASES, "datasheet_bad"))
+
+
+def test_run_without_log_fails():
+    with pytest.raises(FileNotFoundError):
+        datasheet.collect(os.path.join(CASES, "datasheet_nolog"))
+
+
+def test_missing_folder_fails():
+    with pytest.raises(FileNotFoundError):
+        datasheet.collect(os.path.join(CASES, "no_such_run"))
+
+
+def test_splice_needs_both_markers(tmp_path):
+    doc = tmp_path / "d.md"
+    doc.write_text("head\n" + datasheet.BEGIN + "\nSTALE\n" + datasheet.END + "\ntail\n")
+    r = subprocess.run([sys.executable, os.path.join(os.path.dirname(datasheet.__file__), "datasheet.py"),
+                        os.path.join(CASES, "datasheet_run"), "a test run", f"--out={doc}"])
+    assert r.returncode == 0
+    text = doc.read_text()
+    assert text.startswith("head\n") and text.endswith("\ntail\n") and "STALE" not in text
+    with pytest.raises(ValueError):
+        datasheet.splice("no markers", "t")
