@@ -3,7 +3,7 @@ Design review table
 
 The findings of the design reviews of Zarvia (the review of the plan, DR1 to DR8; of the
 first circuit, DR9 to DR11; of the repair and layout plan, DR12 to DR16; of the x - y
-correction, DR17 to DR23), each with its failing case, its severity, the fix or the reason
+correction, DR17 to DR23; found by the model's sweep, DR24), each with its failing case, its severity, the fix or the reason
 for none, the test or run that covers it, and its last result. A miss stays listed as a miss.
 
 Runs named below:
@@ -39,9 +39,11 @@ Runs named below:
    * - DR2
      - a single-pole model with open-loop Cp misses the bandwidth by 20 to 30%
      - high
-     - the model is not built yet
-     - the model bench (not built)
-     - **not built**: pending (model, model_bw)
+     - per stage and corner, Cp and Lx fitted to that OFC closed on its own ladder at its top
+       tap with its real load; rx0 is X's impedance through the selected switch; the bench
+       prints each stage's parameters beside both bandwidths
+     - model bench (``model.bw41_err_pct``, row model_bw), every corner
+     - CI run: 1.10 to 1.77% (row 10%); model 29.8 to 60.8 MHz against the transistors' 30.3 to 61.5 MHz
    * - DR3
      - vcm carries the string-1 return and the z replica currents
      - medium
@@ -66,15 +68,15 @@ Runs named below:
      - medium
      - all lines on one clock edge; the switch turns on faster than it turns off
      - function bench ``x1_exc_mv``, ``x2_exc_mv``; sw bench ``overlap_ns``; the logic bench's
-       stopped-clock case (not built)
-     - CI run: X1 up to 64 to 289 mV, X2 up to 62 to 154 mV in the 0.5 us after a load, with the gain right later (function row met); records: overlap 1.5 to 4.1 ns at the crossings (sw bench, schematic); logic bench
-       **not built**
+       stopped-clock cases (a load of both ladders, and one of stage 2 alone with the model's
+       gain read while the clock is stopped)
+     - CI run: X1 up to 64 to 289 mV, X2 up to 62 to 154 mV in the 0.5 us after a load, with the gain right later (function row met); records: overlap 1.5 to 4.1 ns at the crossings (sw bench, schematic); logic bench: 0 failures
    * - DR7
      - the offset budget counted only the followers
      - medium
      - every term sized; matched devices as separate instances
      - offset row (30 fixed-seed samples, tt); doc/runs/mismatch_offset.md at every corner
-     - CI run: sigma 1.55 mV (row 2.5 mV); 1.11 mV on the schematic run; other corners **not recorded yet** (make mismatch)
+     - CI run: sigma 1.55 mV (row 2.5 mV); 1.11 mV on the schematic run; records (make mismatch): 1.53 to 1.57 mV over the five corners
    * - DR8
      - the follower's gain and distortion had no budget
      - medium
@@ -110,9 +112,12 @@ Runs named below:
    * - DR12
      - a single-pole Cp a stage cannot bring the cascade within 10%
      - high
-     - the model's closed-loop factor with rx = rx0 + s*Lx (not built yet)
-     - the model bench (not built)
-     - **not built**: pending (model)
+     - the model's closed-loop factor with rx = rx0 + s*Lx, second order a stage; Cp and Lx
+       fitted to each stage's -3 dB point and peaking (the peaking by a least-squares fit of
+       the magnitude up to the -3 dB point, since the stages hardly peak at tt)
+     - model bench, every corner; ``make sweep`` on all 36 codes (doc/runs/model_sweep.md)
+     - CI run: model_bw 1.10 to 1.77%; the sweep shows the low codes' band 30 to 37% under the
+       transistors' (DR24)
    * - DR13
      - lowering the low taps' sense resistance does not cure DR9
      - medium
@@ -130,10 +135,14 @@ Runs named below:
    * - DR15
      - a fault patched into the drawn cell's schematic changes nothing simulated
      - medium
-     - the layout fault patches layout/tia.tcl (Cp at its former size), caught by lvs; circuit
-       faults wait for blocks that stay schematic
-     - faults check of signoff/ofc.toml
-     - CI run: the fault is caught (faults passes)
+     - the layout fault patches layout/tia.tcl (Cp at its former size), caught by lvs; the
+       circuit faults patch blocks that stay schematic: stage 1's 36 dB switch at the 32 dB
+       tap's size (ip/lad1.spice; rx through the switch, the model's rx01, rises), caught by
+       bw_ratio; Cc at a tenth (ip/cc.spice), caught by hp_corner; the logic fault drops
+       g2_5 from g2_0n's OR (rtl/gain_ctrl.sv), caught by the logic bench
+     - faults checks of signoff/ofc.toml and signoff/vga.toml
+     - CI run: every fault caught (faults passes in both); variants at tt: bw_ratio 0.366 and
+       hp_corner 410 kHz (signoff sim bw on a patched copy)
    * - DR16
      - sizing alone cannot give stage 1 the range DR11 asks for
      - high
@@ -184,3 +193,14 @@ Runs named below:
      - not built
      - none
      - not built (pending, offset_correction)
+   * - DR24
+     - the model's only s² term is G·Lx, so Lx fitted at the top tap (2.5 times X's own
+       inductance on stage 1, 48 times on stage 2) shrinks 32-fold toward tap 0 while the
+       stages' extra loop phase does not: the model's band at 6 dB is 30 to 37% under the
+       transistors'
+     - medium
+     - none in the model, which keeps the specification's equations; a term
+       Cp·Zf0·τe in s² (τe fitted at the same top taps, 1.64 and 1.72 ns at tt) kept all 36
+       codes within -4.6 to +7.9% at tt in a scratch calculation, not built
+     - ``make sweep`` (doc/runs/model_sweep.md), model against the transistors at codes 0 and 35
+     - records: -30.2 to -37.1% at code 0, -1.1 to -1.8% at code 35 (pending, model_low_codes)

@@ -201,3 +201,37 @@ extracted cell. Each names where it came from:
     with m share one mismatch draw of a single finger's area. Fix: each set becomes one device
     of the summed width and junction geometry, as in the schematic (89 devices and the
     dummies): 1.55 mV (signoff sim offset, tt, 30 samples, extracted cell).
+
+## The model, the logic's benches and the records
+
+38. **The model's stage fit from its -3 dB point and peaking alone failed** (model bench, tt).
+    At tt the stages hardly peak (0.03 dB) and are flatter at half their band (-0.04 dB) than
+    any second order can be (-0.26 dB at Q = 0.707): a roll-off of higher order. Fix: hold
+    the -3 dB point and fit Q by least squares on the magnitude from 1 MHz to the -3 dB point,
+    which covers the peak.
+39. **A single pole read as Q = 0.3 in the fit's own test.** Cause: the fit took -3 dB as
+    3.0103 dB while the project's measurement takes 3.000 dB, 0.24% on the -3 dB point. Fix:
+    the factor 10^0.3 throughout.
+40. **The model took 34 us of Icarus time a step** with the lines decoded and tasks called on
+    every step. Fix: decode only when a line changes, and the stage filters inline: about
+    10 us a step.
+41. **Two tone runs of equal size built the same compiled model at once** and one failed with
+    "unresolved vpi name lookup". Fix: each run's file is named by its tag.
+42. **The model's band at 6 dB is 30 to 37% under the transistors'** (make sweep, every
+    corner) while at 41 dB it is within 1.8%. Cause: in the specification's form the only s²
+    term is G·Lx; Lx fitted at the top tap shrinks 32-fold toward tap 0. Open: the model keeps
+    the specification's equations (design review, DR24; pending, model_low_codes).
+43. **The logic bench read code 7 0.17 dB high.** Cause: it waited 2 us after a load that kept
+    the stage-1 code while the model's high-pass still settled from a change 650 ns earlier.
+    Fix: read 12 us after the last fall of fs.
+44. **Icarus 13 gives wrong results for `$isunknown` of an inline concatenation** (a scratch
+    model flagged known lines at every step). Fix: the benches test a reduction XOR
+    (`(^v) === 1'bx`) on a plain vector.
+45. **A race at the logic bench's first clock edge:** the clock's enable was set at the same
+    time as the generator's first tick. Fix: the enable moves 1 ns off the tick.
+46. **Power 67.7 mW at ff_hot and 38.5 mW at ff_cold against 34.1 mW at tt** (make powers; the
+    row judges tt alone). Cause: the constant-gm bias sets every current as 1/(mobility·R²);
+    at ff_hot every block's supply current is 1.8 times its tt value, the bias's own too
+    (scratch run of the schematic with each block's supply measured apart: zv_ccii 2.19 mA at
+    tt, 3.98 mA at ff_hot, each OFC). Open: not changed, since the same tracking holds the
+    band over temperature (pending, power_budget).
