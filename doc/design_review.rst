@@ -100,8 +100,8 @@ Runs named below:
      - bw bench ``ripple_db`` at every corner; ``make stress`` (20 fF added); noise row
      - CI run: ripple 0.23 to 0.32 dB at tt and the fast corners, **0.77 dB (ss_cold) and
        1.05 dB (ss_hot): over the 0.5 dB budget**, a roll-off of the band, not a dip (pending,
-       ripple_20mhz); stress: 45.1 MHz (tt), 30.8 MHz (ss_hot) against the 20 MHz budget;
-       noise 14.4 nV/rtHz at tt (17.3 before)
+       ripple_20mhz); records (make stress): 44.7 MHz (tt), 30.4 MHz (ss_hot) against the
+       20 MHz budget; noise 14.3 nV/rtHz at tt (17.3 before)
    * - DR11
      - stage 1's output range at ss_cold does not hold its amplified offset with full swing
      - high

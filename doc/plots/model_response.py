@@ -1,7 +1,7 @@
-"""Draws doc/plots/model_response.png: the model on all 36 codes at tt, the transistors' codes 0 and 35 over it.
-Takes the parameters and the transistors' AC run from `make sweep`'s tt run
-(build/model/sweep/spec/model_sweep/tt) and runs the model's tones in Icarus (build/model/plot);
-run from the project root: python3 doc/plots/model_response.py. Needs matplotlib."""
+"""Generator of doc/plots/model_response.png: the model on all 36 codes at tt, the transistors' 0 and 35 over it."""
+# Takes the parameters and the transistors' AC run from `make sweep`'s tt run
+# (build/model/sweep/spec/model_sweep/tt) and runs the model's tones in Icarus (build/model/plot);
+# run from the project root: python3 doc/plots/model_response.py. Needs matplotlib.
 
 import math
 import os

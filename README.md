@@ -13,9 +13,11 @@ translinear follower: x - y is a difference of same-type gate-source voltages.
 The OFC cell (zv_ofc: CCII+, transimpedance stage with its MIM Cp, output follower) is drawn
 in Magic from the kit's generators by the scripts in layout/, DRC and LVS clean, and its
 extraction takes its place in both stages. The bias, switches, ladders and coupling are
-schematic with estimated wire loads. The real-number model, the logic's bench and flow, three
-of the four planted faults, the datasheet and the port note are still to come
-(signoff/pending lists them).
+schematic with estimated wire loads. A real-number SystemVerilog model (model/) takes its
+parameters from block runs on the drawn cell at each corner; the gain logic (rtl/) has a
+self-checking bench around the model, a reset test, and a run through the kit's stock
+OpenROAD flow (flow/). The datasheet is doc/datasheet.md and the port note
+doc/port_note.md.
 
 ```
             200R                       Cc 15 pF (MIM)
@@ -76,12 +78,15 @@ signoff/vga.toml --only spec`).
 | pm_stage1: least over the taps | >= 45 deg | extracted | 60.6 deg | 57.3 deg (ff_cold) | 59.9 deg | met |
 | pm_stage2: least over the taps | >= 45 deg | extracted | 62.5 deg | 59.1 deg (ff_hot) | 61.4 deg | met |
 | power: 5.0 V, typical | <= 35 mW | extracted | 34.1 mW | (tt only) | 34.1 mW | met |
-| model_bw: model vs transistors | <= 10 % | - | - | - | - | **pending**: no model yet |
+| model_bw: model vs transistors at 41 dB | <= 10 % | model and extracted | 1.53 % | 1.77 % (ss_cold) | - | met |
 | function_tt: whole IP with the logic | <= 1 dB | extracted | 0.110 dB | (tt only) | 0.098 dB | met |
 | function: the same at every corner | <= 1 dB | extracted | 0.110 dB | 0.160 dB (ss_hot) | 0.149 dB | met |
 | startup: vdd at 90% to bias within 5% | <= 10 us | extracted | 4.1 us | 6.4 us (ss_cold) | 6.3 us | met |
-| logic_bench, logic_reset | 0 | - | - | - | - | **pending**: logic bench not built |
-| logic_clock, logic_setup, logic_hold, logic_route | - | - | - | - | - | **pending**: flow not built |
+| logic_bench: failed checks around the model | 0 | Icarus | 0 | (no corners) | - | met |
+| logic_reset: output bits unknown after reset | 0 | Icarus | 0 | (no corners) | - | met |
+| logic_clock: period of the routed logic | <= 10 ns | OpenROAD, sky130hd | 10 ns | (slow and fast) | - | met |
+| logic_setup, logic_hold: worst slack, 5% derate | >= 0 | OpenROAD, sky130hd | - | 4.55 ns (slow), 0.104 ns (fast) | - | met |
+| logic_route: DRC and antenna violations | 0 | OpenROAD, sky130hd | 0 | - | - | met |
 | bw_41db_stretch (gates nothing) | >= 20 MHz | extracted | 44.3 MHz | 30.3 MHz (ss_hot) | 30.9 MHz | met |
 | noise stretch (gates nothing), .noise estimate | <= 20 nV/rtHz | extracted | 14.3 | 17.7 (ss_hot) | 17.7 | met |
 | ofc_pm (signoff/ofc.toml): the drawn cell | >= 45 deg | extracted | 60.2 deg | 57.1 deg (ff_cold) | - | met |
@@ -95,28 +100,32 @@ Budgets of the repairs, from the same run (extracted) unless named:
 - **THD with offset** (`thd_vos_db`, codes 30 and 35 with stage 1's input offset at +3 and -3
   sigma, 4.64 mV from the offset row's 1.55 mV; budget -40 dB): -52.3 dB (ss_hot) to -73.6 dB
   (ff_cold).
-- **Stress** (`make stress`, doc/runs/stress.md; 20 fF added from W1 to ib1, extracted cell
-  with the m = count merge):
-  bw at 41 dB 45.1 MHz at tt and 30.8 MHz at ss_hot (budget 20 MHz); before the repair it was
+- **Stress** (`make stress`, doc/runs/stress.md; 20 fF added from W1 to ib1, extracted cell):
+  bw at 41 dB 44.7 MHz at tt and 30.4 MHz at ss_hot (budget 20 MHz); before the repair it was
   10.6 and 9.4 MHz (the design review's own runs).
-- **Corner crossings** (`make crossings`, doc/runs/crossings.md, on the m = count merge: slow
-  and cold with passives low; fast and hot at 4.5 V with passives high; slow and hot at 5.5 V):
-  every block works and every bw row is met; flatness misses at two of them (1.14 and
-  0.94 dB).
-- **Mismatch** (`make mismatch`, 30 samples of the offset bench at every corner and of the gain
-  bench at tt): **not recorded yet**; the first attempt ran on the m = count merge, whose
-  mismatch is wrong, and was stopped and discarded.
+- **Corner crossings** (`make crossings`, doc/runs/crossings.md, extracted cell: slow and cold
+  with passives low; fast and hot at 4.5 V with passives high; slow and hot at 5.5 V): every
+  block works and every bw row is met (bw41 30.8 to 58.7 MHz, ratio 0.78 to 0.96); flatness
+  misses at two of them (1.17 and 1.00 dB).
+- **Mismatch** (`make mismatch`, extracted cell, doc/runs/mismatch_offset.md and
+  mismatch_gain.md): offset sigma 1.53 to 1.57 mV over the five corners (30 samples each);
+  MISMATCH_GAIN
+- **Model over every code** (`make sweep`, doc/runs/model_sweep.md, model with its block runs
+  on the extracted cell): within 1.1 to 1.8% of the transistors at 41 dB, but 30 to 37% under
+  them at 6 dB at every corner (signoff/pending, model_low_codes; design review, DR24).
 - **W2's settling and X's excursions** (function bench, DR4 and DR6): W2 within 0.027 to
   0.084 mV of its final DC 1 us after fs falls; X1 up to 64 to 289 mV and X2 up to 62 to
   154 mV in the 0.5 us after a load, short spikes at the switch edges.
-- **Power** 34.1 mW at tt against the plan's 25 mW (signoff/pending, power_budget).
+- **Power** 34.1 mW at tt against the plan's 25 mW (signoff/pending, power_budget); 18.4 mW
+  at ss_cold, 32.5 at ss_hot, 38.5 at ff_cold and 67.7 mW at ff_hot (`make powers`,
+  doc/runs/power_corners.md, extracted cell; the row judges tt alone).
 
 Notes on the figures:
 - **The old 41 dB dip was a loop through the bias line**, not X's inductance: W1 reached the
   OFC's shared bias line through zv_cfol's sinks, and stage 1 multiplied zv_ccii's response
   to that line by 64 (doc/failures.md, items 8 and 21). With own references and the filter the
   response is flat to 0.06 dB up to 20 MHz at code 35, tt.
-- **Noise**: 14.4 nV/rtHz at tt (17.3 in the first circuit's CI run, schematic; the design review's runs found 8.0 of it from the bias line), 11.9
+- **Noise**: 14.3 nV/rtHz at tt (17.3 in the first circuit's CI run, schematic; the design review's runs found 8.0 of it from the bias line), 11.9
   to 17.7 over the corners, including the 200 ohm source (1.8 nV/rtHz). The sense switches'
   share is estimated by hand (0.3 nV/rtHz), because the kit's fully-on NMOS gives wrong noise.
 - **The gain error is mostly systematic**; stage 2's taps lie in 48 units, within 0.082 dB of
@@ -124,12 +133,14 @@ Notes on the figures:
 
 ![gain against frequency, codes 35 and 0](doc/plots/response.png)
 ![gain error on all 36 codes](doc/plots/gain_error.png)
+![phase margin on every tap](doc/plots/pm_taps.png)
+![the model on all 36 codes with the transistors' codes 0 and 35](doc/plots/model_response.png)
 ![the drawn OFC cell](doc/plots/ofc_layout.png)
 
-The two response plots are from the first circuit's run (drawn by doc/plots/plots.py) and are
-not yet redrawn for the repaired, extracted design; the layout plot is drawn by
-doc/plots/ofc_layout.py from build/layout/zv_ofc.gds (285.7 x 243.3 um, 69,511 um2 of area as
-signoff reports it).
+The response, gain-error and phase-margin plots are drawn by doc/plots/plots.py from the CI
+run's folders (extracted cell); the model's plot by doc/plots/model_response.py from `make
+sweep`'s tt run; the layout plot by doc/plots/ofc_layout.py from build/layout/zv_ofc.gds
+(285.7 x 243.3 um, 69,511 um2 of area as signoff reports it).
 
 Design failures met so far, with their causes and fixes, are in doc/failures.md. The design
 review's findings are in doc/design_review.rst, each with the run that shows it. The wells'
@@ -147,12 +158,20 @@ and wires' estimates and their extracted values are in doc/wells.md.
   committed) and redraws doc/plots/ofc_layout.png; `make extract` extracts it with `signoff
   extract` and merges its parallel fingers (layout/merge_fingers.py) into the netlist the IP's
   runs simulate.
-- `make stress`, `make crossings`, `make mismatch`: runs outside CI (runs/extra.toml), each
-  recorded with its command and exit status in doc/runs/ by runs/record.sh.
+- `make stress`, `make crossings`, `make mismatch`, `make powers`: runs outside CI
+  (runs/extra.toml), each recorded with its command and exit status in doc/runs/ by
+  runs/record.sh.
+- `make sweep`: the model's gain and bandwidth on all 36 codes at every corner, with its
+  parameters from the same block runs (model/sweep.toml), recorded in doc/runs/model_sweep.md
+  by model/sweep_record.py.
+- `python3 doc/datasheet.py build/signoff/vga "RUN"` rewrites the datasheet's generated tables
+  from a finished `signoff run signoff/vga.toml`; `python3 doc/plots/plots.py` redraws the
+  plots from it (needs matplotlib).
 
 Needs: ngspice 45 with XSPICE and its Icarus co-simulation library (ivlng), Icarus Verilog,
-yosys (read_slang), Magic, netgen, KLayout (its Python module), Python 3 with numpy and
-pytest, the SKY130 kit under $PDK_ROOT (sky130A), and `signoff`.
+yosys (read_slang), OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME (platform sky130hd),
+Magic, netgen, KLayout (its Python module), Python 3 with numpy and pytest, the SKY130 kit
+under $PDK_ROOT (sky130A), and `signoff`.
 
 ## Files
 
@@ -166,9 +185,12 @@ pytest, the SKY130 kit under $PDK_ROOT (sky130A), and `signoff`.
 | layout/*.tcl | Magic scripts of the OFC cell: zv_ccii_core, zv_ccii_bias, zv_tia, zv_cfol, and the top zv_ofc |
 | layout/merge_fingers.py | merges each set of the extraction's parallel fingers into one device for the IP's runs |
 | rtl/gain_ctrl.sv | the gain logic (and rtl/gain_ctrl_cosim.sv, its d_cosim wrapper for benches) |
+| model/ | the real-number model (zv_vga_model.sv), its bench (modelbench.py: block runs, fits, tones in Icarus) and its sweep |
+| benches/logic/ | the gain logic's self-checking bench around the model and its reset test (run.sh, the bench `logic`) |
+| flow/ | the gain logic through the stock OpenROAD flow on sky130hd (run.sh, the bench `flow`) |
 | benches/*.sp | one plain ngspice deck a row group, the cell's bench (ofc), and block decks (ccii, sw, bias, ctl) |
 | benches/post/ | the project's measurements (zvmeas.py) and the benches' figure scripts (zvpost.py) |
 | runs/ | the configuration and the stress deck of the runs outside CI, and their recorder |
-| tests/ | pytest: measurements on known-answer data (tests/cases), the finger merge, the logic in Icarus, the loop bench's netlist; tests/faults: planted faults |
+| tests/ | pytest: measurements on known-answer data (tests/cases), the finger merge, the logic in Icarus, the loop bench's netlist, the model's fits and the model in Icarus, the logic bench's and the flow's readers, the datasheet's tables; tests/faults: planted faults |
 | signoff/ | vga.limits.toml and ofc.limits.toml (locked copies), vga.toml and ofc.toml (the project's configurations), pending |
-| doc/ | failures.md, design_review.rst, wells.md, runs/ (recorded runs), plots/ |
+| doc/ | datasheet.md (its tables by datasheet.py), port_note.md, failures.md, design_review.rst, wells.md, runs/ (recorded runs), plots/ |

@@ -1,0 +1,210 @@
+# Zarvia IF VGA datasheet
+
+Zarvia is a digitally stepped IF variable-gain amplifier for the baseband of an automotive FMCW
+radar receiver: 6 to 41 dB in 1 dB steps, band nearly flat across gain, on SKY130's
+g5v0d10v5 devices with one 4.5 to 5.5 V supply, -40 to 125 C. Two operational floating
+conveyor (OFC) current-feedback stages are cascaded: stage 1 steps 6 to 36 dB in 6 dB steps,
+stage 2 steps 0 to 5 dB, and a MIM capacitor couples them with a corner below 100 kHz. Each
+gain is the ratio of a res_high_po string whose taps reach the OFC's X port through a
+transmission gate and a sense resistor that carry only the loop's error current. The OFC
+cell is drawn; its extraction takes its place in both stages.
+
+Where a figure comes from:
+- **extracted**: the OFC cell as its C-only extraction in both stages (`make extract`), with
+  the bias, switches, ladders and coupling schematic (with junction areas and estimated
+  wire loads);
+- **schematic**: all blocks schematic;
+- **model**: the real-number SystemVerilog model (model/zv_vga_model.sv) with parameters
+  from block runs at the same corner.
+
+Runs named: **CI run**, `signoff run signoff/vga.toml` and `signoff run signoff/ofc.toml`,
+the README's test command, in the CI check of a clean clone (the README's Results give its
+date and commit); **records**, runs outside CI recorded in doc/runs/ by their generators.
+
+## Block diagram
+
+```
+            200R                       Cc 15 pF (MIM)
+ mixer ---/\/\--- vin -> [OFC1 6..36 dB] --||--+--> [OFC2 0..5 dB] --> vout -> 2 pF || 10 k
+                          | ladder 1 (6 taps)   Rb 200 k to vcm, fs switch | ladder 2 (6 taps)
+ vcm (vdd/2) -------------+ own return line     +----------------------------+
+ gain[5:0], load, clk, rst_n -> gain_ctrl (1.8 V) -> g1, g2 one tap a ladder, fs -> switches
+ bias: constant-gm beta multiplier -> 25 uA per OFC; z of both OFCs -> vdd
+
+ OFC = zv_ccii (compensated class-AB CCII+, wells on a replica of X, x - y correction port)
+       -> zv_tia (common gate into the gain node, MIM Cp 0.61 pF)
+       -> zv_cfol (class-AB output follower, currents mirrored to z)
+```
+
+## Pins
+
+| pin | direction | what |
+|---|---|---|
+| vin | in | signal input, referred to vcm; the benches drive it from 200 ohm |
+| vout | out | output (stage 2's W); rated load 2 pF in parallel with 10 kohm to vcm |
+| vcm | in | common-mode reference, vdd/2 from outside (the benches: 10 ohm, 100 nF) |
+| g1_0n, g1_1 .. g1_5 | in, vddd levels | ladder-1 tap lines: 6, 12 .. 36 dB; g1_0n is active low |
+| g2_0n, g2_1 .. g2_5 | in, vddd levels | ladder-2 tap lines: 0, 1 .. 5 dB; g2_0n is active low |
+| fs | in, vddd levels | fast settle of the coupling, high for 32 clocks after a stage-1 change |
+| vdd, vss | supply | 4.5 to 5.5 V; ground |
+| vddd | supply | 1.62 to 1.98 V, the tap lines' level; with vddd absent both ladders sit on tap 0 (6 dB) |
+
+The gain logic (rtl/gain_ctrl.sv, sky130hd, vddd domain) takes clk (100 MHz), rst_n
+(asynchronous assert, released on a clock edge), load and gain[5:0]: code 0 to 35 is 6 to
+41 dB; a code above 35 is taken as 35 and raises clamp. It drives the twelve tap lines, one
+tap a ladder in every state, all moving on one clock edge, and fs.
+
+## Operating conditions
+
+| quantity | least | typical | greatest |
+|---|---|---|---|
+| vdd | 4.5 V | 5.0 V | 5.5 V |
+| vddd | 1.62 V | 1.8 V | 1.98 V |
+| temperature | -40 C | 27 C | 125 C |
+| process and passives | ss, res and cap high | tt | ff, res and cap low |
+| source impedance | | 200 ohm | |
+| load | | 2 pF in parallel with 10 kohm | |
+| clk | | 100 MHz | |
+
+The five corners are tt (5.0 V, 27 C), ss_cold and ss_hot (4.5 V, -40 and 125 C, passives
+high), ff_cold and ff_hot (5.5 V, -40 and 125 C, passives low). Three crossings were run
+outside CI on the blocks' shortest benches (doc/runs/crossings.md).
+
+## Electrical characteristics
+
+Least, typical (tt) and greatest over the five corners, CI run. "Limit" is the
+specification's; a row judged at tt alone has one value.
+
+| quantity | limit | least | typical | greatest | from |
+|---|---|---|---|---|---|
+| -3 dB bandwidth at 41 dB | >= 10 MHz (stretch 20) | 30.3 MHz (ss_hot) | 44.3 MHz | 61.5 MHz (ff_cold) | extracted |
+| -3 dB bandwidth at 6 dB | | 33.0 MHz (ss_hot) | 50.2 MHz | 74.4 MHz (ff_cold) | extracted |
+| bandwidth at 41 dB over bandwidth at 6 dB | >= 0.5 | 0.826 (ff_cold) | 0.883 | 0.918 (ss_hot) | extracted |
+| lower -3 dB corner (interstage coupling) | <= 100 kHz | 40.6 kHz (ss_hot) | 52.9 kHz | 69.2 kHz (ff_cold) | extracted |
+| gain error, all 36 codes, 1 MHz | <= 1 dB | 0.128 dB (ff_cold) | 0.136 dB | 0.184 dB (ss_hot) | extracted |
+| step error, 35 steps, 1 MHz | <= 0.3 dB | 0.086 dB (ff_cold) | 0.086 dB | 0.087 dB (ff_hot) | extracted |
+| THD, 0.8 Vpp out, 1 MHz, 41 dB | <= -40 dB | -82.9 dB (ff_cold) | -81.1 dB | -64.3 dB (ss_hot) | extracted |
+| offset sigma, stage 1 at 36 dB, input-referred, 30 samples | <= 2.5 mV | | 1.55 mV | | extracted |
+| phase margin, stage 1, least over its taps | >= 45 deg | 57.3 deg (ff_cold) | 60.6 deg | 64.0 deg (ss_hot) | extracted |
+| phase margin, stage 2, least over its taps | >= 45 deg | 59.1 deg (ff_hot) | 62.5 deg | 64.4 deg (ss_cold) | extracted |
+| phase margin, the drawn cell on its least stable network | >= 45 deg | 57.1 deg (ff_cold) | 60.2 deg | 63.6 deg | extracted |
+| supply power, 5.0 V, code 35 | <= 35 mW | | 34.1 mW | | extracted |
+| whole IP with the logic stepping codes, gain error | <= 1 dB | 0.102 dB (ss_cold) | 0.110 dB | 0.160 dB (ss_hot) | extracted |
+| start-up, vdd at 90% to bias within 5% | <= 10 us | 2.7 us (ff_hot) | 4.1 us | 6.4 us (ss_cold) | extracted |
+| input noise at 1 MHz, 41 dB (.noise estimate) | stretch <= 20 nV/rtHz | 11.9 (ff_cold) | 14.3 | 17.7 nV/rtHz (ss_hot) | extracted |
+| model vs transistors, bandwidth at 41 dB | <= 10 % | 1.10 % (ff_hot) | 1.53 % | 1.77 % (ss_cold) | model and extracted |
+
+Other figures, from the same run unless named:
+
+| quantity | least | typical | greatest | from |
+|---|---|---|---|---|
+| flatness 1 to 20 MHz at codes 35 and 0 (budget 0.5 dB) | 0.23 dB (ff_cold) | 0.32 dB | **1.05 dB (ss_hot)**, 0.77 dB at ss_cold | extracted |
+| THD with stage 1's offset at +-3 sigma (4.64 mV), codes 30 and 35 | -73.6 dB (ff_cold) | -68.6 dB | -52.3 dB (ss_hot) | extracted |
+| output noise density at 1 MHz, 41 dB | 1.33 (ff_cold) | 1.60 | 1.96 uV/rtHz (ss_hot) | extracted |
+| W2 from its final DC 1 us after fs falls | 0.027 mV (ss_cold) | 0.050 mV | 0.084 mV (ff_hot) | extracted |
+| X1 excursion in the 0.5 us after a load | 64 mV (ss_cold) | 239 mV | 289 mV (ff_hot) | extracted |
+| W1's DC at codes 30 and 35, |W1 - vcm| | 0.009 V (ss_cold) | 0.033 V | 0.097 V (ff_hot) | extracted |
+| W1's DC, mismatch sigma (30 samples) | 97.6 mV (ff_cold) | 98.9 mV | 101 mV (ss_hot) | extracted, records |
+| offset sigma at each corner (30 samples) | 1.53 mV (ff_cold) | 1.55 mV | 1.57 mV (ss_hot) | extracted, records |
+| supply power at each corner, code 35 | 18.4 mW (ss_cold) | 34.1 mW | **67.7 mW (ff_hot)** | extracted, records |
+
+Power at each corner: doc/runs/power_corners.md. The offset at each corner:
+doc/runs/mismatch_offset.md; the gain and step errors over 30 samples at tt:
+doc/runs/mismatch_gain.md.
+
+## The model
+
+model/zv_vga_model.sv is real-number SystemVerilog with the IP's own ports (vin, vcm, the
+twelve tap lines, fs; vout). Each stage is
+
+    G_k                 the tap's gain from the string's unit counts
+    Zf(k)  = Rt·(1 - 1/G_k) + G_k·(rx + Rs_k)
+    Zt(s)  = Zto / (1 + s/wo)
+    H_k(s) = G_k / (1 + Zf(k)/Zt(s))      with rx = rx0 + s·Lx
+
+which is second order in s, and the stages are joined by the interstage high-pass
+1/(2π·Rb·Cc), whose node fs holds at vcm. At each corner the model bench takes Zto and wo
+from the transimpedance stage, rx0 from X's impedance through the selected switch, Rb·Cc
+from the coupling, and fits Cp and Lx of each stage to that OFC closed on its own ladder at
+its top tap with its real load (its -3 dB point and its peaking), all from the drawn cell's
+extraction; then it runs the model in Icarus and the transistors at 41 dB, and compares the
+two bandwidths.
+
+The model's parameters at each corner (CI run, model bench; the model's defaults are the tt
+column). Cp and Lx are effective values fitted to each closed stage; lxx is X's own
+inductance, Im(Zx)/ω at 20 MHz, for comparison; f3s and pk are each stage's -3 dB point and
+peaking on the transistors, which the fit holds.
+
+| parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Zto1 / Zto2 (Mohm) | 14.9 / 15.7 | 20.3 / 21.3 | 8.16 / 8.35 | 15.7 / 16.6 | 3.67 / 3.84 |
+| fo1 / fo2, Zt's pole (kHz) | 12.3 / 12.3 | 8.25 / 8.25 | 19.8 / 20.4 | 13.2 / 13.1 | 52.5 / 53.0 |
+| Cp1 / Cp2 (pF) | 0.719 / 0.640 | 0.801 / 0.727 | 0.823 / 0.750 | 0.637 / 0.546 | 0.668 / 0.583 |
+| rx0 (ohm), both stages | 72.3 | 83.3 | 86.4 | 60.8 | 64.1 |
+| Lx1 / Lx2 (nH) | 279 / 5366 | 327 / 6297 | 379 / 7878 | 207 / 3726 | 253 / 5059 |
+| lxx, X's own (nH) | 111 | 137 | 154 | 80.5 | 93.6 |
+| f3s1 / f3s2 (MHz) | 47.5 / 64.5 | 37.8 / 51.2 | 34.3 / 45.1 | 63.0 / 90.4 | 55.6 / 76.7 |
+| pk1 / pk2 (dB) | 0.031 / 0.017 | 0.014 / 0.015 | 0.004 / 0.007 | 0.316 / 0.161 | 0.311 / 0.211 |
+| Rt1 / Rt2 (ohm) | 1597 / 9583 | 1772 / 10632 | 1887 / 11323 | 1347 / 8082 | 1434 / 8602 |
+| Rs1, taps 0..5 (ohm) | 2201, 1087, 562, 319, 110, 5.43 | 2389, 1178, 602, 333, 111, 5.48 | 2686, 1382, 764, 476, 181, 8.82 | 1831, 879, 436, 231, 72.9, 3.62 | 2051, 1026, 550, 331, 123, 6.02 |
+| Rs2, taps 0..5 (ohm) | 5402, 3932, 2670, 1811, 1088, 631 | 5872, 4273, 2899, 1973, 1179, 678 | 6492, 4744, 3243, 2251, 1384, 847 | 4524, 3288, 2226, 1484, 880, 493 | 4993, 3642, 2482, 1687, 1027, 613 |
+| f_hp = 1/(2π·Rb·Cc) (kHz) | 52.8 | 44.1 | 40.4 | 69.1 | 63.3 |
+| bandwidth at 41 dB, model / transistors (MHz) | 43.65 / 44.32 | 33.19 / 33.79 | 29.80 / 30.32 | 60.78 / 61.53 | 53.51 / 54.11 |
+
+Over every code (`make sweep`, doc/runs/model_sweep.md, the same block runs): the model's
+gain error at 1 MHz is at most 0.143 to 0.176 dB over the corners, and its band runs 27.1 to
+43.6 MHz at tt. At 6 dB the model's band is 30 to 37% under the transistors' (33.1 against
+50.2 MHz at tt): the specification's form puts all of a stage's second-order term in G·Lx,
+which the fit at the top tap makes large and which shrinks 32-fold toward tap 0 (design
+review, DR24). At 1 MHz the model reads 0.07 to 0.13 dB above the transistors on every code
+at tt (a scratch run of all 36 codes, not recorded).
+
+## Gain logic
+
+| figure | limit | value | from |
+|---|---|---|---|
+| failed checks of the logic bench around the model | 0 | 0 | CI run, logic bench (Icarus) |
+| output bits unknown after reset, inputs unknown before it | 0 | 0 | CI run, logic bench (Icarus) |
+| clock period | <= 10 ns | 10 ns | CI run, flow bench (OpenROAD, sky130hd) |
+| worst setup slack, slow and fast corners, 5% derate | >= 0 | 4.55 ns (slow) | CI run, flow bench |
+| worst hold slack, slow and fast corners, 5% derate | >= 0 | 0.104 ns (fast) | CI run, flow bench |
+| routing violations (detailed-route DRC and antenna) | 0 | 0 | CI run, flow bench |
+
+## Plots
+
+![model on all 36 codes with the transistors' codes 0 and 35, tt](plots/model_response.png)
+
+The model's response on every code at tt with the transistors' codes 35 and 0 over it
+(`make sweep`, drawn by doc/plots/model_response.py).
+
+![gain error on all 36 codes, five corners](plots/gain_error.png)
+![phase margin of each loop on every tap, five corners](plots/pm_taps.png)
+![response at codes 35 and 0, five corners](plots/response.png)
+
+Gain error, phase margin and response from the CI run, extracted (doc/plots/plots.py).
+
+![the drawn OFC cell](plots/ofc_layout.png)
+
+The OFC cell as drawn (doc/plots/ofc_layout.py): 285.7 x 243.3 um, 69,511 um2.
+
+## Not met
+
+- **Flatness to 20 MHz** at the slow corners: 0.77 dB at ss_cold and 1.05 dB at ss_hot
+  against the plan's 0.5 dB budget (no row of the specification). The band itself, 30 to
+  34 MHz at 41 dB there, rolls off by 20 MHz; a wider band costs phase margin.
+- **Power** 34.1 mW at tt against the plan's 25 mW budget (the row's 35 mW is met).
+- **Stage 1's offset correction** is a port in the drawn cell, tied to vcm; neither a servo
+  nor a trim is built (every row is met without one).
+- **The model away from 41 dB**: its band at 6 dB is 30 to 37% under the transistors' at
+  every corner (model_bw, which judges 41 dB, is met).
+- **Power at the fast, hot corner**: 67.7 mW at ff_hot (38.5 mW at ff_cold) against 34.1 mW
+  at tt; the row judges tt alone. The constant-gm bias raises every current as mobility and
+  R fall.
+
+## Every figure the benches printed
+
+The tables below are generated from the CI run's folders by doc/datasheet.py; they list
+each figure at the corners its bench ran.
+
+<!-- generated by doc/datasheet.py: do not edit by hand -->
+<!-- end of the generated tables -->
