@@ -109,7 +109,8 @@ Budgets of the repairs, from the same run (extracted) unless named:
   misses at two of them (1.17 and 1.00 dB).
 - **Mismatch** (`make mismatch`, extracted cell, doc/runs/mismatch_offset.md and
   mismatch_gain.md): offset sigma 1.53 to 1.57 mV over the five corners (30 samples each);
-  MISMATCH_GAIN
+  the worst sample 4.57 mV (ss_hot); over 30 samples at tt the gain error is 0.093 to
+  0.204 dB and the step error 0.080 to 0.114 dB, every sample within the rows' limits.
 - **Model over every code** (`make sweep`, doc/runs/model_sweep.md, model with its block runs
   on the extracted cell): within 1.1 to 1.8% of the transistors at 41 dB, but 30 to 37% under
   them at 6 dB at every corner (signoff/pending, model_low_codes; design review, DR24).

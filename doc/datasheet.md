@@ -106,6 +106,8 @@ Other figures, from the same run unless named:
 | W1's DC at codes 30 and 35, |W1 - vcm| | 0.009 V (ss_cold) | 0.033 V | 0.097 V (ff_hot) | extracted |
 | W1's DC, mismatch sigma (30 samples) | 97.6 mV (ff_cold) | 98.9 mV | 101 mV (ss_hot) | extracted, records |
 | offset sigma at each corner (30 samples) | 1.53 mV (ff_cold) | 1.55 mV | 1.57 mV (ss_hot) | extracted, records |
+| gain error over 30 mismatch samples at tt, the worst code | 0.093 dB | 0.136 dB (no mismatch) | 0.204 dB | extracted, records |
+| step error over 30 mismatch samples at tt, the worst step | 0.080 dB | 0.086 dB (no mismatch) | 0.114 dB | extracted, records |
 | supply power at each corner, code 35 | 18.4 mW (ss_cold) | 34.1 mW | **67.7 mW (ff_hot)** | extracted, records |
 
 Power at each corner: doc/runs/power_corners.md. The offset at each corner:
