@@ -7,7 +7,7 @@ import sys
 
 USAGE = """usage: python3 doc/datasheet.py RUNDIR [RUN_NAME] [--out=doc/datasheet.md]
 RUNDIR is a signoff output folder (build/signoff/vga after `signoff run signoff/vga.toml`);
-each bench's runs lie in RUNDIR/spec/BENCH/CORNER/ with run.log and post.log, whose
+each bench's runs lie in RUNDIR/spec/BENCH/CORNER/ with run.log or command.log and post.log, whose
 "name = number" lines are the figures; mismatch samples (CORNER_sample_N) give mean and
 sigma. The tables replace the part of the datasheet between the two markers."""
 
@@ -37,16 +37,16 @@ def read_figures(path):
 
 
 def run_figures(folder):
-    """Figures of one run: its deck's log, then its post script's (which may add or restate)."""
+    """Figures of one run: its deck's or its command's log, then its post script's (which may add or restate)."""
     figs = {}
     found = False
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "command.log", "post.log"):
         p = os.path.join(folder, log)
         if os.path.exists(p):
             found = True
             figs.update(read_figures(p))
     if not found:
-        raise FileNotFoundError(f"{folder}: no run.log or post.log")
+        raise FileNotFoundError(f"{folder}: no run.log, command.log or post.log")
     return figs
 
 

@@ -59,3 +59,9 @@ def test_splice_needs_both_markers(tmp_path):
     assert text.startswith("head\n") and text.endswith("\ntail\n") and "STALE" not in text
     with pytest.raises(ValueError):
         datasheet.splice("no markers", "t")
+
+
+def test_command_bench_log_read_and_sign_kept():
+    data = datasheet.collect(os.path.join(CASES, "datasheet_run"))
+    assert data["flow"]["corners"]["tt"] == {"period_ns": 10.0, "setup_slack_ns": -0.25}
+    assert "| setup_slack_ns | - | -0.25 | - |" in datasheet.tables(data, "a test run")

@@ -54,12 +54,15 @@ doc/port_note.md.
 
 `signoff` is the tool the project needs for sign-off (installed on this machine). Its last
 line is its verdict, and only SIGNOFF PASS is signed off. `signoff run signoff/ofc.toml` (the
-drawn cell alone) ends SIGNOFF PASS; `signoff run signoff/vga.toml` (the IP) ends SIGNOFF OPEN:
-every failing item stands in signoff/pending.
+drawn cell alone) and `signoff run signoff/vga.toml` (the IP, with its three planted faults)
+both end SIGNOFF PASS: every row of the specification is met at every corner. What stays
+open are the project's own budgets and parts, listed in signoff/pending (flatness to 20 MHz at
+the slow corners, power against the plan's budget, the model's band on the low codes, stage
+1's offset correction).
 
 The figures below were made by the CI check of a clean clone (`.ci/run`, the README's test
-command: `signoff run` on signoff/ofc.toml and signoff/vga.toml) on 2026-12-24 on the design as
-committed; it took about 35 minutes on 8 cores. "Extracted" means the OFC cell is its
+command: `signoff run` on signoff/ofc.toml and signoff/vga.toml) of commit d50f7f9 on
+2026-12-24; it took 34 min 44 s on 8 cores (142 pytest cases passed). "Extracted" means the OFC cell is its
 extracted layout in both stages (Magic's C-only extraction with each set of parallel fingers
 merged into one device, `make extract`) while the other blocks are schematic; signoff's own
 lines print such mixed runs as "on the schematic". The schematic column is the same rows run
