@@ -87,7 +87,7 @@ specification's; a row judged at tt alone has one value.
 | offset sigma, stage 1 at 36 dB, input-referred, 30 samples | <= 2.5 mV | | 1.55 mV | | extracted |
 | phase margin, stage 1, least over its taps | >= 45 deg | 57.3 deg (ff_cold) | 60.6 deg | 64.0 deg (ss_hot) | extracted |
 | phase margin, stage 2, least over its taps | >= 45 deg | 59.1 deg (ff_hot) | 62.5 deg | 64.4 deg (ss_cold) | extracted |
-| phase margin, the drawn cell on its least stable network | >= 45 deg | 57.1 deg (ff_cold) | 60.2 deg | 63.6 deg | extracted |
+| phase margin, the drawn cell on its least stable network | >= 45 deg | 57.1 deg (ff_cold) | 60.2 deg | 63.6 deg (ss_hot) | extracted |
 | supply power, 5.0 V, code 35 | <= 35 mW | | 34.1 mW | | extracted |
 | whole IP with the logic stepping codes, gain error | <= 1 dB | 0.102 dB (ss_cold) | 0.110 dB | 0.160 dB (ss_hot) | extracted |
 | start-up, vdd at 90% to bias within 5% | <= 10 us | 2.7 us (ff_hot) | 4.1 us | 6.4 us (ss_cold) | extracted |
