@@ -62,7 +62,9 @@ the slow corners, power against the plan's budget, the model's band on the low c
 
 The figures below were made by the CI check of a clean clone (`.ci/run`, the README's test
 command: `signoff run` on signoff/ofc.toml and signoff/vga.toml) of commit d50f7f9 on
-2026-12-24; it took 34 min 44 s on 8 cores (142 pytest cases passed). "Extracted" means the OFC cell is its
+2026-12-24; it took 34 min 44 s on 8 cores (142 pytest cases passed).
+`signoff run --release` on both configurations, run on the same clone after that check
+(outside CI), also ended SIGNOFF PASS (vga in 32 min 24 s). "Extracted" means the OFC cell is its
 extracted layout in both stages (Magic's C-only extraction with each set of parallel fingers
 merged into one device, `make extract`) while the other blocks are schematic; signoff's own
 lines print such mixed runs as "on the schematic". The schematic column is the same rows run
