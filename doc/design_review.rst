@@ -142,7 +142,7 @@ Runs named below:
        g2_5 from g2_0n's OR (rtl/gain_ctrl.sv), caught by the logic bench
      - faults checks of signoff/ofc.toml and signoff/vga.toml
      - CI run: every fault caught (faults passes in both); variants at tt: bw_ratio 0.366 and
-       hp_corner 410 kHz (signoff sim bw on a patched copy)
+       hp_corner 410 kHz (signoff sim bw on a patched copy, extracted cell)
    * - DR16
      - sizing alone cannot give stage 1 the range DR11 asks for
      - high
@@ -201,6 +201,8 @@ Runs named below:
      - medium
      - none in the model, which keeps the specification's equations; a term
        Cp·Zf0·τe in s² (τe fitted at the same top taps, 1.64 and 1.72 ns at tt) kept all 36
-       codes within -4.6 to +7.9% at tt in a scratch calculation, not built
+       codes within -4.6 to +7.9% at tt in a scratch calculation (Python, on the model bench's
+       tt block runs of the extracted cell and a scratch AC run of all 36 codes), not built
      - ``make sweep`` (doc/runs/model_sweep.md), model against the transistors at codes 0 and 35
-     - records: -30.2 to -37.1% at code 0, -1.1 to -1.8% at code 35 (pending, model_low_codes)
+     - records (model against extracted): -30.2 to -37.1% at code 0, -1.1 to -1.8% at code 35
+       (pending, model_low_codes)

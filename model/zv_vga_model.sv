@@ -72,25 +72,15 @@ module zv_vga_model #(
         gain2 = 48.0 / n;
     endfunction
 
-    function automatic real rs1(input integer k);
+    // one of a ladder's six sense paths
+    function automatic real pick6(input integer k, input real a0, a1, a2, a3, a4, a5);
         case (k)
-            0: rs1 = rs1_0;
-            1: rs1 = rs1_1;
-            2: rs1 = rs1_2;
-            3: rs1 = rs1_3;
-            4: rs1 = rs1_4;
-            default: rs1 = rs1_5;
-        endcase
-    endfunction
-
-    function automatic real rs2(input integer j);
-        case (j)
-            0: rs2 = rs2_0;
-            1: rs2 = rs2_1;
-            2: rs2 = rs2_2;
-            3: rs2 = rs2_3;
-            4: rs2 = rs2_4;
-            default: rs2 = rs2_5;
+            0: pick6 = a0;
+            1: pick6 = a1;
+            2: pick6 = a2;
+            3: pick6 = a3;
+            4: pick6 = a4;
+            default: pick6 = a5;
         endcase
     endfunction
 
@@ -123,12 +113,12 @@ module zv_vga_model #(
 
     task automatic set1(input integer k);
         tap1 = k;
-        stage(gain1(k), rt1, rs1(k), zto1, cp1, rx01, lx1, b10, b11, b12, a11, a12);
+        stage(gain1(k), rt1, pick6(k, rs1_0, rs1_1, rs1_2, rs1_3, rs1_4, rs1_5), zto1, cp1, rx01, lx1, b10, b11, b12, a11, a12);
     endtask
 
     task automatic set2(input integer j);
         tap2 = j;
-        stage(gain2(j), rt2, rs2(j), zto2, cp2, rx02, lx2, b20, b21, b22, a21, a22);
+        stage(gain2(j), rt2, pick6(j, rs2_0, rs2_1, rs2_2, rs2_3, rs2_4, rs2_5), zto2, cp2, rx02, lx2, b20, b21, b22, a21, a22);
     endtask
 
     function automatic bit known(input logic v);

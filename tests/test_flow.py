@@ -21,17 +21,17 @@ def case(name):
 # ---- one corner's report ---------------------------------------------------------------
 
 def test_corner_slacks_known():
-    assert f.corner_slacks(case("flow_corner_slow.rpt")) == pytest.approx((4.5498, 0.7802), abs=1e-6)
-    assert f.corner_slacks(case("flow_corner_fast.rpt")) == pytest.approx((6.7334, 0.1040), abs=1e-6)
+    assert f.corner_slacks(case("flow_corner_slow.txt")) == pytest.approx((4.5498, 0.7802), abs=1e-6)
+    assert f.corner_slacks(case("flow_corner_fast.txt")) == pytest.approx((6.7334, 0.1040), abs=1e-6)
 
 
 def test_corner_slacks_negative_kept():
-    setup, hold = f.corner_slacks(case("flow_corner_violated.rpt"))
+    setup, hold = f.corner_slacks(case("flow_corner_violated.txt"))
     assert setup == pytest.approx(-0.3120, abs=1e-6)   # worst of -0.3120 and 7.9423
     assert hold == pytest.approx(-0.1435, abs=1e-6)
 
 
-@pytest.mark.parametrize("name", ["flow_corner_garbled.rpt", "flow_corner_nohold.rpt"])
+@pytest.mark.parametrize("name", ["flow_corner_garbled.txt", "flow_corner_nohold.txt"])
 def test_corner_slacks_bad_report_fails(name):
     with pytest.raises(f.FlowError):
         f.corner_slacks(case(name))
@@ -43,7 +43,7 @@ def test_corner_slacks_empty_fails():
 
 
 def test_corner_slacks_verdict_must_match_sign():
-    text = case("flow_corner_slow.rpt").replace("0.7802 (MET)", "0.7802 (VIOLATED)")
+    text = case("flow_corner_slow.txt").replace("0.7802 (MET)", "0.7802 (VIOLATED)")
     with pytest.raises(f.FlowError):
         f.corner_slacks(text)
 
@@ -69,13 +69,13 @@ def test_worst_over_missing_corner_fails():
 # ---- route violations and period ------------------------------------------------------
 
 def test_drc_count():
-    assert f.drc_count(case("flow_drc_11.rpt")) == 11
+    assert f.drc_count(case("flow_drc_11.txt")) == 11
     assert f.drc_count("") == 0
 
 
 def test_drc_garbled_fails():
     with pytest.raises(f.FlowError):
-        f.drc_count(case("flow_drc_garbled.rpt"))
+        f.drc_count(case("flow_drc_garbled.txt"))
 
 
 def test_period():
@@ -97,9 +97,9 @@ def work_tree(root, setup_ws=4.5498, hold_ws=0.1040, drc=0, antenna=0, drop=None
     for p in d.values():
         os.makedirs(p)
     for c in f.CORNERS:
-        shutil.copy(os.path.join(CASES, "flow_corner_%s.rpt" % c),
+        shutil.copy(os.path.join(CASES, "flow_corner_%s.txt" % c),
                     os.path.join(d["reports"], "6_corner_%s.rpt" % c))
-    drc_text = case("flow_drc_11.rpt") if drc == 11 else ""
+    drc_text = case("flow_drc_11.txt") if drc == 11 else ""
     with open(os.path.join(d["reports"], "5_route_drc.rpt"), "w") as fh:
         fh.write(drc_text)
     shutil.copy(os.path.join(CASES, "flow_final.sdc"), os.path.join(d["results"], "6_final.sdc"))

@@ -50,8 +50,8 @@ def run_fake(tmp_path, tb_case, reset_case, vvp_rc=0, model=True):
     tool(bin_dir, "vvp", FAKE_VVP)
     logs = tmp_path / "logs"
     logs.mkdir()
-    shutil.copy(CASES / f"logic_tb_{tb_case}.log", logs / "tb_logic.log")
-    shutil.copy(CASES / f"logic_reset_{reset_case}.log", logs / "tb_reset.log")
+    shutil.copy(CASES / f"logic_tb_{tb_case}.txt", logs / "tb_logic.log")
+    shutil.copy(CASES / f"logic_reset_{reset_case}.txt", logs / "tb_reset.log")
     env = dict(os.environ, ROOT=str(root), SIGNOFF_DIR=str(tmp_path / "out"),
                PATH=f"{bin_dir}:{os.environ['PATH']}", FAKE_LOGS=str(logs),
                FAKE_VVP_RC=str(vvp_rc))

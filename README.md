@@ -130,8 +130,8 @@ Notes on the figures:
 - **The old 41 dB dip was a loop through the bias line**, not X's inductance: W1 reached the
   OFC's shared bias line through zv_cfol's sinks, and stage 1 multiplied zv_ccii's response
   to that line by 64 (doc/failures.md, items 8 and 21). With own references and the filter the
-  response is flat to 0.06 dB up to 20 MHz at code 35, tt.
-- **Noise**: 14.3 nV/rtHz at tt (17.3 in the first circuit's CI run, schematic; the design review's runs found 8.0 of it from the bias line), 11.9
+  response is flat to 0.06 dB up to 20 MHz at code 35, tt (CI run, extracted).
+- **Noise** (CI run, extracted, a .noise estimate): 14.3 nV/rtHz at tt (17.3 in the first circuit's CI run, schematic; the design review's runs found 8.0 of it from the bias line), 11.9
   to 17.7 over the corners, including the 200 ohm source (1.8 nV/rtHz). The sense switches'
   share is estimated by hand (0.3 nV/rtHz), because the kit's fully-on NMOS gives wrong noise.
 - **The gain error is mostly systematic**; stage 2's taps lie in 48 units, within 0.082 dB of

@@ -159,7 +159,8 @@ gain error at 1 MHz is at most 0.143 to 0.176 dB over the corners, and its band 
 50.2 MHz at tt): the specification's form puts all of a stage's second-order term in G·Lx,
 which the fit at the top tap makes large and which shrinks 32-fold toward tap 0 (design
 review, DR24). At 1 MHz the model reads 0.07 to 0.13 dB above the transistors on every code
-at tt (a scratch run of all 36 codes, not recorded).
+at tt (model against a scratch AC run of the IP on all 36 codes with the extracted cell, not
+recorded).
 
 ## Gain logic
 

@@ -10,8 +10,9 @@ other blocks schematic; **records**, the runs outside CI recorded in doc/runs/ (
 
 - **One 4.5 to 5.5 V supply, g5v0d10v5 devices throughout the analog path.** The class-AB
   translinear follower stacks an NMOS and a PMOS gate-source drop and two saturation voltages
-  between the rails, about 2.95 V at ss_cold before any signal; the 1.8 V devices cannot hold
-  it, and a 3.3 V supply would leave W1 no swing at the slow, cold corner.
+  between the rails, about 2.95 V at ss_cold before any signal (the product's specification,
+  The product); the 1.8 V devices cannot hold it, and a 3.3 V supply would leave about 0.35 V
+  for W1's swing at the slow, cold corner (arithmetic, not simulated).
 - **Bodies on their own potentials.** With every body at its rail, the 5 V PMOS x device needs
   2.08 V of |Vgs| at 2.25 V of source-body bias against 1.48 V at none (doc/failures.md, item
   1), which closes the stack. Each signal device's body sits on a node that follows its source:
@@ -29,7 +30,7 @@ other blocks schematic; **records**, the runs outside CI recorded in doc/runs/ (
 - **Output swing.** THD at 0.8 Vpp out, 1 MHz, 41 dB is -64.3 dB at its worst corner (ss_hot,
   4.5 V) and -81.1 dB at tt (CI run, thd bench). With stage 1's input offset at +3 and -3
   sigma (4.64 mV, three times the offset row's 1.55 mV) on codes 30 and 35, THD is -52.3 dB
-  at worst (ss_hot) (CI run, thd bench, `thd_vos_db`).
+  at worst (ss_hot) (CI run, thd bench, `thd_vos_db`); both extracted.
 - **W1's DC at the high codes.** |W1 - vcm| is at most 0.097 V at codes 30 and 35 over the
   five corners (CI run, gain bench `w1_dc_v`); its mismatch sigma is 99 mV at tt (records,
   doc/runs/mismatch_offset.md). Stage 1 carries an x - y correction port in the drawn cell
@@ -40,8 +41,8 @@ other blocks schematic; **records**, the runs outside CI recorded in doc/runs/ (
 ## Bias
 
 - **A constant-gm beta multiplier, 25 uA to each OFC.** Its resistor is the string's own
-  res_high_po, and gm·R stays at 1.04 at the three crossings (bias bench, doc/runs/crossings.md;
-  1.02 to 1.08 over the five corners in the block's own runs), so each OFC's rx tracks the
+  res_high_po, and gm·R stays at 1.04 at the three crossings (records: bias bench,
+  doc/runs/crossings.md, schematic block), so each OFC's rx tracks the
   string's resistors and the band, which goes as 1/(R·C), holds over temperature. Start-up to
   within 5% of the final bias is 2.7 to 6.4 us (CI run, startup bench; row 10 us).
 - **Each sub-block mirrors from its own diode**, and zv_ccii's mirror line is filtered (200 k,
@@ -78,14 +79,18 @@ other blocks schematic; **records**, the runs outside CI recorded in doc/runs/ (
   to the feedback impedance (the bandwidth) and not to the gain. The gain error is at most
   0.184 dB on all 36 codes and each step within 0.087 dB (CI run, gain bench).
 - **Stage 1's 36 dB tap: a 400/880 um transmission gate, about 5.4 ohm** (5.4 to 7.4 ohm at
-  the crossings, sw bench, doc/runs/crossings.md). At G = 64 each ohm adds 64 ohm to Zf1, so
+  the crossings, sw bench, doc/runs/crossings.md, schematic block). At G = 64 each ohm adds 64 ohm to Zf1, so
   this switch sets the 41 dB band: drawn at the 32 dB tap's size (20/40, about 110 ohm) the
-  band at 41 dB falls to 17.7 MHz and bw_ratio to 0.366 at tt (the planted fault
-  `sw36_small`, caught by bw_ratio in the CI run).
-- **The 32 dB tap: 20/40 um (110 ohm); taps 3 to 0: 10/20 um (218 ohm) plus a res_high_po**
+  band at 41 dB falls to 17.7 MHz and bw_ratio to 0.366 at tt (signoff sim bw on a patched
+  copy, extracted cell; it is the planted fault `sw36_small`, caught by bw_ratio in the CI
+  run).
+- **The 32 dB tap: 20/40 um (110 ohm at tt, the model bench's rs1_4 in the CI run); taps 3
+  to 0: 10/20 um (216 to 293 ohm at the crossings, sw bench, schematic block) plus a
+  res_high_po**
   chosen so that every tap sees nearly the same Zf, which keeps the band nearly flat across
-  gain: bw_ratio 0.826 to 0.918 (CI run). Stage 2's taps use the same cells; its string is 48
-  units (9.6 kohm), light beside the 10 kohm load.
+  gain: bw_ratio 0.826 to 0.918 (CI run, extracted). Every tap of stage 2 has a 10/20 um
+  switch and a res_high_po; its string is 48 units (9.6 kohm), a light load beside the
+  10 kohm one.
 - **Each switch turns on faster than it turns off** (overlap 1.5 to 4.1 ns at the crossings,
-  sw bench), so a change of tap never leaves X open, and all lines move on one clock edge,
+  sw bench, schematic block), so a change of tap never leaves X open, and all lines move on one clock edge,
   which holds with the clock stopped right after a load (CI run, logic bench, `failures = 0`).
