@@ -61,10 +61,10 @@ the slow corners, power against the plan's budget, the model's band on the low c
 1's offset correction).
 
 The figures below were made by the CI check of a clean clone (`.ci/run`, the README's test
-command: `signoff run` on signoff/ofc.toml and signoff/vga.toml) of commit d50f7f9 on
-2026-12-24; it took 34 min 44 s on 8 cores (142 pytest cases passed).
-`signoff run --release` on both configurations, run on the same clone after that check
-(outside CI), also ended SIGNOFF PASS (vga in 32 min 24 s). "Extracted" means the OFC cell is its
+command: `signoff run` on signoff/ofc.toml and signoff/vga.toml) of commit c1292cc on
+2026-12-24; it took 35 min 11 s on 8 cores (143 pytest cases passed). The same check of
+d50f7f9 gave the same figures, and `signoff run --release` on that clone (outside CI) ended
+SIGNOFF PASS on both configurations (vga in 32 min 24 s). "Extracted" means the OFC cell is its
 extracted layout in both stages (Magic's C-only extraction with each set of parallel fingers
 merged into one device, `make extract`) while the other blocks are schematic; signoff's own
 lines print such mixed runs as "on the schematic". The schematic column is the same rows run
