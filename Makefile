@@ -47,13 +47,18 @@ signoff: $(VVP) extract
 test: pytest signoff
 
 # the drawn OFC cell: its four Magic cells, the top (build/layout/zv_ofc.gds), its PNG
+# (Magic's own output goes to build/logs/layout.CELL.log, whose path is printed if it fails)
 layout:
-	mkdir -p build/layout
-	for s in ccii_core ccii_bias tia cfol ofc; do \
+	@mkdir -p build/layout build/logs
+	@for s in ccii_core ccii_bias tia cfol ofc; do \
 	  test -f layout/$$s.tcl || { echo "layout/$$s.tcl is missing"; exit 1; }; \
-	  magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/$$s.tcl </dev/null || exit 1; \
+	  log=build/logs/layout.$$s.log; \
+	  magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/$$s.tcl \
+	    </dev/null > $$log 2>&1 || { echo "make layout: Magic failed on layout/$$s.tcl; its output: $$log"; tail -20 $$log; exit 1; }; \
 	done
-	$${PYTHON_EXE:-python3} doc/plots/ofc_layout.py
+	@$${PYTHON_EXE:-python3} doc/plots/ofc_layout.py > build/logs/layout.png.log 2>&1 || \
+	  { echo "make layout: the layout plot failed; its output: build/logs/layout.png.log"; tail -20 build/logs/layout.png.log; exit 1; }
+	@echo "layout: build/layout/zv_ofc.gds and doc/plots/ofc_layout.png (Magic's output in build/logs/layout.*.log)"
 
 # the IP's runs simulate the drawn cell's extraction with its fingers merged (m = count)
 extract: layout

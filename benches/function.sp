@@ -12,7 +12,21 @@
 * ---- the logic and its 1.8 V-domain stimulus (0.1 ns edges) ----
 XCTL clk rst_n lds gs0 gs1 gs2 gs3 gs4 gs5 g1_0n g1_1 g1_2 g1_3 g1_4 g1_5
 +    g2_0n g2_1 g2_2 g2_3 g2_4 g2_5 fs clamp vddd zv_ctl
-VCLK  clk   0 PULSE(0 {vddd} 2.5n 0.1n 0.1n 4.9n 10n)
+* the clock runs where the logic works and is stopped between (its outputs are registered
+* and hold; the logic bench stops it right after a load too): from reset through the first
+* load (100 periods), then 50 periods from 47.5 ns before each later load, past fs's 32.
+* One pulse train a window, in series; every edge stays on the 10 ns grid of a free clock.
+VCK0  ck0   0   PULSE(0 {vddd} 2.5n 0.1n 0.1n 4.9n 10n 100)
+VCK1  ck1   ck0 PULSE(0 {vddd} 3952.5n 0.1n 0.1n 4.9n 10n 50)
+VCK2  ck2   ck1 PULSE(0 {vddd} 7452.5n 0.1n 0.1n 4.9n 10n 50)
+VCK3  ck3   ck2 PULSE(0 {vddd} 10952.5n 0.1n 0.1n 4.9n 10n 50)
+VCK4  ck4   ck3 PULSE(0 {vddd} 14452.5n 0.1n 0.1n 4.9n 10n 50)
+VCK5  ck5   ck4 PULSE(0 {vddd} 17952.5n 0.1n 0.1n 4.9n 10n 50)
+VCK6  ck6   ck5 PULSE(0 {vddd} 21452.5n 0.1n 0.1n 4.9n 10n 50)
+VCK7  ck7   ck6 PULSE(0 {vddd} 24952.5n 0.1n 0.1n 4.9n 10n 50)
+VCK8  ck8   ck7 PULSE(0 {vddd} 28452.5n 0.1n 0.1n 4.9n 10n 50)
+VCK9  ck9   ck8 PULSE(0 {vddd} 31952.5n 0.1n 0.1n 4.9n 10n 50)
+VCK10 clk   ck9 PULSE(0 {vddd} 35452.5n 0.1n 0.1n 4.9n 10n 50)
 VRST  rst_n 0 PWL(0 0 0.1u 0 0.1001u {vddd})
 VGB0 gs0 0 PWL(0 0 21.45u 0 21.4501u {vddd} 28.45u {vddd} 28.4501u 0 31.95u 0 31.9501u {vddd})
 VGB1 gs1 0 PWL(0 0 3.95u 0 3.9501u {vddd} 7.45u {vddd} 7.4501u 0 14.45u 0 14.4501u {vddd}
@@ -54,7 +68,9 @@ echo "29 25.0e-6 1" >> func_sched.txt
 echo "6 28.5e-6 1" >> func_sched.txt
 echo "5 32.0e-6 1" >> func_sched.txt
 echo "17 35.5e-6 1" >> func_sched.txt
-* one transient: the co-simulation cannot be run twice in a deck
+* one transient: the co-simulation cannot be run twice in a deck; only the nodes that the
+* figures use are kept
+save v(vin) v(vcm) v(vout) v(xdut.x1) v(xdut.x2) v(xdut.y2) v(fs) v(vddd)
 tran 1n 39u 0 2n
 linearize v(vin) v(vcm) v(vout) v(xdut.x1) v(xdut.x2) v(xdut.y2) v(fs) v(vddd)
 * func_out.txt: vin, vout, X1 and X2 excursions (in the 0.5 us after each load: the tap

@@ -1,0 +1,77 @@
+"""Known-answer tests of the time-step record's comparison (runs/accuracy.py)."""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "runs"))
+import accuracy as acc  # noqa: E402
+
+
+def spec(tmp_path, label, corner, post, run=""):
+    d = tmp_path / label / "function" / corner
+    d.mkdir(parents=True)
+    (d / "post.log").write_text(post)
+    (d / "run.log").write_text(run)
+    return str(tmp_path / label)
+
+
+POST = "gain_err_db = 0.110\nx1_exc_mv = 239.4\nx2_exc_mv = 101.1\nw2_settle_mv = 0.0504\n"
+
+
+def test_figures_read_name_value_lines_only(tmp_path):
+    d = spec(tmp_path, "a", "tt", POST + "zvpost function: noise\n", run="Note: x = y\n")
+    f = acc.figures(os.path.join(d, "function", "tt"))
+    assert f == {"gain_err_db": 0.110, "x1_exc_mv": 239.4, "x2_exc_mv": 101.1,
+                 "w2_settle_mv": 0.0504}
+
+
+def test_within_resolution(tmp_path):
+    a = spec(tmp_path, "a", "tt", POST)
+    b = spec(tmp_path, "b", "tt", POST.replace("0.110", "0.119").replace("239.4", "250.0"))
+    lines, ok = acc.record("function", ["tt"], [("before", a), ("after", b)])
+    assert ok
+    assert any(r.startswith("| x1_exc_mv | 5% | 239.4 | 250 | 4.4% | yes |") for r in lines)
+
+
+@pytest.mark.parametrize("gain", ["0.121", "0.099"])
+def test_a_gain_moved_by_more_than_0p01_db_is_caught_either_way(tmp_path, gain):
+    a = spec(tmp_path, "a", "tt", POST)
+    b = spec(tmp_path, "b", "tt", POST.replace("0.110", gain))
+    lines, ok = acc.record("function", ["tt"], [("before", a), ("after", b)])
+    assert not ok
+    assert any(r.startswith("| gain_err_db |") and r.endswith("| NO |") for r in lines)
+
+
+def test_halved_excursion_is_caught(tmp_path):
+    a = spec(tmp_path, "a", "tt", POST)
+    b = spec(tmp_path, "b", "tt", POST)
+    c = spec(tmp_path, "c", "tt", POST.replace("101.1", "50.55"))
+    lines, ok = acc.record("function", ["tt"], [("before", a), ("after", b), ("half", c)])
+    assert not ok
+    row = [r for r in lines if r.startswith("| x2_exc_mv |")][0]
+    assert "| 0% | 50% | NO |" in row
+
+
+def test_missing_figure_fails(tmp_path):
+    a = spec(tmp_path, "a", "tt", POST)
+    b = spec(tmp_path, "b", "tt", POST.replace("w2_settle_mv = 0.0504\n", ""))
+    with pytest.raises(acc.AccuracyError):
+        acc.record("function", ["tt"], [("before", a), ("after", b)])
+
+
+def test_missing_corner_fails(tmp_path):
+    a = spec(tmp_path, "a", "tt", POST)
+    b = spec(tmp_path, "b", "tt", POST)
+    assert acc.main(["accuracy.py", str(tmp_path / "o.md"), "t", "function", "tt,ss_hot",
+                     f"x={a}", f"y={b}"]) == 1
+    assert not (tmp_path / "o.md").exists()
+
+
+def test_main_writes_a_failed_record_and_exits_1(tmp_path):
+    a = spec(tmp_path, "a", "tt", POST)
+    b = spec(tmp_path, "b", "tt", POST.replace("0.0504", "0.06"))
+    assert acc.main(["accuracy.py", str(tmp_path / "o.md"), "t", "function", "tt",
+                     f"x={a}", f"y={b}"]) == 1
+    assert "NO" in (tmp_path / "o.md").read_text()
