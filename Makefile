@@ -6,6 +6,7 @@
 #   make layout          draw the OFC cell (build/layout) and its PNG
 #   make extract         extract it (signoff extract) and merge its fingers for the IP's runs
 #   make stress crossings mismatch powers   runs outside CI, recorded in doc/runs/ (runs/extra.toml)
+#   make stepcheck BEFORE=DIR BEFORE_LABEL=...   the function bench's time-step record
 # `signoff` is the project's sign-off tool (on PATH); only SIGNOFF PASS is signed off.
 
 PYTHON  ?= python3
@@ -15,7 +16,7 @@ CORNER  ?= tt
 VVP     := build/rtl/gain_ctrl.vvp
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl results sim test pytest signoff clean layout extract stress crossings mismatch powers
+.PHONY: all rtl results sim test pytest signoff clean layout extract stress crossings mismatch powers stepcheck
 
 all: results
 
@@ -40,9 +41,12 @@ sim: $(VVP) extract
 pytest: $(VVP)
 	$(PYTHON) -m pytest -q tests
 
+# one ngspice run a core that this process may use (nproc follows taskset)
+NPROC := $(shell nproc)
+
 signoff: $(VVP) extract
-	signoff run signoff/ofc.toml
-	signoff run $(CONFIG)
+	signoff run signoff/ofc.toml -j $(NPROC)
+	signoff run $(CONFIG) -j $(NPROC)
 
 test: pytest signoff
 
@@ -84,6 +88,11 @@ mismatch: $(VVP) extract
 	  signoff sim $(EXTRA) offset --corner $(ALL5) --samples 30 -j $(J) --out build/signoff/mismatch_offset
 	runs/record.sh doc/runs/mismatch_gain.md "Gain and step errors, 30 fixed-seed samples at tt" \
 	  signoff sim $(EXTRA) gain --corner tt --samples 30 -j $(J) --out build/signoff/mismatch_gain
+
+# the function bench's figures before a change (BEFORE: the spec/ folder of a finished run),
+# after it, and after it with the time step halved (runs/halfstep/function.patch on a copy)
+stepcheck: $(VVP) extract
+	runs/stepcheck.sh function tt,ss_hot "$(BEFORE)" "$(BEFORE_LABEL)" doc/runs/step_function.md "$(NOTE)"
 
 # supply power at every corner (the row judges tt alone), for the datasheet
 powers: $(VVP) extract

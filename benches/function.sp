@@ -49,7 +49,7 @@ VLOAD lds 0 PWL(0 0 0.5u 0 0.5001u {vddd} 0.52u {vddd} 0.5201u 0 4u 0 4.0001u {v
 + 35.52u {vddd} 35.5201u 0)
 .control
 set num_threads=1
-shell rm -f func_out.txt func_sched.txt
+shell rm -f func_out.txt func_exc.txt func_sched.txt
 * func_sched.txt: code, load time, tone on; a load every 3.5 us
 * to 11 us, no tone: codes 0 -> 30 -> 24, for W2's distance from its final DC 1 us after fs
 * falls (a coarse change steps W1's DC and Cc passes it on; with a tone, Cc would keep the
@@ -72,9 +72,15 @@ echo "17 35.5e-6 1" >> func_sched.txt
 * figures use are kept
 save v(vin) v(vcm) v(vout) v(xdut.x1) v(xdut.x2) v(xdut.y2) v(fs) v(vddd)
 tran 1n 39u 0 2n
+* func_exc.txt: X1 and X2 excursions on the solver's own points, before the print grid (a
+* spike at a switch edge can be narrower than 1 ns)
+let ex1r = v(xdut.x1) - v(vin)
+let ex2r = v(xdut.x2) - v(xdut.y2)
+wrdata func_exc.txt ex1r ex2r
 linearize v(vin) v(vcm) v(vout) v(xdut.x1) v(xdut.x2) v(xdut.y2) v(fs) v(vddd)
-* func_out.txt: vin, vout, X1 and X2 excursions (in the 0.5 us after each load: the tap
-* switches' make before break), fs; benches/post/zvpost.py function (function_tt, function)
+* func_out.txt, on the 1 ns grid: vin, vout, X1 and X2 excursions (the figures take them
+* from func_exc.txt, in the 0.5 us after each load: the tap switches' make before break),
+* fs; benches/post/zvpost.py function (function_tt, function)
 let vi = v(vin) - v(vcm)
 let vo = v(vout) - v(vcm)
 let ex1 = v(xdut.x1) - v(vin)

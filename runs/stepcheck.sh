@@ -1,12 +1,12 @@
 #!/usr/bin/env bash
 # The time-step record of one bench: its figures before, after, and after with the step halved.
-# usage: runs/stepcheck.sh BENCH CORNERS BEFORE_SPEC "BEFORE_LABEL" OUT.md
+# usage: runs/stepcheck.sh BENCH CORNERS BEFORE_SPEC "BEFORE_LABEL" OUT.md ["NOTE"]
 #   BEFORE_SPEC: the spec/ folder of a finished run of the bench before the change (BENCH/CORNER/)
 #   after: signoff sim of the working tree; halved: the same on a copy with runs/halfstep/BENCH.patch
 # Needs make rtl and make extract first. Exits non-zero when a run fails or a figure moves by more
 # than its resolution (runs/accuracy.py), after writing what it has.
 set -euo pipefail
-bench=$1; corners=$2; before=$3; before_label=$4; out=$5
+bench=$1; corners=$2; before=$3; before_label=$4; out=$5; note=${6:-}
 patch=runs/halfstep/$bench.patch
 [ -f "$patch" ] || { echo "stepcheck: no $patch" >&2; exit 1; }
 [ -d "$before/$bench" ] || { echo "stepcheck: no $before/$bench" >&2; exit 1; }
@@ -25,7 +25,7 @@ git ls-files -z | xargs -0 cp --parents -t "$copy"
 git ls-files -z --others --exclude-standard | xargs -0 -r cp --parents -t "$copy"
 mkdir -p "$copy/build"
 cp -r build/rtl build/layout build/extracted "$copy/build/"
-(cd "$copy" && patch -p1 -s < "$patch")
+(cd "$copy" && patch -p1 -s --fuzz=0 < "$patch")
 (cd "$copy" && signoff sim signoff/vga.toml "$bench" --corner "$corners" -j "$n" \
   --out build/signoff/step_half) > build/logs/step_half.log 2>&1 \
   || { echo "stepcheck: the halved run failed: build/logs/step_half.log" >&2; exit 1; }
@@ -33,4 +33,5 @@ cp -r build/rtl build/layout build/extracted "$copy/build/"
 python3 runs/accuracy.py "$out" "The $bench bench's figures with its time step halved" "$bench" "$corners" \
   "before: $before_label=$before" \
   "after: signoff sim of $tree=build/signoff/step_after/spec" \
-  "after with the step halved ($patch on a copy)=$copy/build/signoff/step_half/spec"
+  "after with the step halved ($patch on a copy)=$copy/build/signoff/step_half/spec" \
+  ${note:+"note:$note"}

@@ -75,3 +75,11 @@ def test_main_writes_a_failed_record_and_exits_1(tmp_path):
     assert acc.main(["accuracy.py", str(tmp_path / "o.md"), "t", "function", "tt",
                      f"x={a}", f"y={b}"]) == 1
     assert "NO" in (tmp_path / "o.md").read_text()
+
+
+def test_main_adds_notes(tmp_path):
+    a = spec(tmp_path, "a", "tt", POST)
+    b = spec(tmp_path, "b", "tt", POST)
+    assert acc.main(["accuracy.py", str(tmp_path / "o.md"), "t", "function", "tt",
+                     f"x={a}", "note:why the columns differ", f"y={b}"]) == 0
+    assert "\nwhy the columns differ\n" in (tmp_path / "o.md").read_text()

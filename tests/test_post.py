@@ -237,8 +237,17 @@ def function_files(d, codes, tone_on, errs_db, step_v, fs_len=0.35e-6):
             tail = sel & (t >= tl + fs_len)
             vo[tail] += step_v[k] * np.exp(-(t[tail] - tl - fs_len) / 0.5e-6)
     ex = np.zeros_like(t)
-    ex[(t > loads[1]) & (t < loads[1] + 2e-9)] = 0.05      # a 50 mV spike on X1 at one change
+    ex[(t > loads[1]) & (t < loads[1] + 2e-9)] = 0.01      # on the print grid: 10 mV
     write(os.path.join(d, "func_out.txt"), list(zip(t, vi, t, vo, t, ex, t, ex * 0.5, t, fs)))
+    # the solver's points: the print grid, and a 0.2 ns spike of 50 mV on X1 (25 mV on X2)
+    # between two grid points after the second load, which only these points hold; a larger
+    # one before the first load and one in the first load's own segment count for nothing
+    extra = {loads[1] + 10.4e-9: 0.05, loads[1] + 10.6e-9: 0.0, 0.2e-6: 0.5, loads[0] + 5.5e-9: 0.4}
+    tx = np.sort(np.concatenate([t, list(extra)]))
+    exr = np.interp(tx, t, ex)
+    for tk, v in extra.items():
+        exr[tx == tk] = v
+    write(os.path.join(d, "func_exc.txt"), list(zip(tx, exr, tx, exr * 0.5)))
     write(os.path.join(d, "func_sched.txt"), list(zip(codes, loads, [int(x) for x in tone_on])))
 
 
@@ -270,6 +279,21 @@ def test_function_post_without_fs_fails(tmp_path):
 
 def test_function_post_late_fs_fails(tmp_path):
     function_files(str(tmp_path), CODES, TONE, [0] * 6, [0] * 6, fs_len=1.5e-6)
+    with pytest.raises(m.MeasureError):
+        p.post_function(str(tmp_path))
+
+
+def test_function_post_without_solver_points_fails(tmp_path):
+    function_files(str(tmp_path), CODES, TONE, [0] * 6, [0] * 6)
+    os.remove(os.path.join(tmp_path, "func_exc.txt"))
+    with pytest.raises(m.MeasureError):
+        p.post_function(str(tmp_path))
+
+
+def test_function_post_cut_solver_points_fail(tmp_path):
+    function_files(str(tmp_path), CODES, TONE, [0] * 6, [0] * 6)
+    tab = m.read_table(os.path.join(tmp_path, "func_exc.txt"), 4)
+    write(os.path.join(tmp_path, "func_exc.txt"), tab[: len(tab) // 2])
     with pytest.raises(m.MeasureError):
         p.post_function(str(tmp_path))
 

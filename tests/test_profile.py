@@ -106,3 +106,26 @@ def test_main_writes_the_record(tmp_path):
     text = (tmp_path / "o.md").read_text()
     assert "### before abc1234: vga, pass" in text
     assert "| bw | 0.4 | 1 | 0.4 | 0.4 |" in text
+
+
+def test_ci_wall_line_is_read(tmp_path):
+    log = tmp_path / "ci.log"
+    log.write_text("== install\nSIGNOFF PASS vga\n== ci wall time: 1796 s on 8 cores, commit e7b3146\n")
+    assert prof.ci_wall(str(log)) == (1796, 8, "e7b3146")
+
+
+@pytest.mark.parametrize("text", ["== install\n", "== ci wall time: 12 s on 8 cores, commit a\n" * 2,
+                                  "== ci wall time: twelve s on 8 cores, commit a\n"])
+def test_ci_wall_missing_twice_or_garbled_fails(tmp_path, text):
+    log = tmp_path / "ci.log"
+    log.write_text(text)
+    with pytest.raises(prof.ProfileError):
+        prof.ci_wall(str(log))
+
+
+def test_main_lists_wall_times(tmp_path):
+    d = signoff_folder(tmp_path, {("bw", "tt"): (T0, 0.4)})
+    log = tmp_path / "ci.log"
+    log.write_text("== ci wall time: 600 s on 2 cores, commit abc\n")
+    assert prof.main(["p", str(tmp_path / "o.md"), "T", f"log:two cores={log}", f"x={d}"]) == 0
+    assert "- two cores: 600 s (10.0 min) on 2 cores, commit abc" in (tmp_path / "o.md").read_text()

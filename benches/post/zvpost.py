@@ -164,13 +164,19 @@ def post_ccii(d):
 
 
 def post_function(d):
-    """func_sched.txt: code, load time, tone on (0/1); func_out.txt: t, vin, vout, X1 - vin,
-    X2 - Y2, fs/vddd (each after its own time column). Gains come from the loads with the
-    tone on; W2's settling after fs from the loads without it; excursions from every load
-    but the first (the reset state's code)."""
+    """func_sched.txt: code, load time, tone on (0/1); func_out.txt, on the print grid: t,
+    vin, vout, X1 - vin, X2 - Y2, fs/vddd (each after its own time column); func_exc.txt, on
+    the solver's own time points: t, X1 - vin, t, X2 - Y2. Gains come from the loads with
+    the tone on; W2's settling after fs from the loads without it; excursions, from the
+    solver's points (a spike at a switch edge can be narrower than the print step), from
+    every load but the first (the reset state's code)."""
     sched = m.read_table(os.path.join(d, "func_sched.txt"), 3)
     tab = m.read_table(os.path.join(d, "func_out.txt"), 10)
-    t, vi, vo, ex1, ex2, fsn = tab[:, 0], tab[:, 1], tab[:, 3], tab[:, 5], tab[:, 7], tab[:, 9]
+    t, vi, vo, fsn = tab[:, 0], tab[:, 1], tab[:, 3], tab[:, 9]
+    exc = m.read_table(os.path.join(d, "func_exc.txt"), 4)
+    tx, ex1, ex2 = exc[:, 0], exc[:, 1], exc[:, 3]
+    if np.any(np.diff(tx) < 0) or tx[-1] < t[-1] - 1e-9:
+        raise m.MeasureError("func_exc.txt: its times must rise and reach the end of the run")
     codes = [int(round(c)) for c in sched[:, 0]]
     loads = list(sched[:, 1])
     tone = [bool(round(x)) for x in sched[:, 2]]
@@ -182,7 +188,9 @@ def post_function(d):
         t_end = (loads[k + 1] if k + 1 < len(loads) else t[-1]) - 0.1e-6
         t_fs = None
         if k > 0:
-            sel = (t >= t_load) & (t <= t_load + 0.5e-6)
+            sel = (tx >= t_load) & (tx <= t_load + 0.5e-6)
+            if not np.any(sel):
+                raise m.MeasureError(f"func_exc.txt: no point in the 0.5 us after the load at {t_load:.3g} s")
             exc1.append(float(np.max(np.abs(ex1[sel]))))
             exc2.append(float(np.max(np.abs(ex2[sel]))))
             if code // 6 != codes[k - 1] // 6:        # a change of c1 raises fs
