@@ -21,8 +21,10 @@ signoff sim signoff/vga.toml "$bench" --corner "$corners" -j "$n" --out build/si
 
 copy=build/stepcopy
 rm -rf "$copy"; mkdir -p "$copy"
-git ls-files -z | xargs -0 cp --parents -t "$copy"
-git ls-files -z --others --exclude-standard | xargs -0 -r cp --parents -t "$copy"
+# the working tree's files, tracked or not ignored (a deleted one is left out)
+git ls-files -z --cached --others --exclude-standard \
+  | while IFS= read -r -d '' f; do [ -e "$f" ] && printf '%s\0' "$f"; done \
+  | xargs -0 cp --parents -t "$copy"
 mkdir -p "$copy/build"
 cp -r build/rtl build/layout build/extracted "$copy/build/"
 (cd "$copy" && patch -p1 -s --fuzz=0 < "$patch")

@@ -235,3 +235,19 @@ extracted cell. Each names where it came from:
     (scratch run of the schematic with each block's supply measured apart: zv_ccii 2.19 mA at
     tt, 3.98 mA at ff_hot, each OFC). Open: not changed, since the same tracking holds the
     band over temperature (pending, power_budget).
+47. **The function bench under-read the X nodes' excursions.** At a tap change X1 and X2 spike
+    for less than a nanosecond, and the bench read them after `linearize` on its 1 ns print
+    grid, which samples the spike: X1 239, 148 and 289 mV at tt, ss_hot and ff_hot on the grid
+    against 281, 235 and 309 mV on the solver's own points (scratch runs of the function bench
+    with the solver's points written, extracted cell; a maximum step of 2 ns and of 1 ns agree
+    within 1.3% there). The first halved-step record showed it: halving the print step moved X1
+    by 18% at tt. Fix: the deck writes X1 - vin and X2 - Y2 on the solver's points before
+    `linearize` (func_exc.txt), and the figures are read from them.
+48. **The function bench took 11 to 22 minutes a corner**, 80.7 of the IP's 132.5 core-minutes
+    of bench runs in a CI check (doc/runs/ci_profile.md), and CI ran 30 to 40 minutes on 8
+    cores. Cause: the 100 MHz clock ran for the whole 39 us; each of its 7,800 edges of 0.1 ns
+    is a breakpoint after which ngspice restarts from a small step, while the logic does
+    nothing between loads. Fix: the clock runs only from reset through the first load and for
+    50 periods around each later load (its edges on the same 10 ns grid), and only the nodes
+    that the figures use are saved: 3.3 and 4.3 minutes at tt and ss_hot, with every gain and
+    W2's settling unchanged within 0.0001 dB and 0.05% (doc/runs/step_function.md).
