@@ -5,7 +5,8 @@ usage: python3 runs/accuracy.py OUT.md "TITLE" BENCH CORNERS LABEL=SPEC_FOLDER .
 CORNERS has commas between them. Each SPEC_FOLDER holds BENCH/CORNER/ as signoff leaves it
 (the spec/ folder of `signoff run` or `signoff sim`); the figures are the "name = number"
 lines that the bench's deck and its figure script printed (run.log, post.log). The first
-LABEL is the reference of the second, and each later one of the one before it (before,
+LABEL is the reference of the second (a table's column is headed by the label's words before
+its first colon), and each later one of the one before it (before,
 after, after with the step halved). A figure missing from any run, or a run folder
 missing, fails. The record is written whatever the outcome; the exit status is 1 when a
 figure moved by more than its resolution. A note:TEXT argument, anywhere after CORNERS,
@@ -94,21 +95,20 @@ def record(bench, corners, runs):
             missing = [n for n in names if n not in f]
             if missing:
                 raise AccuracyError(f"{bench} at {corner}, {label}: missing {', '.join(missing)}")
-        head = "| figure | resolution | " + " | ".join(lab for lab, _ in figs)
-        for (a, _), (b, _) in zip(figs, figs[1:]):
+        short = [lab.split(":", 1)[0] for lab, _ in figs]
+        head = "| figure | resolution | " + " | ".join(short)
+        for a, b in zip(short, short[1:]):
             head += f" | {b} - {a}"
-        lines += [f"### {bench} at {corner}", "", head + " | within |",
-                  "|---|---|" + "---|" * (2 * len(figs) - 1) + "---|"]
+        lines += [f"### {bench} at {corner}", "", head + " |",
+                  "|---|---|" + "---|" * (2 * len(figs) - 1)]
         for n in names:
             res = resolution(bench, n)
             row = f"| {n} | {fmt_res(res)} | " + " | ".join(f"{f[n]:.6g}" for _, f in figs)
-            within = True
             for (_, fa), (_, fb) in zip(figs, figs[1:]):
                 d, w = moved(res, fa[n], fb[n])
-                within &= w
-                row += f" | {fmt_move(res, d)}"
-            ok &= within
-            lines.append(row + f" | {'yes' if within else 'NO'} |")
+                ok &= w
+                row += f" | {fmt_move(res, d)}" + ("" if w else " NO")
+            lines.append(row + " |")
         lines.append("")
     return lines, ok
 
@@ -132,7 +132,7 @@ def main(argv):
     for note in notes:
         lines += ["", note]
     lines += ["", "Every figure is within its resolution." if ok else
-              "A figure moved by more than its resolution (NO below).", ""]
+              "A figure moved by more than its resolution: NO beside the move.", ""]
     with open(out, "w") as fh:
         fh.write("\n".join(lines + body).rstrip() + "\n")
     return 0 if ok else 1

@@ -35,5 +35,5 @@ cp -r build/rtl build/layout build/extracted "$copy/build/"
 python3 runs/accuracy.py "$out" "The $bench bench's figures with its time step halved" "$bench" "$corners" \
   "before: $before_label=$before" \
   "after: signoff sim of $tree=build/signoff/step_after/spec" \
-  "after with the step halved ($patch on a copy)=$copy/build/signoff/step_half/spec" \
+  "halved: after with the step halved ($patch on a copy)=$copy/build/signoff/step_half/spec" \
   ${note:+"note:$note"}

@@ -32,7 +32,7 @@ def test_within_resolution(tmp_path):
     b = spec(tmp_path, "b", "tt", POST.replace("0.110", "0.119").replace("239.4", "250.0"))
     lines, ok = acc.record("function", ["tt"], [("before", a), ("after", b)])
     assert ok
-    assert any(r.startswith("| x1_exc_mv | 5% | 239.4 | 250 | 4.4% | yes |") for r in lines)
+    assert "| x1_exc_mv | 5% | 239.4 | 250 | 4.4% |" in lines
 
 
 @pytest.mark.parametrize("gain", ["0.121", "0.099"])
@@ -41,7 +41,7 @@ def test_a_gain_moved_by_more_than_0p01_db_is_caught_either_way(tmp_path, gain):
     b = spec(tmp_path, "b", "tt", POST.replace("0.110", gain))
     lines, ok = acc.record("function", ["tt"], [("before", a), ("after", b)])
     assert not ok
-    assert any(r.startswith("| gain_err_db |") and r.endswith("| NO |") for r in lines)
+    assert any(r.startswith("| gain_err_db |") and r.endswith(" NO |") for r in lines)
 
 
 def test_halved_excursion_is_caught(tmp_path):
@@ -51,7 +51,7 @@ def test_halved_excursion_is_caught(tmp_path):
     lines, ok = acc.record("function", ["tt"], [("before", a), ("after", b), ("half", c)])
     assert not ok
     row = [r for r in lines if r.startswith("| x2_exc_mv |")][0]
-    assert "| 0% | 50% | NO |" in row
+    assert row.endswith("| 0% | 50% NO |")
 
 
 def test_missing_figure_fails(tmp_path):
