@@ -3,14 +3,19 @@ Design review table
 
 The findings of the design reviews of Zarvia (the review of the plan, DR1 to DR8; of the
 first circuit, DR9 to DR11; of the repair and layout plan, DR12 to DR16; of the x - y
-correction, DR17 to DR23; found by the model's sweep, DR24), each with its failing case, its severity, the fix or the reason
-for none, the test or run that covers it, and its last result. A miss stays listed as a miss.
+correction, DR17 to DR23; found by the model's sweep, DR24; of the work orders, DR44 as far as
+the CI's own order reaches; DR32), each with its failing case, its severity, the fix or the
+reason for none, the test or run that covers it, and its last result. A miss stays listed as a
+miss. The other findings of the review of the signed-off IP and of its repair plan, DR25 to
+DR43, are not in this table yet: none of their repairs is built, and signoff/pending lists
+them (design_review_open).
 
 Runs named below:
 
 - **CI run**: ``signoff run signoff/vga.toml`` and ``signoff run signoff/ofc.toml``, the
-  README's test command, in the CI check of a clean clone on 2026-12-24 on the design as
-  committed. The OFC cell is its extracted layout in both stages (Magic's C-only extraction,
+  README's test command, in the CI check of a clean clone of 8967e7a on 2026-12-25 on the
+  design as committed (every figure as in that of c1292cc on 2026-12-24 but the function
+  bench's, whose X excursions are now read on the solver's own points). The OFC cell is its extracted layout in both stages (Magic's C-only extraction,
   parallel fingers merged by ``make extract``); zv_bias, the switches, ladders and coupling
   are schematic.
 - **schematic run**: ``signoff run signoff/vga.toml --only spec`` on the same design before
@@ -70,7 +75,7 @@ Runs named below:
      - function bench ``x1_exc_mv``, ``x2_exc_mv``; sw bench ``overlap_ns``; the logic bench's
        stopped-clock cases (a load of both ladders, and one of stage 2 alone with the model's
        gain read while the clock is stopped)
-     - CI run: X1 up to 64 to 289 mV, X2 up to 62 to 154 mV in the 0.5 us after a load, with the gain right later (function row met); records: overlap 1.5 to 4.1 ns at the crossings (sw bench, schematic); logic bench: 0 failures
+     - CI run: X1 up to 235 to 331 mV, X2 up to 65 to 158 mV in the 0.5 us after a load (read on the solver's own points; the 1 ns print grid read 64 to 289 and 62 to 154 mV, doc/failures.md, item 47), with the gain right later (function row met); records: overlap 1.5 to 4.1 ns at the crossings (sw bench, schematic); logic bench: 0 failures
    * - DR7
      - the offset budget counted only the followers
      - medium
@@ -206,3 +211,26 @@ Runs named below:
      - ``make sweep`` (doc/runs/model_sweep.md), model against the transistors at codes 0 and 35
      - records (model against extracted): -30.2 to -37.1% at code 0, -1.1 to -1.8% at code 35
        (pending, model_low_codes)
+   * - DR32
+     - two budgets missed and not listed: input noise (plan 10 nV/rtHz) and bias start-up
+       (plan 2 us)
+     - low
+     - both listed in signoff/pending and the datasheet's Not met with their figures
+       (noise_budget, startup_budget); neither is met
+     - the pending list that CI prints; noise and startup benches, every corner
+     - CI run: noise 11.9 to 17.7 nV/rtHz (14.3 at tt), start-up 2.7 to 6.4 us (4.1 at tt),
+       both listed
+   * - DR44
+     - the time-step check of the CI's order left out the function bench's X-node excursions
+       and W2's settling, which a coarser step would clip; records made before later orders
+       go stale
+     - medium
+     - the time-step record holds every figure of the function bench at tt and ss_hot (the
+       function row's least margin) before, after and with the step halved, X excursions and
+       W2's settling at 5%; its first run found the excursions read on the 1 ns print grid
+       (doc/failures.md, item 47), now read on the solver's own points. The later orders'
+       reruns of the check and refreshes of README and datasheet are theirs, not done here
+     - ``make stepcheck`` (doc/runs/step_function.md)
+     - records: with the step halved the gains move by at most 0.0001 dB, W2's settling by
+       0.04%, X1 by 0.15% and X2 by 1.2%; the excursions read before were 18% (X1, tt) and 59%
+       (X1, ss_hot) low

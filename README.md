@@ -57,14 +57,17 @@ line is its verdict, and only SIGNOFF PASS is signed off. `signoff run signoff/o
 drawn cell alone) and `signoff run signoff/vga.toml` (the IP, with its three planted faults)
 both end SIGNOFF PASS: every row of the specification is met at every corner. What stays
 open are the project's own budgets and parts, listed in signoff/pending (flatness to 20 MHz at
-the slow corners, power against the plan's budget, the model's band on the low codes, stage
-1's offset correction).
+the slow corners, power, noise and bias start-up against the plan's budgets, the model's band
+on the low codes, stage 1's offset correction) and the findings of the design review of the
+signed-off IP that have no repair yet (DR25 to DR43 but DR32).
 
 The figures below were made by the CI check of a clean clone (`.ci/run`, the README's test
-command: `signoff run` on signoff/ofc.toml and signoff/vga.toml) of commit c1292cc on
-2026-12-24; it took 35 min 11 s on 8 cores (143 pytest cases passed). The same check of
-d50f7f9 gave the same figures, and `signoff run --release` on that clone (outside CI) ended
-SIGNOFF PASS on both configurations (vga in 32 min 24 s). "Extracted" means the OFC cell is its
+command: `signoff run` on signoff/ofc.toml and signoff/vga.toml) of commit 8967e7a on
+2026-12-25; it took 13 min 24 s on 8 cores, and TWO_CORE under `taskset -c 0,1` (169 pytest
+cases passed; doc/runs/ci_profile.md gives each bench's minutes at each corner). Every figure
+is as in the check of c1292cc on 2026-12-24 (35 min 11 s) but the function bench's, whose X
+excursions are now read on the solver's own points. `signoff run --release` on a clone of
+d50f7f9, with the same circuit (outside CI), ended SIGNOFF PASS on both configurations. "Extracted" means the OFC cell is its
 extracted layout in both stages (Magic's C-only extraction with each set of parallel fingers
 merged into one device, `make extract`) while the other blocks are schematic; signoff's own
 lines print such mixed runs as "on the schematic". The schematic column is the same rows run
@@ -120,8 +123,11 @@ Budgets of the repairs, from the same run (extracted) unless named:
   on the extracted cell): within 1.1 to 1.8% of the transistors at 41 dB, but 30 to 37% under
   them at 6 dB at every corner (signoff/pending, model_low_codes; design review, DR24).
 - **W2's settling and X's excursions** (function bench, DR4 and DR6): W2 within 0.027 to
-  0.084 mV of its final DC 1 us after fs falls; X1 up to 64 to 289 mV and X2 up to 62 to
-  154 mV in the 0.5 us after a load, short spikes at the switch edges.
+  0.084 mV of its final DC 1 us after fs falls; X1 up to 235 to 331 mV and X2 up to 65 to
+  158 mV in the 0.5 us after a load, spikes at the switch edges narrower than 1 ns (read on
+  the solver's own points; the 1 ns print grid had read 64 to 289 and 62 to 154 mV, doc/failures.md,
+  item 47). With the time step halved every function figure stays within its resolution at
+  tt and ss_hot (`make stepcheck`, doc/runs/step_function.md).
 - **Power** 34.1 mW at tt against the plan's 25 mW (signoff/pending, power_budget); 18.4 mW
   at ss_cold, 32.5 at ss_hot, 38.5 at ff_cold and 67.7 mW at ff_hot (`make powers`,
   doc/runs/power_corners.md, extracted cell; the row judges tt alone).
@@ -167,6 +173,15 @@ and wires' estimates and their extracted values are in doc/wells.md.
 - `make stress`, `make crossings`, `make mismatch`, `make powers`: runs outside CI
   (runs/extra.toml), each recorded with its command and exit status in doc/runs/ by
   runs/record.sh.
+- `make stepcheck BEFORE=DIR BEFORE_LABEL="..."`: the function bench's figures at tt and
+  ss_hot from a finished run before a change (DIR, its spec/ folder), after it, and after it
+  with the time step halved (runs/halfstep/function.patch on a copy), recorded in
+  doc/runs/step_function.md by runs/accuracy.py.
+- `python3 runs/ci_profile.py OUT.md "TITLE" log:LABEL=CI_LOG LABEL=build/signoff/vga ...`:
+  each bench's minutes at each corner, and each fault's rerun, from finished `signoff run`
+  folders, with `.ci/run`'s closing wall-time line; doc/runs/ci_profile.md is its record.
+- Tool output that is no report (Magic's, for one) goes to build/logs/, whose path a failing
+  step prints.
 - `make sweep`: the model's gain and bandwidth on all 36 codes at every corner, with its
   parameters from the same block runs (model/sweep.toml), recorded in doc/runs/model_sweep.md
   by model/sweep_record.py.
@@ -196,7 +211,7 @@ under $PDK_ROOT (sky130A), and `signoff`.
 | flow/ | the gain logic through the stock OpenROAD flow on sky130hd (run.sh, the bench `flow`) |
 | benches/*.sp | one plain ngspice deck a row group, the cell's bench (ofc), and block decks (ccii, sw, bias, ctl) |
 | benches/post/ | the project's measurements (zvmeas.py) and the benches' figure scripts (zvpost.py) |
-| runs/ | the configuration and the stress deck of the runs outside CI, and their recorder |
+| runs/ | the configuration and the stress deck of the runs outside CI, their recorder, the CI profile's generator (ci_profile.py) and the time-step record's (stepcheck.sh, accuracy.py, halfstep/) |
 | tests/ | pytest: measurements on known-answer data (tests/cases), the finger merge, the logic in Icarus, the loop bench's netlist, the model's fits and the model in Icarus, the logic bench's and the flow's readers, the datasheet's tables; tests/faults: planted faults |
 | signoff/ | vga.limits.toml and ofc.limits.toml (locked copies), vga.toml and ofc.toml (the project's configurations), pending |
 | doc/ | datasheet.md (its tables by datasheet.py), port_note.md, failures.md, design_review.rst, wells.md, runs/ (recorded runs), plots/ |

@@ -249,5 +249,6 @@ extracted cell. Each names where it came from:
     is a breakpoint after which ngspice restarts from a small step, while the logic does
     nothing between loads. Fix: the clock runs only from reset through the first load and for
     50 periods around each later load (its edges on the same 10 ns grid), and only the nodes
-    that the figures use are saved: 3.3 and 4.3 minutes at tt and ss_hot, with every gain and
-    W2's settling unchanged within 0.0001 dB and 0.05% (doc/runs/step_function.md).
+    that the figures use are saved: 3.5 to 5.3 minutes a corner, 21.5 core-minutes, in the CI
+    check of 8967e7a (doc/runs/ci_profile.md), with every gain and W2's settling unchanged
+    within 0.0001 dB and 0.05% at tt and ss_hot (doc/runs/step_function.md).
