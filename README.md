@@ -63,7 +63,7 @@ signed-off IP that have no repair yet (DR25 to DR43 but DR32).
 
 The figures below were made by the CI check of a clean clone (`.ci/run`, the README's test
 command: `signoff run` on signoff/ofc.toml and signoff/vga.toml) of commit 8967e7a on
-2026-12-25; it took 13 min 24 s on 8 cores, and TWO_CORE under `taskset -c 0,1` (169 pytest
+2026-12-25; it took 13 min 24 s on 8 cores, and 42 min 1 s under `taskset -c 0,1` (169 pytest
 cases passed; doc/runs/ci_profile.md gives each bench's minutes at each corner). Every figure
 is as in the check of c1292cc on 2026-12-24 (35 min 11 s) but the function bench's, whose X
 excursions are now read on the solver's own points. `signoff run --release` on a clone of
@@ -128,6 +128,10 @@ Budgets of the repairs, from the same run (extracted) unless named:
   the solver's own points; the 1 ns print grid had read 64 to 289 and 62 to 154 mV, doc/failures.md,
   item 47). With the time step halved every function figure stays within its resolution at
   tt and ss_hot (`make stepcheck`, doc/runs/step_function.md).
+- **CI time** (doc/runs/ci_profile.md): `.ci/run` 13.4 min on 8 cores and 42.0 min on two
+  (29.9 min on 8 cores before the function bench's clock was stopped between loads); the
+  IP's bench runs take 76.4 core-minutes (132.5 before), the function bench 21.5 of them
+  (80.7 before).
 - **Power** 34.1 mW at tt against the plan's 25 mW (signoff/pending, power_budget); 18.4 mW
   at ss_cold, 32.5 at ss_hot, 38.5 at ff_cold and 67.7 mW at ff_hot (`make powers`,
   doc/runs/power_corners.md, extracted cell; the row judges tt alone).
