@@ -24,10 +24,8 @@ RESOLUTION = {
     "function": [("code*_gain_db", ("abs", 0.01)), ("gain_err_db", ("abs", 0.01)),
                  ("x1_exc_mv", ("rel", 0.05)), ("x2_exc_mv", ("rel", 0.05)),
                  ("w2_settle_mv", ("rel", 0.05))],
-    "gain": [("err_db", ("abs", 0.01)), ("step_err_db", ("abs", 0.01)),
-             ("err_vcm50_db", ("abs", 0.01)), ("w1_dc_v", ("rel", 0.05))],
-    "bw": [("*_mhz", ("rel", 0.01)), ("ratio", ("rel", 0.01)), ("fhp_khz", ("rel", 0.01)),
-           ("*_db", ("abs", 0.01))],
+    "gain": [("err_db", ("abs", 0.01)), ("step_err_db", ("abs", 0.01))],
+    "bw": [("*_mhz", ("rel", 0.01)), ("ratio", ("rel", 0.01)), ("fhp_khz", ("rel", 0.01))],
     "thd": [("thd*_db", ("abs", 1.0))],
     "loop": [("pm*_deg", ("abs", 1.0))],
 }

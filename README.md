@@ -122,14 +122,15 @@ Budgets of the repairs, from the same run (extracted) unless named:
 - **Model over every code** (`make sweep`, doc/runs/model_sweep.md, model with its block runs
   on the extracted cell): within 1.1 to 1.8% of the transistors at 41 dB, but 30 to 37% under
   them at 6 dB at every corner (signoff/pending, model_low_codes; design review, DR24).
-- **W2's settling and X's excursions** (function bench, DR4 and DR6): W2 within 0.027 to
+- **W2's settling and X's excursions** (CI run, extracted, function bench; DR4 and DR6): W2 within 0.027 to
   0.084 mV of its final DC 1 us after fs falls; X1 up to 235 to 331 mV and X2 up to 65 to
   158 mV in the 0.5 us after a load, spikes at the switch edges narrower than 1 ns (read on
   the solver's own points; the 1 ns print grid had read 64 to 289 and 62 to 154 mV, doc/failures.md,
   item 47). With the time step halved every function figure stays within its resolution at
   tt and ss_hot (`make stepcheck`, doc/runs/step_function.md).
-- **CI time** (doc/runs/ci_profile.md): `.ci/run` 13.4 min on 8 cores and 42.0 min on two
-  (29.9 min on 8 cores before the function bench's clock was stopped between loads); the
+- **CI time** (doc/runs/ci_profile.md; `.ci/run` on clean clones of 8967e7a, and before of
+  e7b3146): 13.4 min on 8 cores and 42.0 min on two (29.9 min on 8 cores before the
+  function bench's clock was stopped between loads); the
   IP's bench runs take 76.4 core-minutes (132.5 before), the function bench 21.5 of them
   (80.7 before).
 - **Power** 34.1 mW at tt against the plan's 25 mW (signoff/pending, power_budget); 18.4 mW

@@ -204,9 +204,9 @@ The OFC cell as drawn (doc/plots/ofc_layout.py): 285.7 x 243.3 um, 69,511 um2.
   at tt; the row judges tt alone. The constant-gm bias raises every current as mobility and
   R fall.
 - **Input noise** 11.9 to 17.7 nV/rtHz at 41 dB over the corners (14.3 at tt) against the
-  plan's 10 nV/rtHz budget (CI run, a .noise estimate; the stretch row's 20 is met).
+  plan's 10 nV/rtHz budget (CI run, extracted, a .noise estimate; the stretch row's 20 is met).
 - **Bias start-up** 2.7 to 6.4 us over the corners (4.1 us at tt) against the plan's 2 us
-  budget (CI run, startup bench; the row's 10 us is met).
+  budget (CI run, extracted, startup bench; the row's 10 us is met).
 
 ## Every figure the benches printed
 
