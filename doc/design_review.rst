@@ -1,14 +1,14 @@
 Design review table
 ===================
 
-The findings of the design reviews of Zarvia (the review of the plan, DR1 to DR8; of the
-first circuit, DR9 to DR11; of the repair and layout plan, DR12 to DR16; of the x - y
-correction, DR17 to DR23; found by the model's sweep, DR24; of the work orders, DR44 as far as
-the CI's own order reaches; DR32), each with its failing case, its severity, the fix or the
-reason for none, the test or run that covers it, and its last result. A miss stays listed as a
-miss. The other findings of the review of the signed-off IP and of its repair plan, DR25 to
-DR43, are not in this table yet: none of their repairs is built, and signoff/pending lists
-them (design_review_open).
+The findings of the design reviews of Zarvia, each with its failing case, its severity, the
+fix or the reason for none, the test or run that covers it, and its last result: the review
+of the plan (DR1 to DR8), of the first circuit (DR9 to DR11), of the repair and layout plan
+(DR12 to DR16), of the x - y correction (DR17 to DR23), the model's sweep (DR24), the
+review of the signed-off IP (DR32 so far) and the review of the repair plan and of CI's run
+time (DR44, its part on CI's run time). A miss stays listed as a miss. The other findings,
+DR25 to DR31, DR33 to DR43 and DR45 to DR52, are not in this table yet: none of their
+repairs is built, and signoff/pending lists them (design_review_open).
 
 Runs named below:
 
@@ -221,15 +221,15 @@ Runs named below:
      - CI run: noise 11.9 to 17.7 nV/rtHz (14.3 at tt), start-up 2.7 to 6.4 us (4.1 at tt),
        both listed
    * - DR44
-     - the time-step check of the CI's order left out the function bench's X-node excursions
-       and W2's settling, which a coarser step would clip; records made before later orders
-       go stale
+     - the time-step check made when CI's run time was cut left out the function bench's
+       X-node excursions and W2's settling, which a coarser step would clip; records made
+       before a later change of the circuit go stale
      - medium
      - the time-step record holds every figure of the function bench at tt and ss_hot (the
        function row's least margin) before, after and with the step halved, X excursions and
        W2's settling at 5%; its first run found the excursions read on the 1 ns print grid
-       (doc/failures.md, item 47), now read on the solver's own points. The later orders'
-       reruns of the check and refreshes of README and datasheet are theirs, not done here
+       (doc/failures.md, item 47), now read on the solver's own points. Reruns of the check and refreshes of README and
+       datasheet after later changes of the circuit are not done yet
      - ``make stepcheck`` (doc/runs/step_function.md)
      - records: with the step halved the gains move by at most 0.0001 dB, W2's settling by
        0.04%, X1 by 0.15% and X2 by 1.2%; the excursions read before were 18% (X1, tt) and 59%

@@ -59,7 +59,8 @@ both end SIGNOFF PASS: every row of the specification is met at every corner. Wh
 open are the project's own budgets and parts, listed in signoff/pending (flatness to 20 MHz at
 the slow corners, power, noise and bias start-up against the plan's budgets, the model's band
 on the low codes, stage 1's offset correction) and the findings of the design review of the
-signed-off IP that have no repair yet (DR25 to DR43 but DR32).
+signed-off IP, of its repair plan and of its limits that have no repair yet (DR25 to DR52 but
+DR32 and the part of DR44 on CI's run time).
 
 The figures below were made by the CI check of a clean clone (`.ci/run`, the README's test
 command: `signoff run` on signoff/ofc.toml and signoff/vga.toml) of commit 8967e7a on
