@@ -1,17 +1,20 @@
 # Zarvia IF VGA: build, benches and tests.
 #   make                 build the gain logic and the cell, run every bench at tt
-#   make test            the project's tests, then the sign-off check whole (signoff run)
+#   make test            the project's tests, the deep n-well check, then the sign-off check whole (signoff run)
 #   make sim BENCH=gain [CORNER=tt]   one bench at one corner while working
 #   make rtl             compile rtl/gain_ctrl.sv for ngspice's d_cosim (build/rtl)
 #   make layout          draw the OFC cell (build/layout) and its PNG
 #   make extract         extract it (signoff extract) and merge its fingers for the IP's runs
 #   make stress crossings mismatch powers   runs outside CI, recorded in doc/runs/ (runs/extra.toml)
-#   make stepcheck BEFORE=DIR BEFORE_LABEL=...   the function bench's time-step record
+#   make netcompare gradient   the drawn OFC's two netlists compared; a gradient across it (doc/runs/)
+#   make psrrpaths       supply rejection by path at every corner (doc/runs/psrr_paths.md)
+#   make stepcheck [BENCH=overload] BEFORE=DIR BEFORE_LABEL=...   a bench's time-step record
+#   make outputdc        the X-port current by branch at code 0 (doc/runs/output_dc.md)
 # `signoff` is the project's sign-off tool (on PATH); only SIGNOFF PASS is signed off.
 
 PYTHON  ?= python3
 CONFIG  := signoff/vga.toml
-BENCHES := gain bw thd offset loop power noise function startup ccii sw bias ctl
+BENCHES := gain bw thd offset loop power noise function startup psrr overload ccii sw bias ctl
 CORNER  ?= tt
 VVP     := build/rtl/gain_ctrl.vvp
 export TMPDIR ?= /tmp
@@ -48,7 +51,21 @@ signoff: $(VVP) extract
 	signoff run signoff/ofc.toml -j $(NPROC)
 	signoff run $(CONFIG) -j $(NPROC)
 
-test: pytest signoff
+test: pytest dnwcheck signoff offsetcorners
+
+# the offset row at the four corners that signoff's run leaves out (signoff/pending, offset_sigma_corners)
+OFFSET_CORNERS := ss_cold,ss_hot,ff_cold,ff_hot
+.PHONY: offsetcorners
+offsetcorners: $(VVP) extract
+	@rm -rf build/signoff/offset_corners
+	@signoff sim $(CONFIG) offset --corner $(OFFSET_CORNERS) --samples 30 -j $(NPROC) --out build/signoff/offset_corners \
+	  > build/logs/offset_corners.log 2>&1 || { echo "offsetcorners: signoff sim failed; its output: build/logs/offset_corners.log"; tail -20 build/logs/offset_corners.log; exit 1; }
+	$(PYTHON) benches/post/offset_corners.py build/signoff/offset_corners $(OFFSET_CORNERS) 30
+
+# the deep n-well ties, which no device has as a terminal (DRC and LVS cannot see them)
+.PHONY: dnwcheck dnwcut
+dnwcheck: layout
+	$(PYTHON) layout/dnw_check.py build/layout/zv_ofc.gds zv_ofc
 
 # the drawn OFC cell: its four Magic cells, the top (build/layout/zv_ofc.gds), its PNG
 # (Magic's own output goes to build/logs/layout.CELL.log, whose path is printed if it fails)
@@ -89,15 +106,74 @@ mismatch: $(VVP) extract
 	runs/record.sh doc/runs/mismatch_gain.md "Gain and step errors, 30 fixed-seed samples at tt" \
 	  signoff sim $(EXTRA) gain --corner tt --samples 30 -j $(J) --out build/signoff/mismatch_gain
 
-# the function bench's figures before a change (BEFORE: the spec/ folder of a finished run),
-# after it, and after it with the time step halved (runs/halfstep/function.patch on a copy)
+# a bench's figures before a change (BEFORE: the spec/ folder of a finished run; none for a
+# new bench), after it, and after it with the time step halved (runs/halfstep/BENCH.patch on a
+# copy), at tt and the bench's worst corners: BENCH=function (the default) or BENCH=overload
+# (ss_cold: the 5 us baseline; ff_hot: the 1 us one); STEP_J=N runs N at once (default: all)
+STEP_BENCH            = $(or $(BENCH),function)
+STEP_CORNERS_function = tt,ss_hot
+STEP_CORNERS_overload = tt,ss_cold,ff_hot
 stepcheck: $(VVP) extract
-	runs/stepcheck.sh function tt,ss_hot "$(BEFORE)" "$(BEFORE_LABEL)" doc/runs/step_function.md "$(NOTE)"
+	runs/stepcheck.sh $(STEP_BENCH) $(STEP_CORNERS_$(STEP_BENCH)) "$(BEFORE)" "$(BEFORE_LABEL)" \
+	  doc/runs/step_$(STEP_BENCH).md "$(NOTE)"
+
+# gate and junction voltages of every g5v0d10v5 device in three benches at ff_hot (5.5 V)
+.PHONY: devstress
+devstress: $(VVP) extract
+	$(PYTHON) runs/stress_volts.py --corner ff_hot --benches startup,function,sw --out build/stress_volts \
+	  --record doc/runs/stress_volts.md
+
+# the planted cut tie on a copy: signoff's drc, lvs and pex, then the deep n-well check
+dnwcut:
+	runs/record.sh doc/runs/dnw_tie_cut.md "DRC, LVS and extraction with zv_cfol's deep n-well tie cut" \
+	  runs/dnw_tie_cut.sh tests/planted/cfol_dnw_tie_cut.patch
+
+# supply rejection by path: each block on its own vdd source, at every corner (runs/psrr_paths.py
+# splits copies of the cells in its run folders; ip/ and layout/ stay as they are)
+.PHONY: psrrpaths
+PSRR_PATHS_CMD = signoff sim runs/psrr_paths.toml psrr_paths --corner $(ALL5) -j 2 --out build/signoff/psrr_paths
+psrrpaths: $(VVP) extract
+	@mkdir -p build/signoff
+	$(PSRR_PATHS_CMD) > build/signoff/psrr_paths.log 2>&1; st=$$?; grep -v '^Not a sign-off' build/signoff/psrr_paths.log; \
+	  $(PYTHON) runs/psrr_paths.py record build/signoff/psrr_paths doc/runs/psrr_paths.md $$st $(PSRR_PATHS_CMD)
+
+# the X-port current of both stages by branch at code 0, the OFC merged, per finger and as its
+# schematic, at every corner (runs/xport_dc.py instruments copies of the cells in its run folders)
+.PHONY: outputdc
+OUTPUTDC_CMD = signoff sim $(EXTRA) xport_dc --corner $(ALL5) -j 2 --out build/signoff/outputdc
+outputdc: $(VVP) extract
+	@mkdir -p build/signoff
+	$(OUTPUTDC_CMD) > build/signoff/outputdc.log 2>&1; st=$$?; grep -v '^Not a sign-off' build/signoff/outputdc.log; \
+	  [ $$st -eq 0 ] || { echo "outputdc: the run failed (exit $$st)"; exit 1; }
+	$(PYTHON) runs/xport_dc.py record build/signoff/outputdc/spec doc/runs/output_dc.md $(ALL5) "$(OUTPUTDC_CMD)"
 
 # supply power at every corner (the row judges tt alone), for the datasheet
 powers: $(VVP) extract
 	runs/record.sh doc/runs/power_corners.md "Supply power at every corner, code 35" \
 	  signoff sim $(EXTRA) power --corner $(ALL5) -j $(J) --out build/signoff/powers
+
+
+# the drawn OFC's finger-merged netlist against Magic's per-finger one (runs/fingers.toml) in
+# the whole IP, gain, bw and nominal offset at every corner (doc/runs/netlist_compare.md)
+.PHONY: netcompare gradient
+NETOUT ?= build/signoff/netcompare
+NC_M  = signoff sim $(CONFIG) gain bw --corner $(ALL5) -j $(J) --out $(NETOUT)_merged
+NC_F  = signoff sim runs/fingers.toml gain bw --corner $(ALL5) -j $(J) --out $(NETOUT)_fingers
+NC_OM = signoff sim $(CONFIG) offset --corner $(ALL5) --samples 0 -j $(J) --out $(NETOUT)_merged_offset
+NC_OF = signoff sim runs/fingers.toml offset --corner $(ALL5) --samples 0 -j $(J) --out $(NETOUT)_fingers_offset
+netcompare: $(VVP) extract
+	$(NC_M)
+	$(NC_F)
+	$(NC_OM)
+	$(NC_OF)
+	$(PYTHON) runs/netlist_compare.py doc/runs/netlist_compare.md $(ALL5) $(NETOUT)_merged/spec \
+	  $(NETOUT)_fingers/spec --offset $(NETOUT)_merged_offset/spec $(NETOUT)_fingers_offset/spec \
+	  --cmd "$(NC_M)" --cmd "$(NC_F)" --cmd "$(NC_OM)" --cmd "$(NC_OF)"
+
+# a 1% current-factor gradient across the drawn OFC, each MOS at its drawn place, in the whole
+# IP at tt and ss_hot (doc/runs/gradient.md; klayout's Python reads the GDS)
+gradient: $(VVP) extract
+	$${PYTHON_EXE:-python3} runs/gradient.py --corner tt,ss_hot
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-* Zarvia bandwidth bench: AC response of the whole IP at codes 35 and 0, schematic
+* Zarvia bandwidth bench: AC response of the whole IP at codes 35 and 0
 .param code=35 vin_ac=1 vin_amp=0 fin=1meg rcm=10 tone_td=0
 .include benches/inc/dut.inc
 .include benches/inc/lines.inc

@@ -1,11 +1,12 @@
 * Zarvia start-up bench: the whole IP from both supplies at 0, schematic
 .param code=0 vin_ac=0 vin_amp=0 fin=1meg rcm=10
 * four runs: vdd ramps in 1 us or 100 us, first (vddd 20 us after vdd is up) or last
-* (vddd first): the level shifters must come up defined with vdd up before vddd
-.param trise=1u tdd=0 tddd=30u
+* (vddd first): the level shifters must come up defined with vdd up before vddd.
+* A fifth run drives vcm first, with vdd and vddd held at 0: the pin's current, no start-up.
+.param trise=1u tdd=0 tddd=30u tcm=0
 VDD   vdd   0     PWL(0 0 {tdd+1n} 0 {tdd+1n+trise} {vdd})
 VDDD  vddd  0     PWL(0 0 {tddd+1n} 0 {tddd+1n+1u} {vddd})
-VCMS  vcms  0     PWL(0 0 {tdd+1n} 0 {tdd+1n+trise} {vdd/2})
+VCMS  vcms  0     PWL(0 0 {tcm+1n} 0 {tcm+1n+trise} {vdd/2})
 RCM   vcms  vcm   {rcm}
 CCM   vcm   0     100n
 VSRC  src   vcm   dc 0
@@ -36,7 +37,7 @@ RFS  fs    0 1k
 .include ip/vga.spice
 .control
 set num_threads=1
-shell rm -f startup_r1 startup_r2 startup_r3 startup_r4 startup_taps.txt
+shell rm -f startup_r1 startup_r2 startup_r3 startup_r4 startup_taps.txt startup_vcm.txt
 * run: ramp, vdd start, vddd start, stop
 let runs = 4
 let r = 1
@@ -44,24 +45,28 @@ while r <= runs
   if r = 1
     alterparam trise = 1u
     alterparam tdd = 0
+    alterparam tcm = 0
     alterparam tddd = 30u
     let tstop = 60u
   end
   if r = 2
     alterparam trise = 100u
     alterparam tdd = 0
+    alterparam tcm = 0
     alterparam tddd = 120u
     let tstop = 160u
   end
   if r = 3
     alterparam trise = 1u
     alterparam tdd = 5u
+    alterparam tcm = 5u
     alterparam tddd = 0
     let tstop = 40u
   end
   if r = 4
     alterparam trise = 100u
     alterparam tdd = 5u
+    alterparam tcm = 5u
     alterparam tddd = 0
     let tstop = 140u
   end
@@ -141,5 +146,18 @@ while r <= runs
   wrdata startup_r$rr v(vdd) v(xdut.ib1) v(xdut.ib2) idd w1 w2
   let r = r + 1
 end
+* vcm first: vcm up in 1 us behind its 10 ohm while vdd and vddd stay at 0 (they would rise
+* at 100 us, after the run). startup_vcm.txt: the pin's current (A) and its voltage, averaged
+* over 8 to 9 us; zvpost.py startup gives icm_off_ma and vcm_off_v
+alterparam trise = 1u
+alterparam tcm = 0
+alterparam tdd = 100u
+alterparam tddd = 100u
+reset
+tran 5n 10u 0 20n
+meas tran icm avg i(VCMS) from=8u to=9u
+meas tran vcmo avg v(vcm) from=8u to=9u
+let icm_out = -icm
+echo "$&icm_out $&vcmo" > startup_vcm.txt
 .endc
 .end

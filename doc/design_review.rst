@@ -5,10 +5,12 @@ The findings of the design reviews of Zarvia, each with its failing case, its se
 fix or the reason for none, the test or run that covers it, and its last result: the review
 of the plan (DR1 to DR8), of the first circuit (DR9 to DR11), of the repair and layout plan
 (DR12 to DR16), of the x - y correction (DR17 to DR23), the model's sweep (DR24), the
-review of the signed-off IP (DR32 so far) and the review of the repair plan and of CI's run
-time (DR44, its part on CI's run time). A miss stays listed as a miss. The other findings,
-DR25 to DR31, DR33 to DR43 and DR45 to DR52, are not in this table yet: none of their
-repairs is built, and signoff/pending lists them (design_review_open).
+review of the signed-off IP (DR26, DR28 to DR30, DR32, DR38, DR39 so far), the review of the
+repair plan and of CI's run time (DR44, its part on CI's run time), the review of the
+signed-off IP at limits (DR51, DR52) and its note on device stress. A miss stays listed as a
+miss. The other findings, DR25, DR27, DR31, DR33 to DR37, DR40 to DR43 and DR45 to DR50, are
+not in this table yet: none of their repairs is built, and signoff/pending lists them
+(design_review_open).
 
 Runs named below:
 
@@ -211,6 +213,44 @@ Runs named below:
      - ``make sweep`` (doc/runs/model_sweep.md), model against the transistors at codes 0 and 35
      - records (model against extracted): -30.2 to -37.1% at code 0, -1.1 to -1.8% at code 35
        (pending, model_low_codes)
+   * - DR26
+     - supply rejection poor and unmeasured: 1 V on vdd, vcm held, input at rest, standard load
+     - high
+     - repair in the redraw; measured here: the psrr bench (AC on vdd, codes 35 and 0, 10 kHz to
+       100 MHz) with stretch rows at 40 dB
+     - psrr bench ``psrr_c35_10m_db``, ``psrr_c0_10m_db``, ``psrr_min_db`` (stretch rows, every corner)
+     - signoff sim psrr at every corner on the working tree after 083ca0e, extracted: input-referred
+       at 10 MHz 27.0 (ss_hot) to 31.2 dB (ff_cold) on code 35 and 17.7 to 21.0 dB on code 0
+       (pending, psrr_budget)
+   * - DR28
+     - a floating or mis-tied deep n-well passes DRC, LVS and extraction, since no device has
+       it as a terminal
+     - medium
+     - the project's own check on the drawn cell: every deep n-well on vdd and no net that only
+       capacitors touch (layout/dnw_check.py, in make test); the signoff gap stands in
+       pending (dnw_ties, a 'tool:' row)
+     - ``make dnwcheck``; tests/test_dnw.py with the planted cut tie (tests/planted/cfol_dnw_tie_cut.patch); ``make dnwcut``
+     - make dnwcheck on the drawn cell: pass; on the planted cut the check fails (a deep n-well on
+       dw_35140_37540#, touched only by capacitors) while signoff's drc, lvs and pex pass
+       (doc/runs/dnw_tie_cut.md)
+   * - DR29
+     - the finger-merged netlist moves the operating point against Magic's per-finger netlist
+     - medium
+     - repair in the redraw; measured here at every corner
+     - ``make netcompare`` (doc/runs/netlist_compare.md)
+     - records: W1 - vcm at code 35 merged against per-finger 32.7 / 40.7 mV (tt), -8.9 / 5.2
+       (ss_cold), 88.4 / 113.0 (ss_hot), 87.8 / 83.9 (ff_cold), 96.9 / 99.4 mV (ff_hot); bw41
+       within 1.7%; the gain bench 4.3 to 6.4 times slower on the per-finger netlist (12 to
+       22 min a corner)
+   * - DR30
+     - the translinear loop's sources XMPSC and XMNSC lie off their references' arrays
+     - medium
+     - repair in the redraw; measured here: a 1% gradient of current factor across the cell,
+       each device's by its drawn position
+     - ``make gradient`` (doc/runs/gradient.md)
+     - records: XMPSC 60.5 um and XMNSC 101.7 um from their references' centroids; 1% across the
+       width moves x - y by 0.76 mV (tt) and 0.99 mV (ss_hot), 96% of it from those two
+       sources; 0.3% costs 0.23 to 0.30 mV; +1% on one source alone +1.43 / -1.34 mV
    * - DR32
      - two budgets missed and not listed: input noise (plan 10 nV/rtHz) and bias start-up
        (plan 2 us)
@@ -220,6 +260,25 @@ Runs named below:
      - the pending list that CI prints; noise and startup benches, every corner
      - CI run: noise 11.9 to 17.7 nV/rtHz (14.3 at tt), start-up 2.7 to 6.4 us (4.1 at tt),
        both listed
+   * - DR38
+     - the supply repair aimed at zv_ccii's nc node, which the breakdown does not bear out
+     - high
+     - repair in the redraw; measured here: each block of each stage fed from its own vdd source,
+       shares at 10 MHz by superposition
+     - ``make psrrpaths`` (doc/runs/psrr_paths.md)
+     - records at every corner: code 35, stage 1's zv_ccii current sources and references 88 to
+       98%, nc -24 to -13%; code 0, the z mirrors of both stages 96 to 122%, zv_tia 27 to 33%,
+       nc -9 to -2%, the switches -91 to -71%
+   * - DR39
+     - the OFC cell draws a systematic X-port current that sets the output's DC on every code
+     - medium
+     - repair in the redraw; measured here: the gain bench prints vout - vcm on all 36 codes (stretch
+       row output_dc, 20 mV); the X-port current broken down by branch
+     - gain bench ``vout_dc_max_mv`` (every corner); ``make outputdc`` (doc/runs/output_dc.md)
+     - signoff sim gain at every corner on the working tree after 083ca0e, extracted: -7.9 (ss_cold),
+       17.2 (ss_hot), 18.1 (tt), 27.0 (ff_cold), 79.4 mV (ff_hot), flat over the codes within
+       1.4 mV; records: mainly stage 2's P z-mirror copying 1.1 to 1.6% more than its diode side
+       (pending, output_dc_budget)
    * - DR44
      - the time-step check made when CI's run time was cut left out the function bench's
        X-node excursions and W2's settling, which a coarser step would clip; records made
@@ -234,3 +293,33 @@ Runs named below:
      - records: with the step halved the gains move by at most 0.0001 dB, W2's settling by
        0.04%, X1 by 0.15% and X2 by 1.2%; the excursions read before were 18% (X1, tt) and 59%
        (X1, ss_hot) low
+   * - DR51
+     - an overload is rectified onto Cc and leaves the baseline off for 9 to 14 us
+     - high
+     - repair in the redraw; measured here: the overload bench (five cycles of 1 MHz at 5 and 28
+       times full scale, codes 0 and 35, each burst starting up and down, fs low); symmetric
+       clip levels alone would leave the part of Cc's charge that follows the burst's last half
+       cycle (62 to 146 mV at code 35)
+     - overload bench ``base1us_max_mv``, ``base5us_max_mv`` (stretch rows, every corner); ``make stepcheck BENCH=overload`` (doc/runs/step_overload.md)
+     - signoff sim overload at every corner on the working tree after 083ca0e, extracted: 104 to
+       179 mV 1 us after, 28 to 47 mV 5 us after, 9.5 to 13.9 us to within 4 mV; W1 clips at
+       -0.87 / +1.02 V (ss_cold) to -1.44 / +1.55 V (ff_hot) (pending, overload_recovery)
+   * - DR52
+     - vcm applied while vdd is off draws tens of mA through forward-biased junctions
+     - medium
+     - the datasheet's absolute maximum ratings and supply order (pins at most 0.3 V above an
+       unpowered supply, or 1 mA; rst_n after vcm is valid); the start-up bench's vcm-first
+       case; the power-off paths beside the redrawn cell are not listed yet
+     - startup bench ``icm_off_ma``, ``vcm_off_v``
+     - signoff sim startup at tt on the working tree after 083ca0e, extracted: 40.7 mA, vcm pulled to
+       2.09 V (doc/failures.md, item 55)
+   * - stress (lesser note)
+     - no check of gate-oxide and junction voltages against the kit's rating for g5v0d10v5
+     - medium
+     - recorded: every g5v0d10v5 device's largest magnitudes of Vgs, Vgd, Vgb, Vds, Vdb and Vsb in the
+       start-up, function and sw benches at ff_hot with every node saved; what exceeds 5.5 V is
+       listed for the redraw
+     - ``make devstress`` (doc/runs/stress_volts.md)
+     - records: up to 5.76 V gate to drain in the switch cells' level shifters and drivers on their
+       edges (function and sw benches); none of the OFC cell's gates over; junctions at most
+       5.71 V (pending, device_stress)

@@ -28,6 +28,12 @@ RESOLUTION = {
     "bw": [("*_mhz", ("rel", 0.01)), ("ratio", ("rel", 0.01)), ("fhp_khz", ("rel", 0.01))],
     "thd": [("thd*_db", ("abs", 1.0))],
     "loop": [("pm*_deg", ("abs", 1.0))],
+    # baselines to an eighth of the 4 mV band, W1's clip levels to 10 mV, recovery to 0.1 us
+    "overload": [("*base*us_mv", ("abs", 0.5)), ("base*us_max_mv", ("abs", 0.5)),
+                 ("c*_pre_mv", ("abs", 0.1)), ("c*_w1_m??_v", ("abs", 0.01)),
+                 ("c*_w1_mean_mv", ("abs", 1.0)), ("c*_recover_us", ("abs", 0.1)),
+                 ("c*_recover_gt_us", ("abs", 0.1)), ("c*_recovered", ("abs", 0.0)),
+                 ("base*us_code", ("abs", 0.0)), ("base*us_sign", ("abs", 0.0))],
 }
 
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")

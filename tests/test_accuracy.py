@@ -83,3 +83,33 @@ def test_main_adds_notes(tmp_path):
     assert acc.main(["accuracy.py", str(tmp_path / "o.md"), "t", "function", "tt",
                      f"x={a}", "note:why the columns differ", f"y={b}"]) == 0
     assert "\nwhy the columns differ\n" in (tmp_path / "o.md").read_text()
+
+
+OVL = ("c35_base1us_mv = -144.0\nc35_base5us_mv = -30.0\nbase1us_max_mv = 144.0\nbase1us_code = 35\n"
+       "c35_recovered = 1\nc35_recover_us = 12.0\nc35_w1_max_v = 1.02\n")
+
+
+@pytest.mark.parametrize("change, caught", [("-144.0", False), ("-144.4", False), ("-144.6", True),
+                                            ("-143.4", True)])
+def test_overload_baseline_held_to_half_a_millivolt(tmp_path, change, caught):
+    def ovl(label, post):
+        d = tmp_path / label / "overload" / "tt"
+        d.mkdir(parents=True)
+        (d / "post.log").write_text(post)
+        return str(tmp_path / label)
+    a = ovl("a", OVL)
+    b = ovl("b", OVL.replace("c35_base1us_mv = -144.0", f"c35_base1us_mv = {change}"))
+    lines, ok = acc.record("overload", ["tt"], [("after", a), ("halved", b)])
+    assert ok is not caught
+    assert any(r.startswith("| c35_recovered |") for r in lines)
+
+
+def test_overload_recovery_lost_is_caught(tmp_path):
+    a = tmp_path / "a" / "overload" / "tt"
+    b = tmp_path / "b" / "overload" / "tt"
+    a.mkdir(parents=True)
+    b.mkdir(parents=True)
+    (a / "post.log").write_text(OVL)
+    (b / "post.log").write_text(OVL.replace("c35_recover_us = 12.0", "c35_recover_gt_us = 14.5"))
+    with pytest.raises(acc.AccuracyError):
+        acc.record("overload", ["tt"], [("after", str(tmp_path / "a")), ("halved", str(tmp_path / "b"))])

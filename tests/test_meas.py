@@ -244,3 +244,52 @@ def test_read_table_case():
 def test_read_table_bad_input_fails(name):
     with pytest.raises(m.MeasureError):
         m.read_table(os.path.join(CASES, name), 3)
+
+
+# ---- supply rejection ------------------------------------------------------------------------------
+
+def test_value_at_db_between_points():
+    f = np.array([1e5, 1e6, 1e7])
+    assert m.value_at_db(f, np.array([0.0, -10.0, -30.0]), 1e6) == pytest.approx(-10.0)
+    # halfway in log f between 1 and 10 MHz
+    assert m.value_at_db(f, np.array([0.0, -10.0, -30.0]), 10 ** 6.5) == pytest.approx(-20.0)
+    with pytest.raises(m.MeasureError):
+        m.value_at_db(f, np.array([0.0, -10.0, -30.0]), 2e7)
+
+
+def test_rejection_db_sign_and_scale():
+    # a gain of 100 against 0.1 from the supply: +60 dB of rejection, not -60
+    rej = m.rejection_db(np.full(4, 100.0 + 0j), np.full(4, 0.05j + 0.05 * math.sqrt(3)))
+    assert rej == pytest.approx(np.full(4, 60.0))
+
+
+def test_rejection_db_quiet_source_fails():
+    with pytest.raises(m.MeasureError):
+        m.rejection_db(np.full(4, 100.0), np.zeros(4))
+    with pytest.raises(m.MeasureError):
+        m.rejection_db(np.full(4, 100.0), np.full(3, 0.1))
+
+
+@pytest.mark.parametrize("dip_at", [2e5, 4e6])
+def test_least_in_band_inside_either_order(dip_at):
+    f = sweep(1e4, 5e7, 300)
+    level = 40.0 - 12.0 * np.exp(-np.log(f / dip_at) ** 2 / 0.02)
+    low, f_low = m.least_in_band(f, level, 1e4, 1e7)
+    assert low == pytest.approx(28.0, abs=0.1)
+    assert f_low == pytest.approx(dip_at, rel=0.05)
+
+
+@pytest.mark.parametrize("falling", [True, False])
+def test_least_in_band_at_either_end(falling):
+    f = sweep(1e4, 5e7, 300)
+    level = 50.0 - 10 * np.log10(f / 1e4) if falling else 20.0 + 10 * np.log10(f / 1e4)
+    low, f_low = m.least_in_band(f, level, 1e4, 1e7)
+    # falling: 50 - 30 at 10 MHz (not the 50 - 36.99 at the sweep's end); rising: 20 at 10 kHz
+    assert low == pytest.approx(20.0, abs=1e-6)
+    assert f_low == pytest.approx(1e7 if falling else 1e4)
+
+
+def test_least_in_band_uncovered_fails():
+    f = sweep(1e5, 5e7, 100)
+    with pytest.raises(m.MeasureError):
+        m.least_in_band(f, np.zeros_like(f), 1e4, 1e7)

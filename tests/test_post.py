@@ -5,6 +5,8 @@ import contextlib
 import io
 import math
 import os
+import pathlib
+import shutil
 import sys
 
 import numpy as np
@@ -40,6 +42,7 @@ def test_gain_post(tmp_path, w1):
     rows[20] = (20, 26.5, 26.4)            # 0.5 dB high at 10 ohm, 0.4 dB at 50 ohm
     write(tmp_path / "gain_codes.txt", rows)
     write(tmp_path / "w1_dc.txt", [(30, w1[0]), (35, w1[1])])
+    shutil.copy(CASES / "gain_vout_dc_ok.txt", tmp_path / "vout_dc.txt")
     f = figures(p.post_gain, tmp_path)
     assert f["err_db"] == pytest.approx(0.5)
     assert f["step_err_db"] == pytest.approx(0.5)
@@ -51,6 +54,59 @@ def test_gain_post(tmp_path, w1):
 def test_gain_post_missing_w1_code_fails(tmp_path):
     write(tmp_path / "gain_codes.txt", [(c, 6 + c, 6 + c) for c in range(36)])
     write(tmp_path / "w1_dc.txt", [(30, 0.1)])
+    shutil.copy(CASES / "gain_vout_dc_ok.txt", tmp_path / "vout_dc.txt")
+    with pytest.raises(m.MeasureError):
+        p.post_gain(str(tmp_path))
+
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def gain_dc_files(d, vout_rows):
+    write(d / "gain_codes.txt", [(c, 6 + c, 6 + c) for c in range(36)])
+    write(d / "w1_dc.txt", [(c, 0.01) for c in range(30, 36)])
+    write(d / "vout_dc.txt", vout_rows)
+
+
+def test_gain_post_output_dc_known_answer(tmp_path):
+    # tests/cases/gain_vout_dc_ok.txt: code 7 at -25 mV, code 31 at +24 mV, the rest 18 to 18.35 mV
+    shutil.copy(CASES / "gain_vout_dc_ok.txt", tmp_path / "vout_dc.txt")
+    write(tmp_path / "gain_codes.txt", [(c, 6 + c, 6 + c) for c in range(36)])
+    write(tmp_path / "w1_dc.txt", [(30, 0.01), (35, 0.02)])
+    f = figures(p.post_gain, tmp_path)
+    assert f["vout_dc_max_mv"] == pytest.approx(25.0)
+    assert f["vout_dc_worst_mv"] == pytest.approx(-25.0)
+    assert f["vout_dc_code"] == 7
+    assert f["vout_dc_spread_mv"] == pytest.approx(49.0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("worst", [3, 33])
+def test_gain_post_output_dc_takes_the_largest_either_way(tmp_path, sign, reverse, worst):
+    # the larger of two unequal excursions of opposite sign, whichever comes first in code
+    # and in the file; the other code 2 mV smaller in magnitude
+    other = 36 - worst
+    vals = {c: 0.010 for c in range(36)}
+    vals[worst] = sign * 0.030
+    vals[other] = -sign * 0.028
+    rows = sorted(vals.items(), reverse=reverse)
+    gain_dc_files(tmp_path, rows)
+    f = figures(p.post_gain, tmp_path)
+    assert f["vout_dc_code"] == worst
+    assert f["vout_dc_worst_mv"] == pytest.approx(sign * 30.0)
+    assert f["vout_dc_max_mv"] == pytest.approx(30.0)
+    assert f["vout_dc_spread_mv"] == pytest.approx(58.0)
+
+
+@pytest.mark.parametrize("case", ["gain_vout_dc_missing.txt", "gain_vout_dc_garbled.txt",
+                                  "gain_vout_dc_twice.txt", None])
+def test_gain_post_output_dc_bad_input_fails(tmp_path, case):
+    gain_dc_files(tmp_path, [(c, 0.01) for c in range(36)])
+    if case is None:
+        os.remove(tmp_path / "vout_dc.txt")
+    else:
+        shutil.copy(CASES / case, tmp_path / "vout_dc.txt")
     with pytest.raises(m.MeasureError):
         p.post_gain(str(tmp_path))
 
@@ -59,6 +115,131 @@ def test_main_without_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert p.main(["zvpost.py", "gain"]) == 1
     assert p.main(["zvpost.py", "nonsense"]) == 2
+
+
+# ---- overload ----------------------------------------------------------------------------------------
+
+OVL_T0, OVL_T1 = 0.5e-6, 5.5e-6
+
+
+def overload_files(d, shift, tau, pre=0.018, sched="ovl_sched_ok.txt", t_end=20e-6):
+    """The overload bench's files, a case each (c0p, c0m, c35p, c35m): the burst on vin at the
+    schedule's peak with the case's sign; W1 a square wave of +1.0 V and -0.9 V over the
+    burst; vout at `pre` before it and pre + shift[case] * exp(-(t - t1)/tau[case]) after it."""
+    shutil.copy(CASES / sched, d / "ovl_sched.txt")
+    t = np.arange(0, t_end + 1e-12, 2e-9)
+    burst = (t >= OVL_T0) & (t <= OVL_T1)
+    after = t > OVL_T1
+    for case, (code, sign) in p.OVERLOAD_CASES.items():
+        peak = p.OVERLOAD_FS[code] * 0.4 / 10 ** ((6 + code) / 20)
+        s = sign * np.sin(2 * math.pi * 1e6 * (t - OVL_T0))
+        vi = np.where(burst, peak * s, 0.0)
+        w1 = np.where(burst, np.where(s >= 0, 1.0, -0.9), 0.0)
+        vo = np.full_like(t, pre)
+        vo[burst] += 0.4 * np.sign(s[burst])
+        vo[after] += shift[case] * np.exp(-(t[after] - OVL_T1) / tau[case])
+        write(d / f"ovl_{case}", list(zip(t, vi, t, vo, t, w1)))
+
+
+def window_avg(a, tau, tc, half=0.1e-6):
+    """The mean of a * exp(-x/tau) over [tc - half, tc + half]."""
+    return a * tau * (math.exp(-(tc - half) / tau) - math.exp(-(tc + half) / tau)) / (2 * half)
+
+
+SHIFTS = {"c0p": -0.001, "c0m": -0.063, "c35p": -0.019, "c35m": -0.144}
+TAUS = {"c0p": 1e-6, "c0m": 3e-6, "c35p": 2e-6, "c35m": 4e-6}
+
+
+def test_overload_post_known_answer(tmp_path):
+    overload_files(tmp_path, SHIFTS, TAUS)
+    v = figures(p.post_overload, tmp_path)
+    assert v["c35m_w1_max_v"] == pytest.approx(1.0)
+    assert v["c35m_w1_min_v"] == pytest.approx(-0.9)
+    # half the samples at +1.0 V, half at -0.9 V (one more high sample a cycle on the grid)
+    assert v["c0p_w1_mean_mv"] == pytest.approx(50.0, abs=4.0)
+    assert v["c0m_pre_mv"] == pytest.approx(18.0)
+    assert v["c35m_base1us_mv"] == pytest.approx(window_avg(-144.0, 4e-6, 1e-6), rel=1e-3)
+    assert v["c35m_base5us_mv"] == pytest.approx(window_avg(-144.0, 4e-6, 5e-6), rel=1e-3)
+    assert v["c0m_base1us_mv"] == pytest.approx(window_avg(-63.0, 3e-6, 1e-6), rel=1e-3)
+    assert v["c35p_base1us_mv"] == pytest.approx(window_avg(-19.0, 2e-6, 1e-6), rel=1e-3)
+    # within 4 mV from tau * ln(|shift| / 4 mV): 14.3 us for c35m, 8.1 us for c0m; c0p never out
+    assert v["c35m_recovered"] == 1 and v["c0m_recovered"] == 1
+    assert v["c35m_recover_us"] == pytest.approx(4.0 * math.log(144 / 4), rel=1e-3)
+    assert v["c0m_recover_us"] == pytest.approx(3.0 * math.log(63 / 4), rel=1e-3)
+    assert v["c0p_recover_us"] == 0.0
+    assert v["base1us_max_mv"] == pytest.approx(-window_avg(-144.0, 4e-6, 1e-6), rel=1e-3)
+    assert v["base1us_code"] == 35 and v["base1us_sign"] == -1
+
+
+@pytest.mark.parametrize("worst", ["c0p", "c0m", "c35p", "c35m"])
+def test_overload_post_takes_the_larger_shift_either_way(tmp_path, worst):
+    # unequal shifts of opposite sign, the largest on any case, the next 10 mV smaller
+    shift = {c: 0.010 for c in p.OVERLOAD_CASES}
+    shift[worst] = 0.080
+    other = {"c0p": "c35m", "c0m": "c35p", "c35p": "c0m", "c35m": "c0p"}[worst]
+    shift[other] = -0.070
+    overload_files(tmp_path, shift, {c: 3e-6 for c in p.OVERLOAD_CASES})
+    v = figures(p.post_overload, tmp_path)
+    code, sign = p.OVERLOAD_CASES[worst]
+    assert (v["base1us_code"], v["base1us_sign"]) == (code, sign)
+    assert (v["base5us_code"], v["base5us_sign"]) == (code, sign)
+    assert v["base1us_max_mv"] == pytest.approx(window_avg(80.0, 3e-6, 1e-6), rel=1e-3)
+    assert v["base5us_max_mv"] == pytest.approx(window_avg(80.0, 3e-6, 5e-6), rel=1e-3)
+    assert v[f"{other}_base1us_mv"] == pytest.approx(window_avg(-70.0, 3e-6, 1e-6), rel=1e-3)
+
+
+def test_overload_post_not_recovered_within_the_run(tmp_path):
+    taus = dict(TAUS, c35m=20e-6)
+    overload_files(tmp_path, dict(SHIFTS, c35m=-0.100), taus)
+    v = figures(p.post_overload, tmp_path)
+    assert v["c35m_recovered"] == 0
+    assert v["c35m_recover_gt_us"] == pytest.approx(14.5, abs=0.01)
+    assert "c35m_recover_us" not in v
+    assert v["c35p_recover_us"] == pytest.approx(2.0 * math.log(19 / 4), rel=1e-3)
+
+
+@pytest.mark.parametrize("sched", ["ovl_sched_garbled.txt", "ovl_sched_one_code.txt",
+                                   "ovl_sched_full_scale.txt", "ovl_sched_one_sign.txt"])
+def test_overload_post_bad_schedule_fails(tmp_path, sched):
+    overload_files(tmp_path, SHIFTS, TAUS, sched=sched)
+    with pytest.raises(m.MeasureError):
+        p.post_overload(str(tmp_path))
+
+
+def test_overload_post_missing_or_short_run_fails(tmp_path):
+    overload_files(tmp_path, SHIFTS, TAUS, t_end=10e-6)
+    with pytest.raises(m.MeasureError):
+        p.post_overload(str(tmp_path))
+    overload_files(tmp_path, SHIFTS, TAUS)
+    os.remove(tmp_path / "ovl_c35m")
+    with pytest.raises(m.MeasureError):
+        p.post_overload(str(tmp_path))
+
+
+@pytest.mark.parametrize("change", ["quiet", "swapped"])
+def test_overload_post_without_the_burst_on_vin_fails(tmp_path, change):
+    # vin without the burst, or with the burst of the other sign (the cases' files swapped)
+    overload_files(tmp_path, SHIFTS, TAUS)
+    tab = m.read_table(tmp_path / "ovl_c0p", 6)
+    tab[:, 1] = 0.0 if change == "quiet" else -tab[:, 1]
+    write(tmp_path / "ovl_c0p", tab)
+    with pytest.raises(m.MeasureError):
+        p.post_overload(str(tmp_path))
+
+
+def test_recovery_time_and_window_mean():
+    t = np.arange(0, 10e-6, 1e-9)
+    y = 0.05 * np.exp(-t / 2e-6)
+    assert m.recovery_time(t, y, 0.0, 0.0, 4e-3) == pytest.approx(2e-6 * math.log(12.5), rel=1e-4)
+    # the same below the reference: the band is about ref, either side
+    assert m.recovery_time(t, 1.0 - y, 0.0, 1.0, 4e-3) == pytest.approx(2e-6 * math.log(12.5), rel=1e-4)
+    assert m.recovery_time(t, y, 0.0, 0.0, 1e-4) is None
+    assert m.recovery_time(t, y * 0.01, 0.0, 0.0, 4e-3) == 0.0
+    assert m.window_mean(t, t, 1e-6, 3e-6) == pytest.approx(2e-6)
+    with pytest.raises(m.MeasureError):
+        m.window_mean(t, t, 9e-6, 11e-6)
+    with pytest.raises(m.MeasureError):
+        m.recovery_time(t, y, 0.0, 0.0, 0.0)
 
 
 # ---- offset and power ---------------------------------------------------------------------------
@@ -325,6 +506,7 @@ def startup_files(d, tau_by_run, taps_on):
                 on = tap < taps_on.get((run, lad), 1)
                 rows.append((run, lad, tap, 3.0 if on else 0.0, 0.0 if on else 3.0))
     write(os.path.join(d, "startup_taps.txt"), rows)
+    write(os.path.join(d, "startup_vcm.txt"), [(0.043, 2.07)])
 
 
 @pytest.mark.parametrize("slow_run", [1, 4])
@@ -346,7 +528,112 @@ def test_startup_post_counts_taps(tmp_path):
     assert v["taps1_on_max"] == 2
 
 
+def test_startup_post_vcm_first(tmp_path):
+    startup_files(str(tmp_path), [0.2e-6] * 4, {})
+    v = figures(p.post_startup, tmp_path)
+    assert v["icm_off_ma"] == pytest.approx(43.0)
+    assert v["vcm_off_v"] == pytest.approx(2.07)
+
+
+@pytest.mark.parametrize("rows", [None, [(0.043, 2.07), (0.04, 2.1)], [(float("nan"), 2.0)]])
+def test_startup_post_vcm_first_missing_or_garbled_fails(tmp_path, rows):
+    startup_files(str(tmp_path), [0.2e-6] * 4, {})
+    f = os.path.join(str(tmp_path), "startup_vcm.txt")
+    os.remove(f)
+    if rows is not None:
+        write(f, rows)
+    with pytest.raises(m.MeasureError):
+        p.post_startup(str(tmp_path))
+
+
 def test_startup_post_never_settles_fails(tmp_path):
     startup_files(str(tmp_path), [0.2e-6, 0.2e-6, 1e-3, 0.2e-6], {})
     with pytest.raises(m.MeasureError):
         p.post_startup(str(tmp_path))
+
+
+# ---- supply rejection --------------------------------------------------------------------------------
+
+PSRR_F = 1e4 * 10 ** (np.arange(148) / 40)          # the deck's grid: 40 a decade from 10 kHz
+
+
+def psrr_files(d, peaked, gains=None):
+    """Flat signal gains of the codes' nominal dB; vdd to vout a*(1 + jf/1 MHz) with a = 1 mV/V,
+    and on the code `peaked` a*Q/(1 - (f/fp)^2 + jf/(Q fp)) with fp = 3 MHz, Q = 5 instead."""
+    f = PSRR_F
+    for code in p.PSRR_CODES:
+        g = 10 ** ((6 + code) / 20) if gains is None else gains[code]
+        hs = np.full_like(f, g, dtype=complex)
+        if code == peaked:
+            fp, q = 3e6, 5.0
+            hv = 1e-3 / (1 - (f / fp) ** 2 + 1j * f / (q * fp))
+        else:
+            hv = 1e-3 * (1 + 1j * f / 1e6)
+        for kind, h in (("vdd", hv), ("sig", hs)):
+            write(os.path.join(d, f"psrr_{kind}_c{code}"), [(fi, x.real, fi, x.imag) for fi, x in zip(f, h)])
+
+
+@pytest.mark.parametrize("peaked", [35, 0])
+def test_psrr_post(tmp_path, peaked):
+    psrr_files(str(tmp_path), peaked)
+    v = figures(p.post_psrr, tmp_path)
+    other = 0 if peaked == 35 else 35
+    g = 6 + other
+    # a rising path: 1 mV/V * sqrt(1 + (f/1 MHz)^2); rejection = gain in dB less that
+    assert v[f"vdd_vout_c{other}_100k_db"] == pytest.approx(-60 + 10 * math.log10(1.01), abs=0.01)
+    assert v[f"vdd_vout_c{other}_10m_db"] == pytest.approx(-60 + 10 * math.log10(101), abs=0.01)
+    assert v[f"psrr_c{other}_1m_db"] == pytest.approx(g + 60 - 10 * math.log10(2), abs=0.01)
+    assert v[f"psrr_c{other}_10m_db"] == pytest.approx(g + 60 - 10 * math.log10(101), abs=0.01)
+    assert v[f"psrr_c{other}_min_db"] == pytest.approx(v[f"psrr_c{other}_10m_db"], abs=1e-6)
+    assert v[f"psrr_c{other}_min_mhz"] == pytest.approx(10.0, rel=1e-6)
+    assert v[f"gain_c{other}_10m_db"] == pytest.approx(g, abs=1e-6)
+    # the resonance: at most Q/sqrt(1 - 1/(4Q^2)) = 5.025 (14.02 dB) above 1 mV/V near 2.97 MHz
+    # (the grid's points lie within 0.1 dB of the peak); flat at 1 mV/V at 100 kHz
+    gp = 6 + peaked
+    assert v[f"vdd_vout_c{peaked}_100k_db"] == pytest.approx(-60.0, abs=0.02)
+    assert v[f"psrr_c{peaked}_min_db"] == pytest.approx(gp + 60 - 14.02, abs=0.12)
+    assert v[f"psrr_c{peaked}_min_mhz"] == pytest.approx(2.97, rel=0.04)
+    # 10 MHz lies above the resonance: a/((10/3)^2 - 1) in magnitude, nearly
+    h10 = abs(1e-3 / (1 - (10 / 3) ** 2 + 1j * 10 / 15))
+    assert v[f"vdd_vout_c{peaked}_10m_db"] == pytest.approx(20 * math.log10(h10), abs=0.01)
+    # the least over both codes: 6 + 60 - 14.02 = 51.98 dB with code 0 peaked; with code 35
+    # peaked, code 0's 6 + 60 - 20.04 = 45.96 dB at 10 MHz against 86.98 dB
+    assert v["psrr_min_db"] == pytest.approx(51.98 if peaked == 0 else 45.96, abs=0.12)
+
+
+def test_psrr_post_wrong_code_gain_fails(tmp_path):
+    # the signal sweeps of the two codes swapped: code 35 at 6 dB, code 0 at 41 dB
+    psrr_files(str(tmp_path), 35, gains={35: 2.0, 0: 112.2})
+    with pytest.raises(m.MeasureError):
+        p.post_psrr(str(tmp_path))
+
+
+def test_psrr_post_quiet_supply_fails(tmp_path):
+    psrr_files(str(tmp_path), 35)
+    write(tmp_path / "psrr_vdd_c0", [(fi, 0.0, fi, 0.0) for fi in PSRR_F])
+    with pytest.raises(m.MeasureError):
+        p.post_psrr(str(tmp_path))
+
+
+def test_psrr_post_missing_code_fails(tmp_path):
+    psrr_files(str(tmp_path), 35)
+    os.remove(tmp_path / "psrr_sig_c0")
+    with pytest.raises(m.MeasureError):
+        p.post_psrr(str(tmp_path))
+
+
+def test_psrr_post_garbled_file_fails(tmp_path):
+    psrr_files(str(tmp_path), 35)
+    shutil.copy(os.path.join(os.path.dirname(__file__), "cases", "psrr_vdd_garbled.txt"),
+                tmp_path / "psrr_vdd_c35")
+    with pytest.raises(m.MeasureError):
+        p.post_psrr(str(tmp_path))
+
+
+def test_psrr_post_short_band_fails(tmp_path):
+    psrr_files(str(tmp_path), 35)
+    for kind in ("vdd", "sig"):
+        tab = m.read_table(os.path.join(tmp_path, f"psrr_{kind}_c0"), 4)
+        write(tmp_path / f"psrr_{kind}_c0", tab[tab[:, 0] < 5e6])
+    with pytest.raises(m.MeasureError):
+        p.post_psrr(str(tmp_path))

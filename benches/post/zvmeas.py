@@ -57,6 +57,30 @@ def gain_errors(gains_db, first_db=6.0, step_db=1.0, codes=36):
     return errs[worst], steps[worst_step], worst, worst_step
 
 
+def dc_by_code(table, codes=36):
+    """Rows (code, value), one for each code 0..codes-1 and no other: a mapping code -> value."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 2:
+        raise MeasureError("a DC table needs rows of code and value")
+    keys = [int(round(c)) for c in table[:, 0]]
+    if any(abs(c - k) > 1e-6 for c, k in zip(table[:, 0], keys)):
+        raise MeasureError("a code that is not a whole number")
+    if sorted(keys) != list(range(codes)):
+        missing = sorted(set(range(codes)) - set(keys))
+        raise MeasureError(f"codes must be 0..{codes - 1} once each (missing {missing}, "
+                           f"{len(keys)} rows)")
+    return dict(zip(keys, (float(v) for v in table[:, 1])))
+
+
+def worst_magnitude(values):
+    """The entry of largest |value| in a mapping key -> value: (key, value), the value with
+    its sign. The lowest such key wins a tie."""
+    if not values:
+        raise MeasureError("no values")
+    key = min(values, key=lambda k: (-abs(values[k]), k))
+    return key, values[key]
+
+
 def _crossing(freq, level_db, target_db, start, direction):
     """First frequency at which level_db crosses target_db, walking from index start in
     direction +1 (up) or -1 (down); interpolated linearly in log f."""
@@ -116,6 +140,39 @@ def lower_corner(freq, mag_db, f_ref):
     start = int(np.searchsorted(freq, f_ref))
     start = max(min(start, len(freq) - 1), 0)
     return _crossing(freq, mag_db, ref - 3.0, start, -1)
+
+
+def value_at_db(freq, level_db, f0):
+    """level_db at f0, linear in log f between the sweep's points; f0 must lie in the sweep."""
+    freq, level_db = _check_sweep(freq, level_db)
+    if not freq[0] * (1 - 1e-9) <= f0 <= freq[-1] * (1 + 1e-9):
+        raise MeasureError(f"{f0} Hz outside the sweep")
+    return float(np.interp(math.log10(f0), np.log10(freq), level_db))
+
+
+def rejection_db(h_sig, h_sup):
+    """Input-referred supply rejection at each point, in dB: |signal gain| over |supply to
+    output| (positive dB: the supply reaches the output weaker than the signal does)."""
+    h_sig = np.asarray(h_sig, dtype=complex)
+    h_sup = np.asarray(h_sup, dtype=complex)
+    if h_sig.ndim != 1 or h_sig.shape != h_sup.shape or len(h_sig) < 3:
+        raise MeasureError("signal and supply responses need matching arrays of 3 points or more")
+    if np.any(np.abs(h_sig) == 0) or np.any(np.abs(h_sup) == 0):
+        raise MeasureError("a response is zero: its source carried no AC")
+    return 20 * np.log10(np.abs(h_sig) / np.abs(h_sup))
+
+
+def least_in_band(freq, level_db, f_lo, f_hi):
+    """Least level from f_lo to f_hi (the sweep's points inside, and the band's two ends
+    interpolated), and the frequency where it lies. The sweep must cover the band."""
+    freq, level_db = _check_sweep(freq, level_db)
+    if not (f_lo < f_hi and freq[0] <= f_lo * (1 + 1e-9) and freq[-1] >= f_hi * (1 - 1e-9)):
+        raise MeasureError(f"the sweep {freq[0]:.4g} to {freq[-1]:.4g} Hz does not cover "
+                           f"{f_lo:.4g} to {f_hi:.4g} Hz")
+    sel = (freq > f_lo) & (freq < f_hi)
+    cand = [(value_at_db(freq, level_db, f_lo), f_lo), (value_at_db(freq, level_db, f_hi), f_hi)]
+    cand += [(float(v), float(f)) for f, v in zip(freq[sel], level_db[sel])]
+    return min(cand)
 
 
 def _uniform(t, y):
@@ -185,6 +242,42 @@ def mean_level(t, y, f0, t_start, t_stop):
     t, y = _uniform(t, y)
     _, yw, _ = _window(t, y, f0, t_start, t_stop)
     return float(yw.mean())
+
+
+def window_mean(t, y, t_start, t_stop, min_points=10):
+    """Mean of y over the samples in [t_start, t_stop] (evenly spaced samples); the window
+    must lie inside the waveform and hold at least min_points samples."""
+    t, y = _uniform(t, y)
+    if not (t[0] - 1e-15 <= t_start < t_stop <= t[-1] + 1e-15):
+        raise MeasureError(f"window {t_start:.4g} to {t_stop:.4g} s outside the waveform")
+    sel = (t >= t_start - 1e-15) & (t <= t_stop + 1e-15)
+    if np.count_nonzero(sel) < min_points:
+        raise MeasureError(f"fewer than {min_points} samples in {t_start:.4g} to {t_stop:.4g} s")
+    return float(y[sel].mean())
+
+
+def recovery_time(t, y, t_from, ref, tol):
+    """Time after t_from from which |y - ref| stays within tol to the end of the waveform,
+    interpolated linearly at the last crossing of the band's edge; None if y is outside the
+    band at the end (not recovered within the waveform)."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise MeasureError("a waveform needs matching arrays with rising time")
+    if tol <= 0:
+        raise MeasureError("the band must be wider than zero")
+    sel = t >= t_from
+    if np.count_nonzero(sel) < 2:
+        raise MeasureError("fewer than two samples after t_from")
+    ts, dev = t[sel], np.abs(y[sel] - ref)
+    out = dev > tol
+    if out[-1]:
+        return None
+    if not np.any(out):
+        return 0.0
+    i = int(np.nonzero(out)[0][-1])
+    frac = (dev[i] - tol) / (dev[i] - dev[i + 1])
+    return float(ts[i] + frac * (ts[i + 1] - ts[i]) - t_from)
 
 
 def first_crossing(t, y, level, t_from, rising):

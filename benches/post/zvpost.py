@@ -44,6 +44,13 @@ def post_gain(d):
     out("err_vcm50_db", err50)
     out("step_err_vcm50_db", step50)
     out("w1_dc_v", float(np.max(np.abs(w1[:, 1]))))
+    # the output's DC, v(vout) - v(vcm) at each code's operating point (vout_dc.txt, all 36)
+    vdc = m.dc_by_code(m.read_table(os.path.join(d, "vout_dc.txt"), 2))
+    code, worst = m.worst_magnitude(vdc)
+    out("vout_dc_max_mv", abs(worst) * 1e3)
+    out("vout_dc_worst_mv", worst * 1e3)
+    out("vout_dc_code", code)
+    out("vout_dc_spread_mv", (max(vdc.values()) - min(vdc.values())) * 1e3)
 
 
 def _complex(d, name):
@@ -244,16 +251,122 @@ def post_startup(d):
     expected = {(r, lad) for r in range(1, STARTUP_RUNS + 1) for lad in (1, 2)}
     if set(counts) != expected or len(taps) != 12 * STARTUP_RUNS:
         raise m.MeasureError("startup_taps.txt does not hold six taps of both ladders for every run")
+    vcm = m.read_table(os.path.join(d, "startup_vcm.txt"), 2)
+    if len(vcm) != 1 or not np.all(np.isfinite(vcm)):
+        raise m.MeasureError("startup_vcm.txt does not hold one line of the pin's current and voltage")
     out("t_us", worst_t * 1e6)
     out("tap_err", max(abs(c - 1) for c in counts.values()))
+    # vcm first, vdd and vddd at 0: the current that vcm's pin sources into the IP, and its level
+    out("icm_off_ma", vcm[0, 0] * 1e3)
+    out("vcm_off_v", vcm[0, 1])
     out("taps1_on_max", max(c for (r, lad), c in counts.items() if lad == 1))
     out("taps2_on_max", max(c for (r, lad), c in counts.items() if lad == 2))
     out("w1_end_v", max(w[0] for w in w_end))
     out("w2_end_v", max(w[1] for w in w_end))
 
 
-POSTS = {"ofc": post_ofc, "startup": post_startup, "function": post_function, "ccii": post_ccii, "gain": post_gain, "loop": post_loop, "bw": post_bw, "thd": post_thd,
+# the overload bench (benches/overload.sp): its cases (code, sign of the burst's first half
+# cycle), each code's burst in multiples of full scale (0.4 V peak at the output over the
+# code's nominal gain), the band of recovery (1% of full scale), the baseline's windows (s)
+OVERLOAD_CASES = {"c0p": (0, 1), "c0m": (0, -1), "c35p": (35, 1), "c35m": (35, -1)}
+OVERLOAD_FS = {0: 5.0, 35: 28.0}
+OVERLOAD_TOL = 4e-3
+OVERLOAD_AFTER = (1e-6, 5e-6)
+OVERLOAD_HALF = 0.1e-6
+
+
+def post_overload(d):
+    """ovl_sched.txt: code, sign, burst start, burst end, source peak (V), a line a case;
+    ovl_CASE (c0p, c0m, c35p, c35m): t, vin, t, vout, t, W1, each less vcm, on an even grid.
+    For each case: W1's highest and lowest level over the burst and its mean; the output's
+    baseline, vout - vcm averaged over the 0.2 us centred 1 us and 5 us after the burst, less
+    its average over the quiet time before the burst (0.1 us to 20 ns before it); the time
+    after the burst from which vout stays within 4 mV of that level, if it does before the
+    run ends. Then the largest |baseline shift| over the cases, with its code and sign."""
+    sched = m.read_table(os.path.join(d, "ovl_sched.txt"), 5)
+    keys = [(int(round(r[0])), int(round(r[1]))) for r in sched]
+    if sorted(keys) != sorted(OVERLOAD_CASES.values()):
+        raise m.MeasureError("ovl_sched.txt must hold codes 0 and 35 with signs +1 and -1, once each")
+    shifts = {after: {} for after in OVERLOAD_AFTER}
+    for (code, sign), (_, _, t0, t1, peak) in zip(keys, sched):
+        case = next(k for k, v in OVERLOAD_CASES.items() if v == (code, sign))
+        want = OVERLOAD_FS[code] * 0.4 / 10 ** ((6 + code) / 20)
+        if not (0 < t0 < t1) or abs(peak - want) > 1e-3 * want:
+            raise m.MeasureError(f"{case}: burst {t0:.3g} to {t1:.3g} s of {peak:.4g} V "
+                                 f"peak, expected {want:.4g} V")
+        tab = m.read_table(os.path.join(d, f"ovl_{case}"), 6)
+        t, vi, vo, w1 = tab[:, 0], tab[:, 1], tab[:, 3], tab[:, 5]
+        if t[-1] < t1 + OVERLOAD_AFTER[-1] + OVERLOAD_HALF:
+            raise m.MeasureError(f"ovl_{case} ends at {t[-1]:.3g} s, before its last window")
+        burst = (t >= t0) & (t <= t1)
+        quiet = t > t1 + 50e-9
+        # the burst reached the pin with its sign: its peak within 5% of the source's (the IP's
+        # input is a gate), the first quarter cycle's end at sign * peak, nothing after it
+        quarter = float(np.interp(t0 + 0.25 / F_TONE, t, vi))
+        if (abs(np.max(np.abs(vi[burst])) - peak) > 0.05 * peak or abs(quarter - sign * peak) > 0.05 * peak
+                or np.max(np.abs(vi[quiet])) > 1e-3):
+            raise m.MeasureError(f"{case}: vin does not carry the burst alone, with its sign")
+        out(f"{case}_w1_max_v", float(np.max(w1[burst])))
+        out(f"{case}_w1_min_v", float(np.min(w1[burst])))
+        out(f"{case}_w1_mean_mv", m.window_mean(t, w1, t0, t1) * 1e3)
+        pre = m.window_mean(t, vo, 0.1e-6, t0 - 20e-9)
+        out(f"{case}_pre_mv", pre * 1e3)
+        for after in OVERLOAD_AFTER:
+            tc = t1 + after
+            base = m.window_mean(t, vo, tc - OVERLOAD_HALF, tc + OVERLOAD_HALF) - pre
+            shifts[after][(code, sign)] = base
+            out(f"{case}_base{after * 1e6:.0f}us_mv", base * 1e3)
+        rec = m.recovery_time(t, vo, t1, pre, OVERLOAD_TOL)
+        out(f"{case}_recovered", 0 if rec is None else 1)
+        if rec is None:
+            out(f"{case}_recover_gt_us", (t[-1] - t1) * 1e6)
+        else:
+            out(f"{case}_recover_us", rec * 1e6)
+    for after in OVERLOAD_AFTER:
+        (code, sign), worst = m.worst_magnitude(shifts[after])
+        tag = f"base{after * 1e6:.0f}us"
+        out(f"{tag}_max_mv", abs(worst) * 1e3)
+        out(f"{tag}_code", code)
+        out(f"{tag}_sign", sign)
+
+
+PSRR_CODES = (35, 0)
+PSRR_SPOTS = ((100e3, "100k"), (1e6, "1m"), (10e6, "10m"))
+PSRR_BAND = (10e3, 10e6)
+
+
+def post_psrr(d):
+    """psrr_vdd_cCODE, psrr_sig_cCODE (benches/psrr.sp): v(vout) - v(vcm) for 1 V AC on vdd
+    and for 1 V AC at the source, on one operating point. Prints vdd to vout (dB) and the
+    input-referred rejection (signal gain over vdd to vout, dB) at the spot frequencies, the
+    least rejection in the band on each code and over both codes."""
+    least = []
+    for code in PSRR_CODES:
+        f, hv = _complex(d, f"psrr_vdd_c{code}")
+        f2, hs = _complex(d, f"psrr_sig_c{code}")
+        if f.shape != f2.shape or np.any(f != f2):
+            raise m.MeasureError(f"code {code}: the supply and signal sweeps differ")
+        rej = m.rejection_db(hs, hv)
+        vdb = 20 * np.log10(np.abs(hv))
+        gdb = 20 * np.log10(np.abs(hs))
+        g1m = m.value_at_db(f, gdb, 1e6)
+        if abs(g1m - (6 + code)) > 3:
+            raise m.MeasureError(f"code {code}: signal gain {g1m:.2f} dB at 1 MHz, not the "
+                                 f"code's {6 + code} dB: the signal sweep is not that code's")
+        for f0, tag in PSRR_SPOTS:
+            out(f"vdd_vout_c{code}_{tag}_db", m.value_at_db(f, vdb, f0))
+            out(f"psrr_c{code}_{tag}_db", m.value_at_db(f, rej, f0))
+        out(f"gain_c{code}_10m_db", m.value_at_db(f, gdb, 10e6))
+        low, f_low = m.least_in_band(f, rej, *PSRR_BAND)
+        out(f"psrr_c{code}_min_db", low)
+        out(f"psrr_c{code}_min_mhz", f_low / 1e6)
+        least.append(low)
+    out("psrr_min_db", min(least))
+
+
+POSTS = {"psrr": post_psrr, "ofc": post_ofc, "startup": post_startup, "function": post_function, "ccii": post_ccii, "gain": post_gain, "loop": post_loop, "bw": post_bw, "thd": post_thd,
          "offset": post_offset, "power": post_power}
+POSTS["overload"] = post_overload
 
 
 def main(argv):

@@ -1,0 +1,9 @@
+* the same cell with w1 tied by a device, and a port that only capacitors touch
+.subckt cell a b vdd vss p
+X0 a b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 ad=1 pd=4 as=1 ps=4 w=2 l=1
+X1 a b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+X2 w1 vdd
++ sky130_fd_pr__res_high_po_0p35 l=5
+C0 w1 vdd 1.2e-15
+C1 p vss 3.4e-15
+.ends

@@ -1,0 +1,3 @@
+[[spec]]
+name = "offset_sigma"
+max = 5

@@ -166,10 +166,6 @@ and wires' estimates and their extracted values are in doc/wells.md.
 
 ## Using it
 
-- `make`: builds the gain logic and the drawn cell, and runs every bench at tt.
-- `make test`: the project's own tests (pytest), then `signoff run` whole on
-  signoff/ofc.toml (the drawn cell) and on signoff/vga.toml (the IP). This is the test command
-  CI runs (`.ci/run` installs what it uses, then runs it).
 - `make sim BENCH=gain CORNER=ss_hot`: one bench at one corner while working.
 - `make rtl`: compiles rtl/gain_ctrl.sv with Icarus into build/rtl.
 - `make layout`: draws the OFC cell with Magic into build/layout (GDS and .mag are never
@@ -179,10 +175,27 @@ and wires' estimates and their extracted values are in doc/wells.md.
 - `make stress`, `make crossings`, `make mismatch`, `make powers`: runs outside CI
   (runs/extra.toml), each recorded with its command and exit status in doc/runs/ by
   runs/record.sh.
-- `make stepcheck BEFORE=DIR BEFORE_LABEL="..."`: the function bench's figures at tt and
-  ss_hot from a finished run before a change (DIR, its spec/ folder), after it, and after it
-  with the time step halved (runs/halfstep/function.patch on a copy), recorded in
-  doc/runs/step_function.md by runs/accuracy.py.
+- `make psrrpaths`: the supply rejection broken down by path, each block of each stage fed
+  from its own vdd source (runs/psrr_paths.py, doc/runs/psrr_paths.md).
+- `make outputdc`: the X-port current by branch at code 0, merged, per-finger and schematic
+  (runs/xport_dc.py, doc/runs/output_dc.md).
+- `make netcompare`: the finger-merged netlist against Magic's per-finger netlist, gain and bw
+  benches at every corner (runs/netlist_compare.py, runs/fingers.toml,
+  doc/runs/netlist_compare.md).
+- `make gradient`: x - y and W1 under a 1% gradient of current factor across the drawn cell
+  (runs/gradient.py, doc/runs/gradient.md).
+- `make devstress`: every g5v0d10v5 device's gate and junction voltages in the start-up,
+  function and sw benches at ff_hot against the kit's ratings (runs/stress_volts.py,
+  doc/runs/stress_volts.md).
+- `make dnwcheck` (in `make test`): the drawn cell's deep n-wells all on vdd and no net that
+  only capacitors touch (layout/dnw_check.py); `make dnwcut` records signoff's drc, lvs and
+  pex passing, and the check failing, on the planted cut tie (doc/runs/dnw_tie_cut.md).
+- `make offsetcorners` (in `make test`): the offset row's 30 samples at ss_cold, ss_hot,
+  ff_cold and ff_hot, which signoff's run leaves out (signoff/pending, offset_sigma_corners).
+- `make stepcheck [BENCH=function|overload] [BEFORE=DIR BEFORE_LABEL="..."]`: a transient
+  bench's figures after a change, and after it with the time step halved
+  (runs/halfstep/BENCH.patch on a copy), with those of a finished run before it when BEFORE
+  names its spec/ folder; recorded in doc/runs/step_BENCH.md by runs/accuracy.py.
 - `python3 runs/ci_profile.py OUT.md "TITLE" log:LABEL=CI_LOG LABEL=build/signoff/vga ...`:
   each bench's minutes at each corner, and each fault's rerun, from finished `signoff run`
   folders, with `.ci/run`'s closing wall-time line; doc/runs/ci_profile.md is its record.
@@ -215,9 +228,11 @@ under $PDK_ROOT (sky130A), and `signoff`.
 | model/ | the real-number model (zv_vga_model.sv), its bench (modelbench.py: block runs, fits, tones in Icarus) and its sweep |
 | benches/logic/ | the gain logic's self-checking bench around the model and its reset test (run.sh, the bench `logic`) |
 | flow/ | the gain logic through the stock OpenROAD flow on sky130hd (run.sh, the bench `flow`) |
-| benches/*.sp | one plain ngspice deck a row group, the cell's bench (ofc), and block decks (ccii, sw, bias, ctl) |
+| benches/*.sp | one plain ngspice deck a row group, the supply-rejection (psrr) and overload benches with their stretch rows, the cell's bench (ofc), and block decks (ccii, sw, bias, ctl) |
 | benches/post/ | the project's measurements (zvmeas.py) and the benches' figure scripts (zvpost.py) |
-| runs/ | the configuration and the stress deck of the runs outside CI, their recorder, the CI profile's generator (ci_profile.py) and the time-step record's (stepcheck.sh, accuracy.py, halfstep/) |
+| runs/ | the configurations and decks of the runs outside CI, their recorder and generators (psrr_paths.py, xport_dc.py, netlist_compare.py, gradient.py, stress_volts.py, dnw_tie_cut.sh), the CI profile's generator (ci_profile.py) and the time-step record's (stepcheck.sh, accuracy.py, halfstep/) |
+| layout/dnw_check.py | the deep n-well check on the drawn cell (tests/planted/ holds its planted cut tie) |
+| benches/post/offset_corners.py | the offset row's sigma at the four corners that signoff's run leaves out |
 | tests/ | pytest: measurements on known-answer data (tests/cases), the finger merge, the logic in Icarus, the loop bench's netlist, the model's fits and the model in Icarus, the logic bench's and the flow's readers, the datasheet's tables; tests/faults: planted faults |
 | signoff/ | vga.limits.toml and ofc.limits.toml (locked copies), vga.toml and ofc.toml (the project's configurations), pending |
 | doc/ | datasheet.md (its tables by datasheet.py), port_note.md, failures.md, design_review.rst, wells.md, runs/ (recorded runs), plots/ |

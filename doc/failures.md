@@ -252,3 +252,89 @@ extracted cell. Each names where it came from:
     that the figures use are saved: 3.5 to 5.3 minutes a corner, 21.5 core-minutes, in the CI
     check of 8967e7a (doc/runs/ci_profile.md), with every gain and W2's settling unchanged
     within 0.0001 dB and 0.05% at tt and ss_hot (doc/runs/step_function.md).
+49. **Supply rejection unmeasured.** No bench put AC on vdd, so the IP was signed off with
+    27.0 to 31.2 dB input-referred at 10 MHz on code 35 and 17.7 to 21.0 dB on code 0 against
+    the plan's 40 dB (psrr bench, extracted, every corner; 25.9 to 36.3 dB on code 0 already
+    at 100 kHz). Cause: the benches drove only the input, and no row asked for the figure.
+    Fix: the psrr bench with stretch rows, so that CI prints it at every corner, and its
+    break-down by path (make psrrpaths, doc/runs/psrr_paths.md), which finds the coupling
+    away from zv_ccii's nc node on both codes: on code 35 stage 1's current sources and their
+    references (88 to 98% of vdd to vout at 10 MHz), on code 0 the z mirrors of both stages
+    (96 to 122%) and zv_tia (27 to 33%), nc itself -24 to -2%. The circuit's repair is
+    pending the redraw; not changed here.
+50. **The finger-merged netlist moves the systematic offset.** W1 - vcm at code 35, the IP's
+    merged netlist against Magic's per-finger one, in the whole IP (make netcompare,
+    doc/runs/netlist_compare.md, extracted): tt 32.7 against 40.7 mV, ss_cold -8.9 against
+    5.2, ss_hot 88.4 against 113.0, ff_cold 87.8 against 83.9, ff_hot 96.9 against 99.4 mV;
+    stage 1's nominal offset (offset.vos_mv) 0.51 against 0.64 mV at tt and 1.38 against 1.76
+    mV at ss_hot. The band and the gains hold (bw41 44.3 against 44.8 MHz at tt, within 1.7%
+    at every corner; gain error within 0.003 dB). Cause: the merge sums each set of fingers
+    into one wide device, and the kit's model evaluates its width terms (in its ngspice
+    subcircuit a threshold shift with a 0.045·7/w term, a drain-source resistance of
+    89.1·nf/w) on the summed width, not on the drawn finger's. Magic's netlist runs the gain
+    bench 4.3 to 6.4 times slower, 12 to 22 minutes a corner on two shared cores against 2.5 to
+    4.5, over the gain bench's 20-minute limit in CI. Open: the fix (per-finger w with nf, or
+    Magic's netlist signed) is pending the redraw.
+51. **The translinear loop's current sources sit away from their references.** XMPSC's
+    centroid is 60.5 um from the XMPSA/XMPR array's and XMNSC's 101.7 um from XMNSA/XMNRa's
+    (gate centres from Magic's extraction, each matched to a drawn gate of the GDS). A 1%
+    current-factor gradient across the cell's width moves stage 1's x - y by 0.76 mV at tt (W1
+    by 48 mV) and 0.99 mV at ss_hot, across its height 0.22 and 0.30 mV, 96% and 90% of it
+    (tt) from XMPSC and XMNSC alone; a 0.3% gradient across the width costs 0.23 mV at tt and
+    0.30 mV at ss_hot; +1% on XMPSC alone moves x - y by +1.43 mV, on XMNSC alone by -1.34 mV
+    (tt). These are from the merged netlist; Magic's per-finger one gives the same moves
+    within 0.01 mV (make gradient, doc/runs/gradient.md, extracted). The kit's mismatch
+    samples draw each device apart, so they carry no gradient. Cause: the drawn cell places
+    XMPSC and XMNSC outside their references' common-centroid arrays, so a gradient across
+    the cell reaches them and not their references. Open: the fix (XMPSC into the XMPSA/XMPR
+    array, XMNSC into XMNSA/XMNRa's, with dummies) is pending the redraw.
+52. **The output's DC is outside its 20 mV budget.** vout - vcm at the operating point, the
+    largest over the 36 codes: -7.9 mV at ss_cold, 17.2 at ss_hot, 18.1 at tt, 27.0 at ff_cold
+    and 79.4 mV at ff_hot, the same on every code within 1.4 mV (gain bench, every corner,
+    extracted cell; the stretch row output_dc). Cause: each OFC draws a systematic X-port
+    current, and stage 2's Zf (about 5.5 kohm on every tap) turns it into the output's DC:
+    -3.3 uA at tt, +1.3 at ss_cold, -15.7 uA at ff_hot (negative: into the cell). At every
+    corner but ss_cold the largest branch is the P z-mirror, whose output copies 3.3 to 12.2 uA
+    (1.1 to 1.6%) more than its diode side carries through MNx: its output MPM2 works at 30 to
+    76 mV more Vsd than MPM1, its cascode at 3.3 V against 0.9 V on the diode side (tt). The
+    transimpedance stage's sink takes 2.3 to 4.7 uA more than its source gives (-0.8 uA at
+    ff_hot), against it; the N mirror adds -0.1 to -2.7 uA (make outputdc,
+    doc/runs/output_dc.md, extracted, merged fingers). The schematic gives the same within
+    0.01 mV; Magic's per-finger netlist -3.3 to 81.3 mV, with ss_hot at 23.4 mV. Open: no
+    cell is changed here; the balance is for the redraw (pending, output_dc_budget).
+53. **An overload leaves the output's baseline off for 9 to 14 us.** Five cycles of 1 MHz at
+    5 times full scale at code 0 and 28 times at code 35, fs low, each burst once starting
+    upward and once downward: 1 us after it the baseline is 104 to 179 mV off its level before
+    (179 mV at ff_hot code 35 starting upward, 144 mV at ss_cold code 35 starting downward),
+    5 us after it 28 to 47 mV (47 at ss_cold), against the plan's 4 mV; the slowest case of
+    each corner is within 4 mV 9.5 to 13.9 us after it (overload bench, every corner, extracted
+    cell; the stretch rows overload_1us and overload_5us). Cause: W1 clips at about
+    -0.86/+1.02 V (ss_cold) to -1.44/+1.55 V (ff_hot), and Cc (Rb·Cc about 3 us) keeps two
+    things when the burst stops: the mean of the uneven clip, and the ripple that each clipped
+    half cycle leaves on it, with the sign of the last half (scratch run with 0 V sources in
+    Y2's branches, tt, code 35 upward: all of Cc's charge comes through Rb, none through
+    stage 2's input or the fs switch). At code 35 the part that does not follow the burst's
+    sign (half the sum of the two shifts 1 us after) is -82 to +41 mV, the part that does
+    (half their difference) 62 to 146 mV. Symmetric clip levels remove only the first. Open:
+    no cell is changed here; the repair is for the redraw (pending, overload_recovery).
+54. **Gate voltages above the kit's 5.5 V rating in the switch cells.** At ff_hot (5.5 V) the
+    level-shifter latches and final drivers of zv_sw and zv_sw0 see up to 5.76 V gate to
+    drain on their switching edges (function and sw benches with every node saved, `make
+    devstress`, doc/runs/stress_volts.md); 220 of the function bench's 641 devices exceed
+    the rating by more than 1 mV, none of them in the OFC cell. Cause: the drivers swing
+    rail to rail at 5.5 V and their edges kick the internal nodes beyond the rails through
+    the gate capacitances. Open: listed for the redraw (pending, device_stress).
+55. **vcm draws 40.7 mA while vdd is off.** vcm driven at 2.5 V behind 10 ohm with vdd and
+    vddd at 0 (the start-up bench's vcm-first case, tt, extracted) is pulled to 2.09 V.
+    Cause: string 1's bottom reaches the tap-5 gate's PMOS, whose junctions to its n-well at
+    vdd conduct, and the OFC's isolated p-wells sit over deep n-wells tied to vdd. Fix so
+    far: the datasheet's absolute maximum ratings and supply order (no pin more than 0.3 V
+    above an unpowered supply, or its current limited to 1 mA); the paths are to be listed
+    beside the redrawn cell.
+56. **The offset row was judged at tt alone.** The specification states the offset row at
+    every corner, and the locked row names none; signoff runs a row's mismatch samples at
+    the typical corner unless the row lists its corners (a scratch copy of the locked file
+    with the five corners listed ran all five). Fix: `make offsetcorners`, in `make test`,
+    runs the 30 fixed-seed samples at the other four corners and fails on a sigma above the
+    row's 2.5 mV (pending, offset_sigma_corners, a 'tool:' row); the locked file's change
+    is asked for.
