@@ -29,6 +29,8 @@ RESOLUTION = {
     "thd": [("thd*_db", ("abs", 1.0))],
     "loop": [("pm*_deg", ("abs", 1.0))],
     # baselines to an eighth of the 4 mV band, W1's clip levels to 10 mV, recovery to 0.1 us
+    "startup": [("t_us", ("abs", 0.1)), ("tap_err", ("abs", 0.0)), ("taps?_on_max", ("abs", 0.0)),
+                ("w?_end_v", ("abs", 0.001)), ("icm_off_ma", ("rel", 0.01)), ("vcm_off_v", ("abs", 0.001))],
     "overload": [("*base*us_mv", ("abs", 0.5)), ("base*us_max_mv", ("abs", 0.5)),
                  ("c*_pre_mv", ("abs", 0.1)), ("c*_w1_m??_v", ("abs", 0.01)),
                  ("c*_w1_mean_mv", ("abs", 1.0)), ("c*_recover_us", ("abs", 0.1)),
