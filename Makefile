@@ -1,6 +1,7 @@
 # Zarvia IF VGA: build, benches and tests.
 #   make                 build the gain logic and the cell, run every bench at tt
-#   make test            the project's tests, the deep n-well check, then the sign-off check whole (signoff run)
+#   make test            the project's tests, the deep n-well check, the sign-off check whole (signoff run),
+#                        then the offset row at the four corners signoff leaves out (make offsetcorners)
 #   make sim BENCH=gain [CORNER=tt]   one bench at one corner while working
 #   make rtl             compile rtl/gain_ctrl.sv for ngspice's d_cosim (build/rtl)
 #   make layout          draw the OFC cell (build/layout) and its PNG
@@ -8,8 +9,9 @@
 #   make stress crossings mismatch powers   runs outside CI, recorded in doc/runs/ (runs/extra.toml)
 #   make netcompare gradient   the drawn OFC's two netlists compared; a gradient across it (doc/runs/)
 #   make psrrpaths       supply rejection by path at every corner (doc/runs/psrr_paths.md)
-#   make stepcheck [BENCH=overload] BEFORE=DIR BEFORE_LABEL=...   a bench's time-step record
+#   make stepcheck [BENCH=overload|startup] [BEFORE=DIR BEFORE_LABEL=...]   a bench's time-step record
 #   make outputdc        the X-port current by branch at code 0 (doc/runs/output_dc.md)
+#   make devstress dnwcut   device voltages against the kit's ratings; the planted cut deep n-well tie (doc/runs/)
 # `signoff` is the project's sign-off tool (on PATH); only SIGNOFF PASS is signed off.
 
 PYTHON  ?= python3
@@ -108,11 +110,13 @@ mismatch: $(VVP) extract
 
 # a bench's figures before a change (BEFORE: the spec/ folder of a finished run; none for a
 # new bench), after it, and after it with the time step halved (runs/halfstep/BENCH.patch on a
-# copy), at tt and the bench's worst corners: BENCH=function (the default) or BENCH=overload
-# (ss_cold: the 5 us baseline; ff_hot: the 1 us one); STEP_J=N runs N at once (default: all)
+# copy), at tt and the bench's worst corners: BENCH=function (the default), BENCH=overload
+# (ss_cold: the 5 us baseline; ff_hot: the 1 us one) or BENCH=startup (ss_cold: the slowest
+# start); STEP_J=N runs N at once (default: all)
 STEP_BENCH            = $(or $(BENCH),function)
 STEP_CORNERS_function = tt,ss_hot
 STEP_CORNERS_overload = tt,ss_cold,ff_hot
+STEP_CORNERS_startup  = tt,ss_cold
 stepcheck: $(VVP) extract
 	runs/stepcheck.sh $(STEP_BENCH) $(STEP_CORNERS_$(STEP_BENCH)) "$(BEFORE)" "$(BEFORE_LABEL)" \
 	  doc/runs/step_$(STEP_BENCH).md "$(NOTE)"

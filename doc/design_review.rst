@@ -15,11 +15,13 @@ not in this table yet: none of their repairs is built, and signoff/pending lists
 Runs named below:
 
 - **CI run**: ``signoff run signoff/vga.toml`` and ``signoff run signoff/ofc.toml``, the
-  README's test command, in the CI check of a clean clone of 8967e7a on 2026-12-25 on the
-  design as committed (every figure as in that of c1292cc on 2026-12-24 but the function
-  bench's, whose X excursions are now read on the solver's own points). The OFC cell is its extracted layout in both stages (Magic's C-only extraction,
-  parallel fingers merged by ``make extract``); zv_bias, the switches, ladders and coupling
-  are schematic.
+  README's test command, in the CI check of a clean clone of 78e6636 on 2026-12-25 on the
+  design as committed (every row's figure as in that of 8967e7a: the circuit is the same; the
+  supply-rejection, output-DC, overload and vcm-first figures are new), with ``make
+  offsetcorners`` after it, which runs the offset row's samples at the four corners that
+  signoff's run leaves out. The OFC cell is its extracted layout in both stages (Magic's
+  C-only extraction, parallel fingers merged by ``make extract``); zv_bias, the switches,
+  ladders and coupling are schematic.
 - **schematic run**: ``signoff run signoff/vga.toml --only spec`` on the same design before
   the cell was drawn, with the well and wire estimates of doc/wells.md in the schematic.
 - **variant**: the project's files copied outside the repository with one named change, run
@@ -82,8 +84,8 @@ Runs named below:
      - the offset budget counted only the followers
      - medium
      - every term sized; matched devices as separate instances
-     - offset row (30 fixed-seed samples, tt); doc/runs/mismatch_offset.md at every corner
-     - CI run: sigma 1.55 mV (row 2.5 mV); 1.11 mV on the schematic run; records (make mismatch): 1.53 to 1.57 mV over the five corners
+     - offset row (30 fixed-seed samples: tt in signoff's run, ss_cold, ss_hot, ff_cold and ff_hot in ``make offsetcorners``); doc/runs/mismatch_offset.md
+     - CI run: sigma 1.55 mV at tt, 1.526 (ff_cold) to 1.572 mV (ss_hot) at the other four corners (row 2.5 mV); 1.11 mV on the schematic run (tt); records (make mismatch): 1.53 to 1.57 mV over the five corners
    * - DR8
      - the follower's gain and distortion had no budget
      - medium
@@ -180,8 +182,8 @@ Runs named below:
      - with a servo, the offset row would read the servo's leftover error
      - medium
      - the port is tied to vcm in the offset bench, as in the IP; the row is before trim
-     - offset row
-     - CI run: sigma 1.55 mV
+     - offset row, every corner (signoff's run and ``make offsetcorners``)
+     - CI run: sigma 1.526 to 1.572 mV over the five corners (1.55 at tt)
    * - DR21
      - the tied port's uncascoded tails move W1 by up to 31 mV at the fast corners
      - low
@@ -219,9 +221,9 @@ Runs named below:
      - repair in the redraw; measured here: the psrr bench (AC on vdd, codes 35 and 0, 10 kHz to
        100 MHz) with stretch rows at 40 dB
      - psrr bench ``psrr_c35_10m_db``, ``psrr_c0_10m_db``, ``psrr_min_db`` (stretch rows, every corner)
-     - signoff sim psrr at every corner on the working tree after 083ca0e, extracted: input-referred
-       at 10 MHz 27.0 (ss_hot) to 31.2 dB (ff_cold) on code 35 and 17.7 to 21.0 dB on code 0
-       (pending, psrr_budget)
+     - CI run: input-referred at 10 MHz 27.0 (ss_hot) to 31.2 dB (ff_cold) on code 35 and 17.7
+       to 21.0 dB on code 0; the least from 10 kHz to 10 MHz on code 0 is 16.1 dB (ff_hot, at
+       10 kHz) (pending, psrr_budget)
    * - DR28
      - a floating or mis-tied deep n-well passes DRC, LVS and extraction, since no device has
        it as a terminal
@@ -275,7 +277,7 @@ Runs named below:
      - repair in the redraw; measured here: the gain bench prints vout - vcm on all 36 codes (stretch
        row output_dc, 20 mV); the X-port current broken down by branch
      - gain bench ``vout_dc_max_mv`` (every corner); ``make outputdc`` (doc/runs/output_dc.md)
-     - signoff sim gain at every corner on the working tree after 083ca0e, extracted: -7.9 (ss_cold),
+     - CI run: -7.9 (ss_cold),
        17.2 (ss_hot), 18.1 (tt), 27.0 (ff_cold), 79.4 mV (ff_hot), flat over the codes within
        1.4 mV; records: mainly stage 2's P z-mirror copying 1.1 to 1.6% more than its diode side
        (pending, output_dc_budget)
@@ -301,8 +303,7 @@ Runs named below:
        clip levels alone would leave the part of Cc's charge that follows the burst's last half
        cycle (62 to 146 mV at code 35)
      - overload bench ``base1us_max_mv``, ``base5us_max_mv`` (stretch rows, every corner); ``make stepcheck BENCH=overload`` (doc/runs/step_overload.md)
-     - signoff sim overload at every corner on the working tree after 083ca0e, extracted: 104 to
-       179 mV 1 us after, 28 to 47 mV 5 us after, 9.5 to 13.9 us to within 4 mV; W1 clips at
+     - CI run: 104 to 179 mV 1 us after, 28 to 47 mV 5 us after, 9.5 to 13.9 us to within 4 mV; W1 clips at
        -0.87 / +1.02 V (ss_cold) to -1.44 / +1.55 V (ff_hot) (pending, overload_recovery)
    * - DR52
      - vcm applied while vdd is off draws tens of mA through forward-biased junctions
@@ -311,8 +312,9 @@ Runs named below:
        unpowered supply, or 1 mA; rst_n after vcm is valid); the start-up bench's vcm-first
        case; the power-off paths beside the redrawn cell are not listed yet
      - startup bench ``icm_off_ma``, ``vcm_off_v``
-     - signoff sim startup at tt on the working tree after 083ca0e, extracted: 40.7 mA, vcm pulled to
-       2.09 V (doc/failures.md, item 55)
+     - CI run: 40.7 mA at tt, vcm pulled to 2.09 V; 30.4 (ss_cold) to 54.8 mA (ff_hot) over the
+       corners (doc/failures.md, item 55); the vcm-first case with the time step halved within
+       0.001% at tt and ss_cold (doc/runs/step_startup.md)
    * - stress (lesser note)
      - no check of gate-oxide and junction voltages against the kit's rating for g5v0d10v5
      - medium

@@ -1,6 +1,6 @@
 """Minutes of each bench run of finished `signoff run` folders, for doc/runs/ci_profile.md.
 
-usage: python3 runs/ci_profile.py OUT.md "TITLE" [log:LABEL=CI_LOG ...] LABEL=FOLDER [LABEL=FOLDER ...]
+usage: python3 runs/ci_profile.py OUT.md "TITLE" [log:LABEL=CI_LOG ...] LABEL=FOLDER [sim:LABEL=FOLDER ...]
 
 A log:LABEL=CI_LOG argument reads the closing line of a `.ci/run` log ("== ci wall time: N s
 on C cores, commit X") into the record's list of wall times; a log without it fails. A
@@ -10,8 +10,10 @@ Each FOLDER is the out folder of one finished `signoff run` (build/signoff/NAME)
 report.json gives each check's seconds; each run folder below spec/BENCH/ (and each
 fault's run/spec/BENCH/) gives one run's wall minutes, from its command file (written
 when the run starts) to the newest file in it (written when it ends). A run is a corner,
-or a corner and sample. A folder without report.json, a run folder without a command
-file, or no run at all fails: nothing is guessed.
+or a corner and sample. A sim:LABEL=FOLDER argument reads the out folder of a `signoff sim`
+(such as make offsetcorners' build/signoff/offset_corners), which has bench runs and no
+report.json. A folder without report.json (unless named by sim:), a run folder without a
+command file, or no run at all fails: nothing is guessed.
 """
 
 import json
@@ -83,6 +85,16 @@ def read_folder(folder):
         raise ProfileError(f"{folder}: no bench run folders")
     return {"name": report.get("name", os.path.basename(folder)), "verdict": verdict,
             "checks": checks, "benches": benches, "faults": faults}
+
+
+def sim_section(label, folder):
+    """The bench table of a `signoff sim` out folder (spec/BENCH/RUN, no report.json)."""
+    benches = spec_runs(os.path.join(folder, "spec"))
+    if not benches:
+        raise ProfileError(f"{folder}: no bench run folders")
+    rows, total = bench_table(benches)
+    return ([f"### {label}: signoff sim", "", "Bench runs (wall minutes a run; a run has one core):", ""]
+            + rows + ["", f"Core-minutes: {total:.1f}.", ""])
 
 
 def corner_of(run):
@@ -175,6 +187,10 @@ def main(argv):
                 lines += [arg[5:], ""]
         for arg in argv[3:]:
             if arg.startswith(("log:", "note:")):
+                continue
+            if arg.startswith("sim:"):
+                label, folder = arg[4:].split("=", 1)
+                lines += sim_section(label, folder)
                 continue
             label, folder = arg.split("=", 1)
             lines += section(label, folder)

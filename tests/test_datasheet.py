@@ -87,3 +87,16 @@ def test_command_bench_log_read_and_sign_kept(cases):
     data = datasheet.collect(os.path.join(cases, "datasheet_run"))
     assert data["flow"]["corners"]["tt"] == {"period_ns": 10.0, "setup_slack_ns": -0.25}
     assert "| setup_slack_ns | - | -0.25 | - |" in datasheet.tables(data, "a test run")
+
+
+def test_also_adds_sample_corners_and_refuses_a_run_in_both(cases):
+    data = datasheet.collect(os.path.join(cases, "datasheet_run"))
+    tt = {"offset": {"corners": {}, "samples": {"tt": [{"vos_mv": 9.0}]}}}
+    with pytest.raises(ValueError):
+        datasheet.merge(data, tt, "more")
+    hot = {"offset": {"corners": {}, "samples": {"ss_hot": [{"vos_mv": 4.0}, {"vos_mv": 8.0}]}}}
+    text = datasheet.tables(datasheet.merge(data, hot, "more"), "a test run")
+    # the first folder's tt samples kept, ss_hot's added after them: mean 6, sigma 2.83
+    assert "| vos_mv | 2 | 1 | 1 | 3 |" in text
+    assert "| vos_mv | 6 | 2.828 | 4 | 8 |" in text
+    assert text.index("samples at tt") < text.index("samples at ss_hot")

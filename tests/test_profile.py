@@ -129,3 +129,24 @@ def test_main_lists_wall_times(tmp_path):
     log.write_text("== ci wall time: 600 s on 2 cores, commit abc\n")
     assert prof.main(["p", str(tmp_path / "o.md"), "T", f"log:two cores={log}", f"x={d}"]) == 0
     assert "- two cores: 600 s (10.0 min) on 2 cores, commit abc" in (tmp_path / "o.md").read_text()
+
+
+def test_sim_folder_without_report_is_read_by_sim(tmp_path):
+    d = signoff_folder(tmp_path, {("offset", "ss_cold_sample_1"): (T0, 0.5),
+                                  ("offset", "ss_cold_sample_2"): (T0, 1.5),
+                                  ("offset", "ff_hot_sample_1"): (T0, 4.0)}, report=False)
+    lines = prof.sim_section("offset corners", d)
+    text = "\n".join(lines)
+    assert "| offset | ss_cold | ff_hot |" not in text
+    assert "| bench | ss_cold | ff_hot | runs | core-minutes | longest run |" in text
+    assert "| offset | 2.0 (2 samples) | 4.0 | 3 | 6.0 | 4.0 |" in text
+    assert "Core-minutes: 6.0." in text
+    # without sim: the same folder is no finished signoff run
+    with pytest.raises(prof.ProfileError):
+        prof.read_folder(d)
+
+
+def test_sim_folder_without_runs_fails(tmp_path):
+    (tmp_path / "empty" / "spec").mkdir(parents=True)
+    with pytest.raises(prof.ProfileError):
+        prof.sim_section("x", str(tmp_path / "empty"))

@@ -50,25 +50,48 @@ doc/port_note.md.
 | zv_ofc | tp, tn | x - y correction: tp - tn up moves x down, +-11 to +-18 mV at +-1 V (ccii bench, schematic block, doc/runs/crossings.md); tied to vcm in both stages of zv_vga |
 | zv_ofc | vdd, vss | supply, ground |
 
+## Commands
+
+- `make`: builds the gain logic for ngspice's co-simulation (build/rtl), draws the OFC cell
+  and extracts it (build/layout, build/extracted), then runs every bench once at tt, one
+  after another, printing each bench's figures and rows as `signoff sim` gives them (a
+  `signoff sim` line is no sign-off). 21.0 min wall time on a clean clone of 78e6636
+  (one ngspice run at a time, so the cores do not matter; other runs shared the machine).
+- `make test`: the project's pytest cases, the deep n-well check on the drawn cell, then
+  `signoff run signoff/ofc.toml` and `signoff run signoff/vga.toml` whole, each with one
+  ngspice run a core, then the offset row's samples at the four corners signoff leaves out
+  (make offsetcorners). This is the README's test command, which `.ci/run` calls after its
+  install; its wall time is CI's (below, under Results) less the install: TEST8 on 8 cores.
+
 ## Results
 
 `signoff` is the tool the project needs for sign-off (installed on this machine). Its last
 line is its verdict, and only SIGNOFF PASS is signed off. `signoff run signoff/ofc.toml` (the
 drawn cell alone) and `signoff run signoff/vga.toml` (the IP, with its three planted faults)
-both end SIGNOFF PASS: every row of the specification is met at every corner. What stays
-open are the project's own budgets and parts, listed in signoff/pending (flatness to 20 MHz at
-the slow corners, power, noise and bias start-up against the plan's budgets, the model's band
-on the low codes, stage 1's offset correction) and the findings of the design review of the
-signed-off IP, of its repair plan and of its limits that have no repair yet (DR25 to DR52 but
-DR32 and the part of DR44 on CI's run time).
+both end SIGNOFF PASS: every row of the specification is met at every corner (the offset
+row's four corners besides tt by the project's own `make offsetcorners`, below). What stays
+open are listed in signoff/pending: two checks that signoff cannot make, with the project's
+own standing in (the offset row beyond tt, the deep n-well ties); the project's own budgets
+(flatness to 20 MHz at the slow corners, power, noise, bias start-up, supply rejection, the
+output's DC, overload recovery, gate voltages in the switch cells); the model's band on the
+low codes; stage 1's offset correction; and the findings of the design review of the
+signed-off IP, of its repair plan and of its limits whose repair is not built yet (DR25 to
+DR52 but DR28, DR32 and the part of DR44 on CI's run time; DR26, DR29, DR30, DR38, DR39, DR51
+and DR52 are measured, their repair due in the redraw of the OFC cell).
 
 The figures below were made by the CI check of a clean clone (`.ci/run`, the README's test
-command: `signoff run` on signoff/ofc.toml and signoff/vga.toml) of commit 8967e7a on
-2026-12-25; it took 13 min 24 s on 8 cores, and 42 min 1 s under `taskset -c 0,1` (169 pytest
-cases passed; doc/runs/ci_profile.md gives each bench's minutes at each corner). Every figure
-is as in the check of c1292cc on 2026-12-24 (35 min 11 s) but the function bench's, whose X
-excursions are now read on the solver's own points. `signoff run --release` on a clone of
-d50f7f9, with the same circuit (outside CI), ended SIGNOFF PASS on both configurations. "Extracted" means the OFC cell is its
+command: `signoff run` on signoff/ofc.toml and signoff/vga.toml, then `make offsetcorners`) of
+commit 78e6636 on 2026-12-25; it took T8MIN on 8 cores and 60.3 min under `taskset -c 0,1`
+(315 pytest cases passed; doc/runs/ci_profile.md gives each bench's minutes at each corner).
+The circuit is the one of 8967e7a, and every row's figure is as in that commit's check; the
+supply-rejection, output-DC, overload and vcm-first figures are new. `signoff run --release`
+on a clone of d50f7f9, with the same circuit (outside CI), ended SIGNOFF PASS on both
+configurations. The offset row now holds at every corner: signoff runs its 30 fixed-seed
+samples at tt (the locked row lists no corners, and signoff then runs a row's samples at the
+typical corner alone; signoff/pending, offset_sigma_corners), and `make offsetcorners`, in
+`make test` after signoff, runs the same 30 samples at the other four corners and fails on a
+sigma above the row's 2.5 mV; that adds OFFMIN core-minutes, OFFWALL min of CI's wall time on
+8 cores and OFFWALL2 min on two. "Extracted" means the OFC cell is its
 extracted layout in both stages (Magic's C-only extraction with each set of parallel fingers
 merged into one device, `make extract`) while the other blocks are schematic; signoff's own
 lines print such mixed runs as "on the schematic". The schematic column is the same rows run
@@ -83,7 +106,7 @@ signoff/vga.toml --only spec`).
 | gain_error: all 36 codes at 1 MHz | <= 1 dB | extracted | 0.136 dB | 0.184 dB (ss_hot) | 0.174 dB | met |
 | step_error: 35 steps at 1 MHz | <= 0.3 dB | extracted | 0.086 dB | 0.087 dB (ff_hot) | 0.087 dB | met |
 | thd: 0.8 Vpp out, 1 MHz, 41 dB | <= -40 dB | extracted | -81.1 dB | -64.3 dB (ss_hot) | -65.5 dB | met |
-| offset_sigma: stage 1 at 36 dB, 30 samples | <= 2.5 mV | extracted | 1.55 mV | (tt only) | 1.11 mV | met |
+| offset_sigma: stage 1 at 36 dB, 30 samples | <= 2.5 mV | extracted | 1.55 mV | 1.57 mV (ss_hot; four corners by make offsetcorners) | 1.11 mV (tt) | met |
 | pm_stage1: least over the taps | >= 45 deg | extracted | 60.6 deg | 57.3 deg (ff_cold) | 59.9 deg | met |
 | pm_stage2: least over the taps | >= 45 deg | extracted | 62.5 deg | 59.1 deg (ff_hot) | 61.4 deg | met |
 | power: 5.0 V, typical | <= 35 mW | extracted | 34.1 mW | (tt only) | 34.1 mW | met |
@@ -99,6 +122,11 @@ signoff/vga.toml --only spec`).
 | bw_41db_stretch (gates nothing) | >= 20 MHz | extracted | 44.3 MHz | 30.3 MHz (ss_hot) | 30.9 MHz | met |
 | noise stretch (gates nothing), .noise estimate | <= 20 nV/rtHz | extracted | 14.3 | 17.7 (ss_hot) | 17.7 | met |
 | ofc_pm (signoff/ofc.toml): the drawn cell | >= 45 deg | extracted | 60.2 deg | 57.1 deg (ff_cold) | - | met |
+| psrr_c35 stretch (gates nothing): input-referred, 10 kHz to 10 MHz, code 35 | >= 40 dB | extracted | 29.1 dB | 27.0 dB (ss_hot, at 10 MHz) | - | missed |
+| psrr_c0 stretch (gates nothing): the same, code 0 | >= 40 dB | extracted | 19.5 dB | 16.1 dB (ff_hot, at 10 kHz); 17.7 dB at 10 MHz (ss_hot) | - | missed |
+| output_dc stretch (gates nothing): largest \|vout - vcm\| over 36 codes | <= 20 mV | extracted | 18.1 mV | 79.4 mV (ff_hot) | - | missed |
+| overload_1us stretch (gates nothing): baseline 1 us after a burst | <= 4 mV | extracted | 135 mV | 179 mV (ff_hot) | - | missed |
+| overload_5us stretch (gates nothing): baseline 5 us after a burst | <= 4 mV | extracted | 36 mV | 47 mV (ss_cold) | - | missed |
 
 Budgets of the repairs, from the same run (extracted) unless named:
 - **Flatness** (`ripple_db`, the largest |gain(f) - gain(1 MHz)| from 1 to 20 MHz at codes 35
@@ -192,7 +220,7 @@ and wires' estimates and their extracted values are in doc/wells.md.
   pex passing, and the check failing, on the planted cut tie (doc/runs/dnw_tie_cut.md).
 - `make offsetcorners` (in `make test`): the offset row's 30 samples at ss_cold, ss_hot,
   ff_cold and ff_hot, which signoff's run leaves out (signoff/pending, offset_sigma_corners).
-- `make stepcheck [BENCH=function|overload] [BEFORE=DIR BEFORE_LABEL="..."]`: a transient
+- `make stepcheck [BENCH=function|overload|startup] [BEFORE=DIR BEFORE_LABEL="..."]`: a transient
   bench's figures after a change, and after it with the time step halved
   (runs/halfstep/BENCH.patch on a copy), with those of a finished run before it when BEFORE
   names its spec/ folder; recorded in doc/runs/step_BENCH.md by runs/accuracy.py.

@@ -81,7 +81,7 @@ conditions except the powered-off case named.
 | vddd to vss | 1.98 V | the tap lines' level shifters are judged from 1.62 to 1.98 V |
 | vin, vcm, vout | vss - 0.3 V to vdd + 0.3 V | each reaches a junction to vdd or to vss |
 | g1_*, g2_*, fs | vss - 0.3 V to vddd + 0.3 V | the level shifters' inputs |
-| any pin while vdd or vddd is off | at most 0.3 V above that supply, or its current limited to 1 mA | vcm driven at 2.5 V behind 10 ohm with vdd and vddd at 0 draws 40.7 mA and is pulled to 2.09 V (startup bench, vcm-first case, tt, extracted, `signoff sim signoff/vga.toml startup --corner tt` on the working tree after 083ca0e): through the tap-5 gate's n-well junctions and the OFC's isolated p-wells over deep n-wells tied to vdd |
+| any pin while vdd or vddd is off | at most 0.3 V above that supply, or its current limited to 1 mA | vcm driven at 2.5 V behind 10 ohm with vdd and vddd at 0 draws 40.7 mA at tt and is pulled to 2.09 V, 30.4 mA (ss_cold) to 54.8 mA (ff_hot) over the corners (startup bench, vcm-first case, CI run, extracted): through the tap-5 gate's n-well junctions and the OFC's isolated p-wells over deep n-wells tied to vdd |
 | temperature | -40 to 125 C | the corners |
 
 The gate and junction voltages that the benches reach at ff_hot (5.5 V) are recorded in
@@ -106,7 +106,7 @@ specification's; a row judged at tt alone has one value.
 | gain error, all 36 codes, 1 MHz | <= 1 dB | 0.128 dB (ff_cold) | 0.136 dB | 0.184 dB (ss_hot) | extracted |
 | step error, 35 steps, 1 MHz | <= 0.3 dB | 0.086 dB (ff_cold) | 0.086 dB | 0.087 dB (ff_hot) | extracted |
 | THD, 0.8 Vpp out, 1 MHz, 41 dB | <= -40 dB | -82.9 dB (ff_cold) | -81.1 dB | -64.3 dB (ss_hot) | extracted |
-| offset sigma, stage 1 at 36 dB, input-referred, 30 samples | <= 2.5 mV | | 1.55 mV | | extracted |
+| offset sigma, stage 1 at 36 dB, input-referred, 30 samples | <= 2.5 mV | 1.53 mV (ff_cold) | 1.55 mV | 1.57 mV (ss_hot) | extracted; tt in signoff's run, the other four corners by make offsetcorners |
 | phase margin, stage 1, least over its taps | >= 45 deg | 57.3 deg (ff_cold) | 60.6 deg | 64.0 deg (ss_hot) | extracted |
 | phase margin, stage 2, least over its taps | >= 45 deg | 59.1 deg (ff_hot) | 62.5 deg | 64.4 deg (ss_cold) | extracted |
 | phase margin, the drawn cell on its least stable network | >= 45 deg | 57.1 deg (ff_cold) | 60.2 deg | 63.6 deg (ss_hot) | extracted |
@@ -213,7 +213,7 @@ Gain error, phase margin and response from the CI run, extracted (doc/plots/plot
 Supply rejection, input-referred (signal gain over vdd to vout) and vdd to vout, at tt and at
 the corner of the least rejection at 10 MHz (ss_hot), OFC extracted, other blocks schematic:
 `signoff sim signoff/vga.toml psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` on 083ca0e
-plus the working tree, drawn by doc/plots/psrr.py. Under the plan's 40 dB on both codes: 27.0
+plus the working tree, drawn by doc/plots/psrr.py; the CI run gives the same figures. Under the plan's 40 dB on both codes: 27.0
 to 31.2 dB at 10 MHz on code 35 and 17.7 to 21.0 dB on code 0; 25.9 to 36.3 dB at 100 kHz on
 code 0. On code 0 at ff_cold and ff_hot the least from 10 kHz to 10 MHz lies at 10 kHz (18.3
 and 16.1 dB), where the signal gain is already about 16 dB down on the interstage high-pass
@@ -241,18 +241,18 @@ The OFC cell as drawn (doc/plots/ofc_layout.py): 285.7 x 243.3 um, 69,511 um2.
 - **Bias start-up** 2.7 to 6.4 us over the corners (4.1 us at tt) against the plan's 2 us
   budget (CI run, extracted, startup bench; the row's 10 us is met).
 - **Supply rejection** at 10 MHz, input-referred, 27.0 to 31.2 dB on code 35 and 17.7 to
-  21.0 dB on code 0 over the corners against the plan's 40 dB (no row of the specification;
-  stretch rows print it; psrr bench, `signoff sim signoff/vga.toml psrr` at every corner,
+  21.0 dB on code 0 over the corners against the plan's 40 dB, and 16.1 dB on code 0 at
+  10 kHz at ff_hot (no row of the specification; stretch rows print it; psrr bench, CI run,
   extracted). By path (doc/runs/psrr_paths.md): on code 35 stage 1's zv_ccii current sources
   and their references, on code 0 the z mirrors of both stages and zv_tia.
 - **Output DC**, vout - vcm on all 36 codes: -7.9 mV (ss_cold) to 79.4 mV (ff_hot), 18.1 mV
-  at tt, the same on every code within 1.4 mV, against the plan's 20 mV (gain bench at every
-  corner, extracted; stretch row output_dc). Mainly stage 2's X-port current from its P
+  at tt, the same on every code within 1.4 mV, against the plan's 20 mV (gain bench, CI run,
+  extracted; stretch row output_dc). Mainly stage 2's X-port current from its P
   z-mirror (doc/runs/output_dc.md).
 - **Overload recovery**: after five cycles of 1 MHz at 5 times full scale (code 0) and 28
   times (code 35), fs low, the output's baseline is 104 to 179 mV off 1 us after the burst
   and 28 to 47 mV off 5 us after, and within 4 mV (1% of full scale) after 9.5 to 13.9 us
-  (overload bench at every corner, extracted; stretch rows overload_1us, overload_5us).
+  (overload bench, CI run, extracted; stretch rows overload_1us, overload_5us).
   A chirp that saturates the IP spoils the next one.
 - **Gate voltages** of the switch cells' level shifters and drivers reach 5.76 V on their
   edges at ff_hot, above the kit's 5.5 V rating for g5v0d10v5 (doc/runs/stress_volts.md).
