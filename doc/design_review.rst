@@ -15,9 +15,8 @@ not in this table yet: none of their repairs is built, and signoff/pending lists
 Runs named below:
 
 - **CI run**: ``signoff run signoff/vga.toml`` and ``signoff run signoff/ofc.toml``, the
-  README's test command, in the CI check of a clean clone of 78e6636 on 2026-12-25 on the
-  design as committed (every row's figure as in that of 8967e7a: the circuit is the same; the
-  supply-rejection, output-DC, overload and vcm-first figures are new), with ``make
+  README's test command, in the CI check of a clean clone of 5861746 on 8 cores on
+  2026-12-25 on the design as committed (the circuit of 8967e7a), with ``make
   offsetcorners`` after it, which runs the offset row's samples at the four corners that
   signoff's run leaves out. The OFC cell is its extracted layout in both stages (Magic's
   C-only extraction, parallel fingers merged by ``make extract``); zv_bias, the switches,

@@ -61,7 +61,8 @@ doc/port_note.md.
   `signoff run signoff/ofc.toml` and `signoff run signoff/vga.toml` whole, each with one
   ngspice run a core, then the offset row's samples at the four corners signoff leaves out
   (make offsetcorners). This is the README's test command, which `.ci/run` calls after its
-  install; its wall time is CI's (below, under Results) less the install: TEST8 on 8 cores.
+  install; its wall time is CI's (below, under Results) less the install: 22.9 min on 8 cores
+  (clean clone of 5861746).
 
 ## Results
 
@@ -81,17 +82,16 @@ and DR52 are measured, their repair due in the redraw of the OFC cell).
 
 The figures below were made by the CI check of a clean clone (`.ci/run`, the README's test
 command: `signoff run` on signoff/ofc.toml and signoff/vga.toml, then `make offsetcorners`) of
-commit 78e6636 on 2026-12-25; it took T8MIN on 8 cores and 60.3 min under `taskset -c 0,1`
-(315 pytest cases passed; doc/runs/ci_profile.md gives each bench's minutes at each corner).
-The circuit is the one of 8967e7a, and every row's figure is as in that commit's check; the
-supply-rejection, output-DC, overload and vcm-first figures are new. `signoff run --release`
+commit 5861746 on 2026-12-25; it took 23.0 min on 8 cores and 62.4 min under `taskset -c 0,1`
+(318 pytest cases passed; doc/runs/ci_profile.md gives each bench's minutes at each corner).
+The circuit is the one of 8967e7a; every figure below is from the 8-core run of 5861746. `signoff run --release`
 on a clone of d50f7f9, with the same circuit (outside CI), ended SIGNOFF PASS on both
 configurations. The offset row now holds at every corner: signoff runs its 30 fixed-seed
 samples at tt (the locked row lists no corners, and signoff then runs a row's samples at the
 typical corner alone; signoff/pending, offset_sigma_corners), and `make offsetcorners`, in
 `make test` after signoff, runs the same 30 samples at the other four corners and fails on a
-sigma above the row's 2.5 mV; that adds OFFMIN core-minutes, OFFWALL min of CI's wall time on
-8 cores and OFFWALL2 min on two. "Extracted" means the OFC cell is its
+sigma above the row's 2.5 mV; that adds 12.4 core-minutes, 1.8 min of CI's wall time on
+8 cores and 5.4 min on two (from the run folder's file times). "Extracted" means the OFC cell is its
 extracted layout in both stages (Magic's C-only extraction with each set of parallel fingers
 merged into one device, `make extract`) while the other blocks are schematic; signoff's own
 lines print such mixed runs as "on the schematic". The schematic column is the same rows run
@@ -157,11 +157,12 @@ Budgets of the repairs, from the same run (extracted) unless named:
   the solver's own points; the 1 ns print grid had read 64 to 289 and 62 to 154 mV, doc/failures.md,
   item 47). With the time step halved every function figure stays within its resolution at
   tt and ss_hot (`make stepcheck`, doc/runs/step_function.md).
-- **CI time** (doc/runs/ci_profile.md; `.ci/run` on clean clones of 8967e7a, and before of
-  e7b3146): 13.4 min on 8 cores and 42.0 min on two (29.9 min on 8 cores before the
-  function bench's clock was stopped between loads); the
-  IP's bench runs take 76.4 core-minutes (132.5 before), the function bench 21.5 of them
-  (80.7 before).
+- **CI time** (doc/runs/ci_profile.md; `.ci/run` on clean clones of 5861746): 23.0 min on 8
+  cores and 62.4 min on two; the IP's bench runs take 129.8 core-minutes, the function bench
+  31.7 of them, the overload bench 19.1, and `make offsetcorners` 12.4 more. At 8967e7a,
+  before the supply-rejection, output-DC and overload benches and the offset row's four
+  further corners, it took 13.4 min on 8 cores and 42.0 min on two (that commit's
+  doc/runs/ci_profile.md).
 - **Power** 34.1 mW at tt against the plan's 25 mW (signoff/pending, power_budget); 18.4 mW
   at ss_cold, 32.5 at ss_hot, 38.5 at ff_cold and 67.7 mW at ff_hot (`make powers`,
   doc/runs/power_corners.md, extracted cell; the row judges tt alone).
