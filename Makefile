@@ -8,10 +8,12 @@
 #   make extract         extract it (signoff extract) and merge its fingers for the IP's runs
 #   make stress crossings mismatch powers   runs outside CI, recorded in doc/runs/ (runs/extra.toml)
 #   make netcompare gradient   the drawn OFC's two netlists compared; a gradient across it (doc/runs/)
+#   make fingercheck     one device's current, drawn fingers against the merged forms (doc/runs/)
 #   make psrrpaths       supply rejection by path at every corner (doc/runs/psrr_paths.md)
 #   make stepcheck [BENCH=overload|startup] [BEFORE=DIR BEFORE_LABEL=...]   a bench's time-step record
 #   make outputdc        the X-port current by branch at code 0 (doc/runs/output_dc.md)
 #   make devstress dnwcut   device voltages against the kit's ratings; the planted cut deep n-well tie (doc/runs/)
+#   make poweroff        where vcm's current goes with vdd and vddd at 0, by path (doc/runs/poweroff_paths.md)
 # `signoff` is the project's sign-off tool (on PATH); only SIGNOFF PASS is signed off.
 
 PYTHON  ?= python3
@@ -127,6 +129,13 @@ devstress: $(VVP) extract
 	$(PYTHON) runs/stress_volts.py --corner ff_hot --benches startup,function,sw --out build/stress_volts \
 	  --record doc/runs/stress_volts.md
 
+# vcm first with vdd and vddd at 0: every path of the pin's current by the junction or element
+# it crosses, at tt and ff_hot, as the IP's runs simulate it and with the drawn p-well islands'
+# diodes to their deep n-wells added (runs/poweroff.sp, runs/poweroff_dnw.sp)
+.PHONY: poweroff
+poweroff: extract
+	$(PYTHON) runs/poweroff_paths.py --corner tt,ff_hot --out build/signoff/poweroff --record doc/runs/poweroff_paths.md
+
 # the planted cut tie on a copy: signoff's drc, lvs and pex, then the deep n-well check
 dnwcut:
 	runs/record.sh doc/runs/dnw_tie_cut.md "DRC, LVS and extraction with zv_cfol's deep n-well tie cut" \
@@ -173,6 +182,12 @@ netcompare: $(VVP) extract
 	$(PYTHON) runs/netlist_compare.py doc/runs/netlist_compare.md $(ALL5) $(NETOUT)_merged/spec \
 	  $(NETOUT)_fingers/spec --offset $(NETOUT)_merged_offset/spec $(NETOUT)_fingers_offset/spec \
 	  --cmd "$(NC_M)" --cmd "$(NC_F)" --cmd "$(NC_OM)" --cmd "$(NC_OF)"
+
+# one device's current: drawn fingers apart against the merge's forms (nf, summed w, m with
+# mult), both types, three corners (doc/runs/finger_check.md)
+.PHONY: fingercheck
+fingercheck:
+	$(PYTHON) runs/finger_check.py --record doc/runs/finger_check.md
 
 # a 1% current-factor gradient across the drawn OFC, each MOS at its drawn place, in the whole
 # IP at tt and ss_hot (doc/runs/gradient.md; klayout's Python reads the GDS)

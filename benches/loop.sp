@@ -20,12 +20,12 @@ CL    vout  vcm   2p
 * ---- zv_vga's body as in ip/vga.spice but for the injection points (tests/test_benches.py
 * holds the two equal) ----
 XBIAS ib1 ib2 vdd 0 zv_bias
-XOFC1 vin x1 w1o vdd vdd 0 ib1 vcm vcm zv_ofc
+XOFC1 vin x1 w1o vdd vdd 0 ib1 vcm vcm 0 zv_ofc
 VI1   w1 w1o dc 0 ac {vi1}
 II1   0 w1 dc 0 ac {ii1}
 XLAD1 w1 x1 vcm g1_0n g1_1 g1_2 g1_3 g1_4 g1_5 vdd 0 vddd zv_lad1
 XCC   w1 y2 vcm fs vdd 0 vddd zv_cc
-XOFC2 y2 x2 w2o vdd vdd 0 ib2 vcm vcm zv_ofc
+XOFC2 y2 x2 w2o vdd vdd 0 ib2 vcm vcm 0 zv_ofc
 VI2   vout w2o dc 0 ac {vi2}
 II2   0 vout dc 0 ac {ii2}
 XLAD2 vout x2 vcm g2_0n g2_1 g2_2 g2_3 g2_4 g2_5 vdd 0 vddd zv_lad2

@@ -7,7 +7,10 @@ of the plan (DR1 to DR8), of the first circuit (DR9 to DR11), of the repair and 
 (DR12 to DR16), of the x - y correction (DR17 to DR23), the model's sweep (DR24), the
 review of the signed-off IP (DR26, DR28 to DR30, DR32, DR38, DR39 so far), the review of the
 repair plan and of CI's run time (DR44, its part on CI's run time), the review of the
-signed-off IP at limits (DR51, DR52) and its note on device stress. A miss stays listed as a
+signed-off IP at limits (DR51, DR52) and its note on device stress, and the review of two
+changes proposed for the redraw of the OFC cell (RA1 to RA12: a clip flag of stage 1 that
+re-pulses fs after an overload, and a drive rail that holds the switch cells' gates under
+the kit's rating), made by reading and hand arithmetic before either was built. A miss stays listed as a
 miss. The other findings, DR25, DR27, DR31, DR33 to DR37, DR40 to DR43 and DR45 to DR50, are
 not in this table yet: none of their repairs is built, and signoff/pending lists them
 (design_review_open).
@@ -220,9 +223,10 @@ Runs named below:
      - repair in the redraw; measured here: the psrr bench (AC on vdd, codes 35 and 0, 10 kHz to
        100 MHz) with stretch rows at 40 dB
      - psrr bench ``psrr_c35_10m_db``, ``psrr_c0_10m_db``, ``psrr_min_db`` (stretch rows, every corner)
-     - CI run: input-referred at 10 MHz 27.0 (ss_hot) to 31.2 dB (ff_cold) on code 35 and 17.7
-       to 21.0 dB on code 0; the least from 10 kHz to 10 MHz on code 0 is 16.1 dB (ff_hot, at
-       10 kHz) (pending, psrr_budget)
+     - before, CI run: input-referred at 10 MHz 27.0 (ss_hot) to 31.2 dB (ff_cold) on code 35
+       and 17.7 to 21.0 dB on code 0. After the redraw (psrr bench at every corner, extracted):
+       32.5 (ss_hot) to 38.1 dB (ff_cold) on code 35 and 21.8 to 28.9 dB on code 0; the least
+       from 10 kHz to 10 MHz on code 0 is 19.8 dB (ff_hot, at 10 kHz) (pending, psrr_budget)
    * - DR28
      - a floating or mis-tied deep n-well passes DRC, LVS and extraction, since no device has
        it as a terminal
@@ -237,21 +241,28 @@ Runs named below:
    * - DR29
      - the finger-merged netlist moves the operating point against Magic's per-finger netlist
      - medium
-     - repair in the redraw; measured here at every corner
-     - ``make netcompare`` (doc/runs/netlist_compare.md)
-     - records: W1 - vcm at code 35 merged against per-finger 32.7 / 40.7 mV (tt), -8.9 / 5.2
-       (ss_cold), 88.4 / 113.0 (ss_hot), 87.8 / 83.9 (ff_cold), 96.9 / 99.4 mV (ff_hot); bw41
-       within 1.7%; the gain bench 4.3 to 6.4 times slower on the per-finger netlist (12 to
-       22 min a corner)
+     - repaired: the merge keeps each finger's w, with m and mult the set's count (nf does
+       not: ngspice bins on the whole w; doc/failures.md, item 57)
+     - ``make netcompare`` (doc/runs/netlist_compare.md); runs/finger_check.py
+       (doc/runs/finger_check.md)
+     - before, W1 - vcm at code 35 merged against per-finger 32.7 / 40.7 mV (tt), 88.4 / 113.0
+       (ss_hot); after, 40.69 / 40.69 (tt), 5.18 / 5.18 (ss_cold), 112.95 / 112.96 (ss_hot),
+       83.94 / 83.94 (ff_cold), 99.35 / 99.35 mV (ff_hot), bw41 within 0.01%, offset.vos_mv
+       within 0.0001 mV; one device's current to the last printed digit (finger check)
    * - DR30
      - the translinear loop's sources XMPSC and XMNSC lie off their references' arrays
      - medium
-     - repair in the redraw; measured here: a 1% gradient of current factor across the cell,
-       each device's by its drawn position
+     - repaired in the redraw: XMNSC in two halves (end dummies each) on either side of the
+       XMNSA/XMNRa array, XMPSC in two halves in the row under the XMPSA/XMPR array, centred on
+       its centre; measured by a 1% gradient of current factor across the cell, each device's
+       by its drawn position
      - ``make gradient`` (doc/runs/gradient.md)
-     - records: XMPSC 60.5 um and XMNSC 101.7 um from their references' centroids; 1% across the
-       width moves x - y by 0.76 mV (tt) and 0.99 mV (ss_hot), 96% of it from those two
-       sources; 0.3% costs 0.23 to 0.30 mV; +1% on one source alone +1.43 / -1.34 mV
+     - before: XMPSC 60.5 um and XMNSC 101.7 um from their references' centroids; 1% across the
+       width moved x - y by 0.76 mV (tt) and 0.99 mV (ss_hot). After (make gradient on the
+       redrawn, extracted cell): XMPSC 0.0 um across and 33.4 um under its references'
+       centroid, XMNSC 0.0 and 0.5 um; 1% across the width moves x - y by 0.014 mV (tt) and
+       0.018 mV (ss_hot), 1% across the height 0.19 and 0.25 mV (XMPSC's row; the array's
+       row is full)
    * - DR32
      - two budgets missed and not listed: input noise (plan 10 nV/rtHz) and bias start-up
        (plan 2 us)
@@ -267,19 +278,24 @@ Runs named below:
      - repair in the redraw; measured here: each block of each stage fed from its own vdd source,
        shares at 10 MHz by superposition
      - ``make psrrpaths`` (doc/runs/psrr_paths.md)
-     - records at every corner: code 35, stage 1's zv_ccii current sources and references 88 to
-       98%, nc -24 to -13%; code 0, the z mirrors of both stages 96 to 122%, zv_tia 27 to 33%,
-       nc -9 to -2%, the switches -91 to -71%
+     - records at every corner, before: code 35, stage 1's zv_ccii current sources and
+       references 88 to 98%, nc -24 to -13%; code 0, the z mirrors of both stages 96 to 122%,
+       zv_tia 27 to 33%, nc -9 to -2%, the switches -91 to -71%. After the redraw (extracted):
+       code 35, the current sources and references 108 to 132%, nc -26 to -13%; code 0, the z
+       mirrors 126 to 191%, zv_tia 41 to 84%, the switches -199 to -126%
    * - DR39
      - the OFC cell draws a systematic X-port current that sets the output's DC on every code
      - medium
      - repair in the redraw; measured here: the gain bench prints vout - vcm on all 36 codes (stretch
        row output_dc, 20 mV); the X-port current broken down by branch
      - gain bench ``vout_dc_max_mv`` (every corner); ``make outputdc`` (doc/runs/output_dc.md)
-     - CI run: -7.9 (ss_cold),
-       17.2 (ss_hot), 18.1 (tt), 27.0 (ff_cold), 79.4 mV (ff_hot), flat over the codes within
-       1.4 mV; records: mainly stage 2's P z-mirror copying 1.1 to 1.6% more than its diode side
-       (pending, output_dc_budget)
+     - before, CI run: -7.9 (ss_cold), 17.2 (ss_hot), 18.1 (tt), 27.0 (ff_cold), 79.4 mV
+       (ff_hot), mainly stage 2's P z-mirror copying 1.1 to 1.6% more than its diode side. After
+       the redraw (gain bench at every corner, extracted): -13.8 (tt), -24.7 (ss_cold), -13.5
+       (ss_hot), -9.9 (ff_cold), +10.1 mV (ff_hot); stage 2's X-port current (make outputdc's
+       run, extracted, merged): zv_ccii's P z-mirror -0.05 to +0.06 uA, its N z-mirror -0.23 to
+       -0.57 uA, zv_tia's sink over its own source +2.5 to +4.1 uA (tt, ss_cold, ff_cold; the
+       record's closure check stops at ss_hot and ff_hot) (pending, output_dc_budget)
    * - DR44
      - the time-step check made when CI's run time was cut left out the function bench's
        X-node excursions and W2's settling, which a coarser step would clip; records made
@@ -309,8 +325,10 @@ Runs named below:
      - medium
      - the datasheet's absolute maximum ratings and supply order (pins at most 0.3 V above an
        unpowered supply, or 1 mA; rst_n after vcm is valid); the start-up bench's vcm-first
-       case; the power-off paths beside the redrawn cell are not listed yet
-     - startup bench ``icm_off_ma``, ``vcm_off_v``
+       case; the power-off paths listed beside the cell (doc/wells.md, Power-off paths): the
+       tap gates' and the fast-settle switch's PMOS junctions to their n-wells on vdd carry all
+       but 0.2 mA, the p-well to deep n-well diodes (w1, vout) about 1%; no repair of the paths
+     - startup bench ``icm_off_ma``, ``vcm_off_v``; ``make poweroff`` (doc/runs/poweroff_paths.md)
      - CI run: 40.7 mA at tt, vcm pulled to 2.09 V; 30.4 (ss_cold) to 54.8 mA (ff_hot) over the
        corners (doc/failures.md, item 55); the vcm-first case with the time step halved within
        0.001% at tt and ss_cold (doc/runs/step_startup.md)
@@ -324,3 +342,75 @@ Runs named below:
      - records: up to 5.76 V gate to drain in the switch cells' level shifters and drivers on their
        edges (function and sw benches); none of the OFC cell's gates over; junctions at most
        5.71 V (pending, device_stress)
+   * - RA1
+     - A clip flag that compares nc and pc with device thresholds fires inside the legal swing at 4.5 V: pc reaches 0.50 V at W1 = vcm - 0.41 V (DR11), a 0.8 Vpp tone at code 30; fs would then chop every cycle of a legal tone
+     - high
+     - not built: a flag must sense a quantity that moves by volts only in a clip (g - w, or a source leaving saturation by replica), with hysteresis, proven at 4.5 V with the offset at +-3 sigma
+     - review by reading and hand arithmetic of the two proposed changes (no simulation)
+     - open: neither change built (pending, overload_recovery and device_stress)
+   * - RA2
+     - Re-closing fs automatically after a clip stores the wanted signal's instantaneous value on Cc whenever one continues (0.4 V at full scale, 111 mV 5 us after at Rb·Cc = 3.9 us, by hand); a 100 kHz overload re-triggers fs within the burst
+     - medium
+     - not built; DR51's case (an overloaded chirp spoiling the next) is better met by a settle between chirps at the sequencer's request; any repair's overload bench gains a burst inside a continuing tone
+     - review by reading and hand arithmetic of the two proposed changes (no simulation)
+     - open: neither change built (pending, overload_recovery and device_stress)
+   * - RA3
+     - An automatic re-pulse needs the 100 MHz clock running through reception, which the design lets stop (DR6) and whose coupling into the IF was never measured
+     - medium
+     - not built; a clock-running spur case would come first
+     - review by reading and hand arithmetic of the two proposed changes (no simulation)
+     - open: neither change built (pending, overload_recovery and device_stress)
+   * - RA4
+     - The proposed logic left undefined a flag rising again in the run-down (it does at code 0 in the overload bench), an unknown or unpowered flag input in reset, its asynchronous timing path and its priority against a load
+     - low
+     - not built; each case to be defined in gain_ctrl with bench cases and a false path in the constraints
+     - review by reading and hand arithmetic of the two proposed changes (no simulation)
+     - open: neither change built (pending, overload_recovery and device_stress)
+   * - RA5
+     - The scratch run behind the re-pulse drove fs from the bench at three corners, code 35 only, not from a flag
+     - low
+     - not built; a closed-loop overload bench with flag and logic at every corner and both codes would be its test
+     - review by reading and hand arithmetic of the two proposed changes (no simulation)
+     - open: neither change built (pending, overload_recovery and device_stress)
+   * - RA6
+     - A flag in the drawn cell loads stage 2's nc and pc, kicks the cell's reference lines at the clip's end, and needs a 5 V to 1.8 V shifter
+     - low
+     - not built; an enable tied off in stage 2 and a mirror leg of its own
+     - review by reading and hand arithmetic of the two proposed changes (no simulation)
+     - open: neither change built (pending, overload_recovery and device_stress)
+   * - RA7
+     - An NMOS source follower on vdd gives vdd less a threshold, not a 5.1 V rail: about 3.3 to 3.6 V at 4.5 V turns every transmission gate's NMOS off (Ron 2 to 3 times, bw41 about 10 to 15% lower, by hand) and forward-biases the gates' wells in an overload
+     - high
+     - not built: a regulating rail (PMOS pass device or shunt clamp) with a set point between about 4.6 and 5.15 V at every corner needs a temperature-compensated reference in the bias block; or the gates' bodies on terminals of their own
+     - review by reading and hand arithmetic of the two proposed changes (no simulation)
+     - open: neither change built (pending, overload_recovery and device_stress)
+   * - RA8
+     - Keeper gates, MIM returns and the fast-settle switch of zv_cc (the worst device, 5.756 V) would stay on vdd
+     - medium
+     - not built; every port of every switch cell on the rail
+     - review by reading and hand arithmetic of the two proposed changes (no simulation)
+     - open: neither change built (pending, overload_recovery and device_stress)
+   * - RA9
+     - A rail taken from the bias is absent for 2.7 to 6.4 us at power-up: the gates' wells charge it through junctions from vcm, tap 0 cannot close from vdd = 3 V (DR5), fs may end before its switch has a supply
+     - medium
+     - not built; a rail that ramps with vdd without the bias, and the start-up bench's cases rerun
+     - review by reading and hand arithmetic of the two proposed changes (no simulation)
+     - open: neither change built (pending, overload_recovery and device_stress)
+   * - RA10
+     - The switches' vdd paths cancel 71 to 91% of code 0's supply coupling today (psrr paths at 10 MHz); a quiet rail removes that and code 0 falls by about 5 dB (by hand)
+     - medium
+     - not built; a rail is judged together with the supply repair, the breakdown rerun with the rail as its own path, never matched capacitance
+     - review by reading and hand arithmetic of the two proposed changes (no simulation)
+     - open: neither change built (pending, overload_recovery and device_stress)
+   * - RA11
+     - A 50 mV droop target asks for 530 pF of MIM a ladder, guards the harmless direction and gives the rail no sink
+     - low
+     - not built; reservoir from each ladder's measured charge a change, and a sink
+     - review by reading and hand arithmetic of the two proposed changes (no simulation)
+     - open: neither change built (pending, overload_recovery and device_stress)
+   * - RA12
+     - The 5.2 V limit on the switch cells' own supply was found at ff_hot on one pair; the cold corners kick harder
+     - low
+     - not built; stress at ff_cold and ff_hot on the whole IP with the chosen rail
+     - review by reading and hand arithmetic of the two proposed changes (no simulation)
+     - open: neither change built (pending, overload_recovery and device_stress)

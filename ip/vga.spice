@@ -5,15 +5,15 @@
 .subckt zv_vga vin vout vcm g1_0n g1_1 g1_2 g1_3 g1_4 g1_5 g2_0n g2_1 g2_2 g2_3 g2_4 g2_5
 + fs vdd vss vddd
 XBIAS ib1 ib2 vdd vss zv_bias
-* stage 1, 6 to 36 dB (G = 2 ... 64); z of both OFCs returns to vdd, so no replica
-* current enters vcm
-XOFC1 vin x1 w1 vdd vdd vss ib1 vcm vcm zv_ofc
+* stage 1, 6 to 36 dB (G = 2 ... 64); z of both OFCs off (ze on vss) and returned to vdd:
+* no replica current is drawn and none enters vcm
+XOFC1 vin x1 w1 vdd vdd vss ib1 vcm vcm vss zv_ofc
 * ladder 1 returns on its own vcm line
 XLAD1 w1 x1 vcm g1_0n g1_1 g1_2 g1_3 g1_4 g1_5 vdd vss vddd zv_lad1
 * Cc/Rb; fs high for 32 clocks after each stage-1 change and after reset
 XCC   w1 y2 vcm fs vdd vss vddd zv_cc
 * stage 2, 0 to 5 dB (G = 1 ... 1.778)
-XOFC2 y2 x2 vout vdd vdd vss ib2 vcm vcm zv_ofc
+XOFC2 y2 x2 vout vdd vdd vss ib2 vcm vcm vss zv_ofc
 XLAD2 vout x2 vcm g2_0n g2_1 g2_2 g2_3 g2_4 g2_5 vdd vss vddd zv_lad2
 * wire-load estimates between the blocks (about 200 um each)
 CW1   w1  vss 40f

@@ -169,7 +169,7 @@ proc pin {name x1 y1 x2 y2} {
 
 # ---------------- channel: one metal1 track per net, metal2 stubs to it ----------------
 # bottom to top; nets pinned on the left edge alternate with the others
-set order {ib tcn ibf vdd nc vcn dp vbpu vcn1 z tp vcp tn tcp vcp1 vss pc ibt dn ibo vbp}
+set order {ib tcn ibf vdd nc vcn dp vbpu vcn1 z tp vcp tn tcp vcp1 vss pc ibt dn ibo vbp vcq}
 set y0 18.6
 set i 0
 foreach n $order { set T($n) [expr {$y0 + 1.4 * $i}]; incr i }
@@ -217,19 +217,27 @@ set yS 8.2
 set NRu [dev XMNRu n 5 2 2 [expr {$rx + 4.5}] $yS]
 set NK2 [dev XMNK2 n 5 2 2 [expr {[dict get $NRu rr] + 0.5}] $yS]
 set NR2 [dev XMNR2 n 5 2 2 [expr {[dict get $NK2 rr] + 0.5}] $yS]
-set NK1 [dev XMNK1 n 1 1.5 1 [expr {[dict get $NR2 rr] + 0.5}] $yS]
-set NCB [dev XMNCB n 1 1.5 1 [expr {[dict get $NK1 rr] + 0.5}] $yS]
-foreach d [list $NRu $NK2 $NR2 $NK1 $NCB] { s2ring $d }
+set NQ  [dev XMNQ  n 5 2 2 [expr {[dict get $NR2 rr] + 0.5}] $yS]
+set NK1 [dev XMNK1 n 1 1.5 1 [expr {[dict get $NQ rr] + 0.5}] $yS]
+# vcn: XMNCB (diode) over XMNMr, sr between them in metal1 across the rings' sides
+set NMr [dev XMNMr n 1.5 1 1 [expr {[dict get $NK1 rr] + 0.5}] $yS]
+set NCB [dev XMNCB n 5 0.5 1 [expr {[dict get $NMr rr] + 0.5}] $yS]
+foreach d [list $NRu $NK2 $NR2 $NQ $NK1 $NMr] { s2ring $d }
 # their rings to the resistor's guard ring (its upper side), which is tied to the rail
 P viali [expr {[dict get $NRu rl] + 0.3}] [expr {$ry + 4.15}] [expr {[dict get $NCB rr] - 0.3}] [expr {$ry + 4.32}]
 P metal1 [expr {[dict get $NRu rl] + 0.17}] [expr {$ry + 4.09}] [expr {[dict get $NCB rr] - 0.17}] [expr {$yS + 0.26}]
-gjoin $NRu $NR2
+gjoin $NRu $NQ
 foreach d [list $NK1 $NCB] { gatebar2 $d 0 1 0.115; d2gate $d }
+gatebar $NMr
+set ysr [expr {[dict get $NMr dbot] + 0.45}]
+P metal1 [expr {[col $NMr 1] - 0.115}] $ysr [expr {[col $NCB 0] + 0.115}] [expr {$ysr + 0.6}]
 GS ibf $NRu [gmid $NRu 0]
 CS vbpu $NRu 1
 CS vcp1 $NK2 1
 CS vcp $NR2 1
+CS vcq $NQ 1
 GS vcn1 $NK1 [gmid $NK1 0]
+GS vcn $NMr [gmid $NMr 0]
 GS vcn $NCB [gmid $NCB 0]
 
 # reference diode, tail, correction pair, z mirror N side
@@ -282,8 +290,30 @@ foreach d [list $NC2a $NC2b] { foreach k {1 3} { CS z $d $k } }
 set xNend [dict get $NC1b rr]
 P pwell [expr {$rx - 0.2}] [expr {$yN - 0.2}] [expr {$xNend + 0.18}] [expr {[dict get $NM rt] + 0.18}]
 
+# ---------------- D row: gate-line decaps (PMOS, all but the gate on vdd), over the channel ----------------
+# rings' tops on a vdd strap (yD), which a metal1 strap on the left edge takes up to the rail
+set yD 75.56
+set xD 3.5
+set CDC [dev XCDC p 24 20 5 $xD $yD]
+set CDB [dev XCDB p 15 20 2 [expr {[dict get $CDC rr] + 0.5}] $yD]
+set CDQ [dev XCDQ p 15 20 1 [expr {[dict get $CDB rr] + 0.5}] $yD]
+set Drow [list $CDC $CDB $CDQ]
+set xDend [dict get $CDQ rr]
+set yDs [expr {$yD + 0.8}]
+P metal1 0.4 [expr {$yD - 0.2}] [expr {$xDend - 0.17}] $yDs
+foreach d $Drow {
+    set ks {}
+    for {set k 0} {$k <= [dict get $d nf]} {incr k} { lappend ks $k }
+    colext $d $ks
+    gatebar $d
+    P metal1 [expr {[dict get $d rl] + 0.17}] [expr {[dict get $d rt] - 0.26}] [expr {[dict get $d rr] - 0.17}] $yDs
+}
+GS vcp1 $CDC [gmid $CDC 1]
+GS vbp $CDB [gmid $CDB 0]
+GS vcq $CDQ 164.5
+
 # ---------------- P row: bodies on vdd, ring tops tied to the vdd rail ----------------
-set yA 75.0
+set yA 104.4
 set x 3.5
 proc nextp {name wf l nf {gap 0.5}} {
     global x yA
@@ -300,16 +330,21 @@ set PR2 [nextp XMPR2 12.5 2 2]
 set T6  [nextp XMT6 20 4 2 1.0]
 set T6c [nextp XMT6c 20 1 1]
 set T34 [nextp XMT3 4 2 10 1.0]
-set PC1a [nextp XMPC1a 25 0.5 5 1.0]
+set PC3a [nextp XMPC3a 25 0.5 5 1.0]
+set PC1a [nextp XMPC1a 25 0.5 5]
 set PC2a [nextp XMPC2a 25 0.5 5]
 set PM   [nextp XMPM1 15.625 1 18]
 set PC2b [nextp XMPC2b 25 0.5 5]
 set PC1b [nextp XMPC1b 25 0.5 5]
+set PC3b [nextp XMPC3b 25 0.5 5]
 set PTs [nextp XMPTs 25 4 2 1.0]
 set PTc [nextp XMPTc 25 1 1]
 set POs [nextp XMPOs 25 4 2]
 set POc [nextp XMPOc 25 1 1]
-set Prow [list $PK2 $PCB $PRu $PK1 $PR2 $T6 $T6c $T34 $PC1a $PC2a $PM $PC2b $PC1b $PTs $PTc $POs $POc]
+# vcq's replica stack: XMPQ1 (diode, q1) over XMPQ2 (diode, vcq), q1 in metal1 across the rings' sides
+set PQ1 [nextp XMPQ1 6.25 1 1 1.0]
+set PQ2 [nextp XMPQ2 12.5 0.5 1]
+set Prow [list $PK2 $PCB $PRu $PK1 $PR2 $T6 $T6c $T34 $PC3a $PC1a $PC2a $PM $PC2b $PC1b $PC3b $PTs $PTc $POs $POc $PQ1 $PQ2]
 set xPend $x
 # diodes
 foreach d [list $PK2 $PCB] { s2ring $d; gatebar2 $d 0 1 0.115; d2gate $d }
@@ -335,7 +370,7 @@ foreach k {2 8} { CS pc $T34 $k }
 foreach k {4 6} { CS vss $T34 $k }
 GS tp $T34 [gmid $T34 1]; GS tp $T34 [gmid $T34 7]
 GS tn $T34 [gmid $T34 3]; GS tn $T34 [gmid $T34 5]
-# z mirror P: XMPM1 (A) / XMPM2 (B) ABBAABBA in one array; cascodes as units C1 C2 M C2 C1
+# z mirror P: XMPM1 (A) / XMPM2 (B) ABBAABBA in one array; cascodes as units C3 C1 C2 M C2 C1 C3
 dumgates $PM; colext $PM [railcols $PM]
 gatebar2 $PM 1 17
 GS dn $PM [gmid $PM 8]
@@ -343,9 +378,13 @@ hbar [yfar $PM 0] [expr {[col $PC1a 0] - 0.2}] [expr {[col $PC1b 5] + 0.2}] [lis
 hbar [yfar $PM 1] [expr {[col $PC2a 0] - 0.2}] [expr {[col $PC2b 5] + 0.2}] [list [list $PC2a {0 2 4}] [list $PM {4 6 12 14}] [list $PC2b {0 2 4}]]
 gjoin $PC1a $PC1b
 GS vcp $PC1a [gmid $PC1a 2]
-foreach {d net} [list $PC1a dn $PC2a z $PC2b z $PC1b dn] {
+# zq: XMPC2's drains to XMPC3's sources; XMPC3's gates on vcq
+hbar [yfar $PM 2] [expr {[col $PC3a 0] - 0.2}] [expr {[col $PC3b 5] + 0.2}] [list [list $PC3a {0 2 4}] [list $PC2a {1 3 5}] [list $PC2b {1 3 5}] [list $PC3b {0 2 4}]]
+foreach d [list $PC3a $PC3b] { gatebar $d; GS vcq $d [gmid $d 2] }
+# (XMPC3b's z stub off column 4, between XMNC2a's two z stubs below)
+foreach {d net dx} [list $PC1a dn 0 $PC3a z 0 $PC3b z -0.18 $PC1b dn 0] {
     set y [hbar [ynear $d] [expr {[col $d 1] - 0.2}] [expr {[col $d 5] + 0.2}] [list [list $d {1 3 5}]]]
-    ST $net [col $d 4] $y 0
+    ST $net [expr {[col $d 4] + $dx}] $y 0
 }
 # 25 uA outputs: source devices and cascodes, ts and os local
 foreach {s c net} [list $PTs $PTc ibt $POs $POc ibo] {
@@ -355,8 +394,14 @@ foreach {s c net} [list $PTs $PTc ibt $POs $POc ibo] {
     GS vcp1 $c [gmid $c 0]
     CS $net $c 1
 }
-set prb [dict get $PC1a rb]
-P nwell 2.9 [expr {$prb - 0.33}] [expr {$xPend + 0.33}] [expr {$yA + 0.33}]
+s2ring $PQ1; gatebar2 $PQ1 0 1 0.115; d2gate $PQ1
+gatebar2 $PQ2 0 1 0.115; d2gate $PQ2
+set yq [expr {[dict get $PQ1 dtop] - 3.0}]
+P metal1 [expr {[col $PQ1 1] - 0.115}] $yq [expr {[col $PQ2 0] + 0.115}] [expr {$yq + 0.6}]
+GS vcq $PQ2 [gmid $PQ2 0]
+# one n-well under the D and P rows
+set prb [dict get $CDC rb]
+P nwell 2.9 [expr {$prb - 0.33}] [expr {max($xPend, $xDend) + 0.33}] [expr {$yA + 0.33}]
 
 # ---------------- MIM: XCF1, XCF2 over the N row; bottom plates to the vss rail ----------------
 proc mim {name xm ym tab} {
@@ -384,7 +429,7 @@ lassign [mim XCF2 [expr {$xm1 + 28.5}] 0.2 14.6] xt yt
 ST ibf $xt $yt 0
 
 # ---------------- size, rails, margins, pins, tracks ----------------
-set W [expr {ceil(max($xNend + 3.2, $xPend + 3.5))}]
+set W [expr {ceil(max($xNend + 3.2, $xPend + 3.5, $xDend + 3.5))}]
 set H [expr {$yA + 3.6}]
 P metal1 0 0 $W 3.0
 P metal1 0 [expr {$H - 3.0}] $W $H
@@ -397,6 +442,7 @@ port make
 foreach d $Prow {
     P metal1 [expr {[dict get $d rl] + 0.17}] [expr {[dict get $d rt] - 0.26}] [expr {[dict get $d rr] - 0.17}] [expr {$H - 2.9}]
 }
+P metal1 0.4 [expr {$yD - 0.2}] 2.4 [expr {$H - 2.9}]
 # vss track down to the rail on the left margin, vdd track up to the rail on the right margin
 ST vss 2.8 1.5
 ST vdd [expr {$W - 2.8}] [expr {$H - 1.5}]

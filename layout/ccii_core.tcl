@@ -4,8 +4,9 @@ file mkdir $out
 set work zv_ccii_core_work
 load $work -force
 snap internal
-set W 188.0 ;# cell width (um)
-set H 143.8 ;# cell height (um)
+set W 200.0 ;# cell width (um)
+set H 145.2 ;# cell height (um)
+set ::STUBS {}
 
 proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 proc P {layer x1 y1 x2 y2} {
@@ -117,8 +118,8 @@ proc railcols {d} {
     for {set k 1} {$k < $n} {incr k 2} { lappend r $k }
     return $r
 }
-proc dumgates {d} {
-    set n [dict get $d nf]
+proc dumgates {d {k1 ""}} {
+    set n [expr {$k1 eq "" ? [dict get $d nf] : $k1}]
     foreach c [list [col $d 0] [col $d $n]] s {1 -1} {
         set xa [expr {$c - 0.115 * $s}]
         if {[dict get $d type] eq "n"} {
@@ -166,7 +167,7 @@ proc bar {d k x1 x2 taps} {
     P metal2 $x1 $y $x2 [expr {$y + 1.0}]
     foreach t $taps {
         lassign $t dd par
-        if {[llength $par] > 1} { set cs $par } else { set cs [cols $dd $par] }
+        if {[llength $par] > 1 || $par > 1} { set cs $par } else { set cs [cols $dd $par] }
         foreach c $cs { via12 [col $dd $c] [expr {$y + 0.5}] }
     }
     return [expr {$y + 0.5}]
@@ -188,11 +189,11 @@ proc save_cell {} {
 }
 
 # A row of segments (separate diffusions, no ring each) from the kit generator, in one tap ring
-# drawn here. segs: list of {wf nf nets}, nets: one per column. n rows: gates on top, segment
+# drawn here. segs: list of {wf nf nets ?l?}, nets: one per column, l the segment's own (default: the row's). n rows: gates on top, segment
 # tops aligned, ring tied at the bottom; p rows: gates at the bottom, bottoms aligned, ring tied
 # at the top. xl: ring's left edge; yref: ring's bottom (n) or top (p).
 proc rowdev {name type l segs xl yref} {
-    set pitch [expr {$l + 0.29}]
+    set pitch0 [expr {$l + 0.29}]
     set wmax 0
     foreach s $segs { set wmax [expr {max($wmax, [lindex $s 0])}] }
     if {$type eq "n"} {
@@ -204,14 +205,16 @@ proc rowdev {name type l segs xl yref} {
     set xs {}; set nets {}; set cb {}; set ct {}
     set i 0
     foreach s $segs {
-        lassign $s wf nf snets
+        lassign $s wf nf snets sl
+        if {$sl eq ""} { set sl $l }
+        set pitch [expr {$sl + 0.29}]
         if {$type eq "n"} { set sb [expr {$dtop - $wf}]; set st $dtop } else { set sb $dbot; set st [expr {$dbot + $wf}] }
         box [g [expr {$x - 0.145 - ($type eq "p" ? 0.18 : 0.0)}]]um [g [expr {$sb - ($type eq "p" ? 0.5 : 0.13)}]]um \
             [g [expr {$x - 0.145}]]um [g $sb]um
         if {$type eq "n"} {
-            magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 ${name}_$i w $wf l $l nf $nf topc 1 botc 0 guard 0
+            magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 ${name}_$i w $wf l $sl nf $nf topc 1 botc 0 guard 0
         } else {
-            magic::gencell sky130::sky130_fd_pr__pfet_g5v0d10v5 ${name}_$i w $wf l $l nf $nf topc 0 botc 1 guard 0
+            magic::gencell sky130::sky130_fd_pr__pfet_g5v0d10v5 ${name}_$i w $wf l $sl nf $nf topc 0 botc 1 guard 0
         }
         for {set k 0} {$k <= $nf} {incr k} {
             lappend xs [expr {$x + $k * $pitch}]; lappend nets [lindex $snets $k]; lappend cb $sb; lappend ct $st
@@ -221,7 +224,7 @@ proc rowdev {name type l segs xl yref} {
     }
     set rr [expr {[lindex $xs end] + 0.815}]
     return [dict create type $type nf [expr {[llength $xs] - 1}] l $l wf $wmax xs $xs nets $nets cb $cb ct $ct \
-        pitch $pitch dbot $dbot dtop $dtop rl $xl rr $rr rb $rb rt $rt]
+        pitch $pitch0 dbot $dbot dtop $dtop rl $xl rr $rr rb $rb rt $rt]
 }
 # columns of a row on a net
 proc netcols {d net} {
@@ -291,40 +294,44 @@ proc cdcols {d} { set n [dict get $d nf]; set r {}; for {set k 2} {$k < $n} {inc
 
 # ---------------- R1: NMOS sinks at vss (gates up, sources down to the ring) ----------------
 set yb1 3.4
-# XMNSA (drain columns jSA) and XMNRa (jRa) in one array, common centroid
+# XMNSA (drain columns jSA) and XMNRa (jRa) in one array, common centroid; XMNSC in two
+# halves (each 4 fingers of 21 between end dummies) on either side of it, their centroid on
+# the array's
 set jSA {0 1 3 4 5 6 8 9}; set jRa {2 7}
-set A1  [dev XMNSA  n 20 4 22 4.0 $yb1]
+set SCL [dev XMNSCa n 21 4 6 4.0 $yb1]
+set A1  [dev XMNSA  n 20 4 22 [expr {[dict get $SCL rr] + 0.5}] $yb1]
+set SCR [dev XMNSCb n 21 4 6 [expr {[dict get $A1 rr] + 0.5}] $yb1]
 # cascodes: a dummy finger at each end, tied to the cascode's source
-set SAc [dev XMNSAc n 20 1 10 [expr {[dict get $A1 rr] + 0.5}] $yb1]
+set SAc [dev XMNSAc n 20 1 10 [expr {[dict get $SCR rr] + 0.5}] $yb1]
 set Rc  [dev XMNRc  n 20 2 6 [expr {[dict get $SAc rr] + 0.5}] $yb1]
-set SC  [dev XMNSC  n 21 4 10 [expr {[dict get $Rc rr] + 0.5}] $yb1]
-set SCc [dev XMNSCc n 21 1 6 [expr {[dict get $SC rr] + 0.5}] $yb1]
-P pwell [expr {[dict get $A1 rl] - 0.18}] [expr {$yb1 - 0.18}] [expr {[dict get $SCc rr] + 0.18}] [expr {[dict get $SC rt] + 0.18}]
-foreach d [list $A1 $SAc $Rc $SC $SCc] {
+set SCc [dev XMNSCc n 21 1 6 [expr {[dict get $Rc rr] + 0.5}] $yb1]
+P pwell [expr {[dict get $SCL rl] - 0.18}] [expr {$yb1 - 0.18}] [expr {[dict get $SCc rr] + 0.18}] [expr {[dict get $SCL rt] + 0.18}]
+foreach d [list $SCL $A1 $SCR $SAc $Rc $SCc] {
     P metal1 [expr {[dict get $d rl] + 0.17}] 2.9 [expr {[dict get $d rr] - 0.17}] [expr {[dict get $d rb] + 0.26}]
 }
 foreach d [list $SAc $Rc $SCc] { casc $d }
-foreach d [list $A1 $SC] { gatebar2 $d 1 [expr {[dict get $d nf] - 1}]; tiearray $d }
-# internal cascode nodes nas, nra, pcs
+foreach d [list $SCL $A1 $SCR] { gatebar2 $d 1 [expr {[dict get $d nf] - 1}]; tiearray $d }
+# internal cascode nodes nas, nra (slots 3, 4 over XMNSCb), pcs (slot 5 over the whole row)
 bar $A1 3 [expr {[col $A1 0] - 0.2}] [expr {[col $SAc 10] + 0.2}] [list [list $A1 [dcols $jSA]] [list $SAc [cscols $SAc]]]
 bar $A1 4 [expr {[col $A1 0] - 0.2}] [expr {[col $Rc 6] + 0.2}] [list [list $A1 [dcols $jRa]] [list $Rc [cscols $Rc]]]
-bar $SC 3 [expr {[col $SC 0] - 0.2}] [expr {[col $SCc 6] + 0.2}] [list [list $SC [dcols {0 1 2 3}]] [list $SCc [cscols $SCc]]]
+bar $A1 5 [expr {[col $SCL 0] - 0.2}] [expr {[col $SCc 6] + 0.2}] [list [list $SCL [dcols {0 1}]] [list $SCR [dcols {0 1}]] [list $SCc [cscols $SCc]]]
 
 # ---------------- channel CL (metal1 tracks) ----------------
 set L(ibf) 27.0; set L(na) 28.4; set L(vcn1) 29.8; set L(xr) 31.2; set L(pc) 32.6; set L(y) 34.0; set L(vbp) 35.4
 # ---------------- channel CU ----------------
-set U(xr) 68.0; set U(pa) 68.0; set U(dn) 69.4; set U(dp) 70.8; set U(x) 72.2; set U(y) 73.6; set U(nc) 75.0; set U(vcp1) 76.4; set U(vbp) 77.8
+set U(xr) 68.0; set U(pa) 68.0; set U(dn) 69.4; set U(dp) 70.8; set U(x) 72.2; set U(y) 73.6; set U(nc) 75.0; set U(vcp1) 76.4; set U(vbp) 77.8; set U(xc) 79.2
 # stub from (x, y0) to track t, with a via on the track (and one at y0 if v0)
 proc tstub {x y0 ch net v0} {
     upvar #0 $ch T
     set t $T($net)
     lappend ::TX($ch:$net) $x
+    lappend ::STUBS [list $net $x [expr {min($y0, $t + 0.3) - 0.215}] [expr {max($y0, $t + 0.3) + 0.215}]]
     stub $x $y0 [expr {$t + 0.3}]
     via12 $x [expr {$t + 0.3}]
     if {$v0} { via12 $x $y0 }
 }
 # R1 gates and drains up to CL
-foreach d [list $A1 $SC] { tstub [gmid $d 1] [ygv $d] L ibf 1 }
+foreach d [list $SCL $A1 $SCR] { tstub [gmid $d 1] [ygv $d] L ibf 1 }
 foreach d [list $SAc $Rc $SCc] { tstub [gmid $d 1] [ygv $d] L vcn1 1 }
 foreach {c net} [list $SAc na $Rc vbp $SCc pc] {
     set nf [dict get $c nf]
@@ -334,44 +341,67 @@ foreach {c net} [list $SAc na $Rc vbp $SCc pc] {
 
 
 # ---------------- R4: PMOS sources at vdd, two rows (fingers <= 25.6 um keep p-diff within 15 um of an n-tap) ----------------
-# row A (gates down to CU): XMPSC, XMPSCc, XMPRc, XMPSAc; row B (gates down to CM): XMPSA, XMPR
+# row A (gates down to CU): XMPSC's halves about the cascodes XMPSCc, XMPRc, XMPSAc, then
+# XMPLs, XMPLc; row B (gates down to CM): XMPSA, XMPR
 proc pdev {name wf l nf xl yb} { return [dev $name p $wf $l $nf $xl [expr {$yb + $wf + 1.96}]] }
-set yA 79.5
-set PSC  [pdev XMPSC  26.25 4 18 4.0 $yA]
+set yA 80.9
+set yB 114.9
+# XMPSC in two halves (8 fingers of 26.25 between end dummies each), centred under the
+# XMPSA/XMPR array's centre (row B spans 3.0 to 184.81: 42 fingers at l = 4)
+set xcB [expr {3.0 + (42 * 4.29 + 1.63) / 2.0}]
+set wSC [expr {10 * 4.29 + 1.63}]
+set span [expr {2 * $wSC + 0.5 + (4 * 0.79 + 1.63) + 2.0 + (10 * 2.29 + 1.63) + 2.0 + (6 * 0.79 + 1.63) + 0.5}]
+set PSC  [pdev XMPSCa 26.25 4 10 [expr {$xcB - $span / 2.0}] $yA]
 # cascodes: a dummy finger at each end, tied to the cascode's source
-set PSCc [pdev XMPSCc 26.25 1 10 [expr {[dict get $PSC rr] + 0.5}] $yA]
+set PSCc [pdev XMPSCc 26.25 0.5 4 [expr {[dict get $PSC rr] + 0.5}] $yA]
 set PRc  [pdev XMPRc  25 2 10 [expr {[dict get $PSCc rr] + 2.0}] $yA]
-set PSAc [pdev XMPSAc 25 1 18 [expr {[dict get $PRc rr] + 2.0}] $yA]
-set yB 113.5
+set PSAc [pdev XMPSAc 25 0.5 6 [expr {[dict get $PRc rr] + 2.0}] $yA]
+set PSC2 [pdev XMPSCb 26.25 4 10 [expr {[dict get $PSAc rr] + 0.5}] $yA]
+# xc's 10 uA source (XMPLs) and cascode (XMPLc); lss between them in metal1
+set PLs  [pdev XMPLs  20 4 1 [expr {[dict get $PSC2 rr] + 2.0}] $yA]
+set PLc  [pdev XMPLc  10 1 1 [expr {[dict get $PLs rr] + 0.5}] $yA]
 # XMPSA (drain columns jPSA) and XMPR (jPR) in one array, common centroid
 set jPR {2 7 12 17}; set jPSA {}
 for {set j 0} {$j < 20} {incr j} { if {$j ni $jPR} { lappend jPSA $j } }
 set PB [pdev XMPSA 25 4 42 3.0 $yB]
-P nwell [expr {[dict get $PSC rl] - 0.33}] [expr {$yA - 0.33}] [expr {[dict get $PSAc rr] + 0.33}] [expr {[dict get $PSC rt] + 0.33}]
+P nwell [expr {[dict get $PSC rl] - 0.33}] [expr {$yA - 0.33}] [expr {[dict get $PLc rr] + 0.33}] [expr {[dict get $PSC rt] + 0.33}]
 P nwell [expr {[dict get $PB rl] - 0.33}] [expr {$yB - 0.33}] [expr {[dict get $PB rr] + 0.33}] [expr {[dict get $PB rt] + 0.33}]
-set C(vdd) 107.5; set C(prs) 109.1; set C(pas) 110.5; set C(vbp) 111.9
+set C(vdd) 108.9; set C(prs) 110.5; set C(pas) 111.9; set C(vbp) 113.3
 # row A: ring tops to the vdd track in CM, which runs to the vdd strap on the left edge
-P metal1 0 $C(vdd) [expr {[dict get $PSAc rr] - 0.17}] [expr {$C(vdd) + 0.8}]
-foreach d [list $PSC $PSCc $PRc $PSAc] {
+P metal1 0 $C(vdd) [expr {[dict get $PLc rr] - 0.17}] [expr {$C(vdd) + 0.8}]
+foreach d [list $PSC $PSCc $PRc $PSAc $PSC2 $PLs $PLc] {
     P metal1 [expr {[dict get $d rl] + 0.17}] [expr {[dict get $d rt] - 0.26}] [expr {[dict get $d rr] - 0.17}] [expr {$C(vdd) + 0.4}]
 }
 foreach d [list $PSCc $PRc $PSAc] { casc $d }
-gatebar2 $PSC 1 17
-tiearray $PSC
-bar $PSC 3 [expr {[col $PSC 0] - 0.2}] [expr {[col $PSCc 10] + 0.2}] [list [list $PSC [dcols {0 1 2 3 4 5 6 7}]] [list $PSCc [cscols $PSCc]]]
-tstub [gmid $PSC 1] [ygv $PSC] U vbp 1
-foreach d [list $PSCc $PRc $PSAc] { tstub [gmid $d 1] [ygv $d] U vcp1 1 }
+foreach d [list $PSC $PSC2] {
+    gatebar2 $d 1 9
+    tiearray $d
+    tstub [gmid $d 1] [ygv $d] U vbp 1
+}
+bar $PSC 3 [expr {[col $PSC 0] - 0.2}] [expr {[col $PSC2 10] + 0.2}] [list [list $PSC [dcols {0 1 2 3}]] [list $PSCc [cscols $PSCc]] [list $PSC2 [dcols {0 1 2 3}]]]
+# (XMPRc's at its fourth finger, clear of the gap's verticals)
+foreach {d k} [list $PSCc 1 $PRc 3 $PSAc 1] { tstub [gmid $d $k] [ygv $d] U vcp1 1 }
 foreach {c net} [list $PSCc nc $PRc vbp $PSAc pa] {
     set nf [dict get $c nf]
     set y [bar $c 0 [expr {[col $c 0] - 0.2}] [expr {[col $c $nf] + 0.2}] [list [list $c [cdcols $c]]]]
     tstub [gmid $c [expr {$nf - 2}]] $y U $net 0
 }
-# cascode sources up to CM
-foreach {c net} [list $PRc prs $PSAc pas] {
+# cascode sources up to CM (XMPSAc's clear of row B's pas stub)
+foreach {c net k} [list $PRc prs 1 $PSAc pas 3] {
     set nf [dict get $c nf]
     set y [bar $c 9 [expr {[col $c 0] - 0.2}] [expr {[col $c $nf] + 0.2}] [list [list $c [cscols $c]]]]
-    tstub [gmid $c 1] $y C $net 0
+    tstub [gmid $c $k] $y C $net 0
 }
+# XMPLs: source to the ring, gate vbp; lss across the rings' sides in metal1; XMPLc: gate vcp1,
+# drain xc on a bar out past its ring, then down to CU
+s2ring $PLs; gatebar $PLs; gatebar $PLc
+tstub [gmid $PLs 0] [ygv $PLs] U vbp 1
+tstub [gmid $PLc 0] [ygv $PLc] U vcp1 1
+set yj [expr {[dict get $PLc dbot] + 5.0}]
+P metal1 [expr {[col $PLs 1] - 0.115}] $yj [expr {[col $PLc 0] + 0.115}] [expr {$yj + 0.6}]
+set xcx [expr {[col $PLc 1] + 1.3}]
+set y [bar $PLc 0 [expr {[col $PLc 1] - 0.2}] [expr {$xcx + 0.25}] [list [list $PLc 1]]]
+tstub $xcx $y U xc 0
 # row B: ring top to the vdd rail, gates and drains down to CM
 P metal1 [expr {[dict get $PB rl] + 0.17}] [expr {[dict get $PB rt] - 0.26}] [expr {[dict get $PB rr] - 0.17}] [expr {$H - 2.9}]
 gatebar2 $PB 1 41
@@ -413,13 +443,17 @@ set jF {0 3 4 7}; set jD {1 2 5 6}
 set Nna [dev XMNf n 15 1 18 6.0 $yM]
 set xdiv [expr {[dict get $Nna rr] + 1.0}]
 # xr row: XMNd2 (D) and XMNx (X) interdigitated X5 D3 X5 D3 X5 between halves of XMNfc (F),
-# with XMNxr and a dummy finger (gate, source, drain on xr) at each end; gates on nc
+# with XMNxr and a dummy finger (gate, source, drain on xr) at each end; gates on nc; then
+# XMNx's cascode XMNxc (L = 0.5, gates on xc) and the xc diode XMNls (L = 2) in the same well
 set sA [list 15 2 {xr xr vdd}]
 set sB [list 15 2 {vdd xr xr}]
-set NX [rowdev XNX n 1 [list $sA {20 3 {vdd nfd vdd nfd}} {20 5 {x dn x dn x dn}} {20 3 {nb nc nb nc}} \
-    {20 5 {x dn x dn x dn}} {20 3 {nc nb nc nb}} {20 5 {dn x dn x dn x}} {20 3 {nfd vdd nfd vdd}} $sB] \
+set NX [rowdev XNX n 1 [list $sA {20 3 {vdd nfd vdd nfd}} {20 5 {x dx x dx x dx}} {20 3 {nb nc nb nc}} \
+    {20 5 {x dx x dx x dx}} {20 3 {nc nb nc nb}} {20 5 {dx x dx x dx x}} {20 3 {nfd vdd nfd vdd}} $sB \
+    {20 5 {dx dn dx dn dx dn} 0.5} {1 1 {xr xc} 2}] \
     [expr {$xdiv + 3.0}] $yM]
 set nl [dict get $NX nf]
+# kB: the last column of the nc fingers' segments (sB's outer xr column); kC: XMNxc's first
+set kB [expr {$nl - 8}]; set kC [expr {$kB + 1}]
 # deep n-well: ring nwell 0.5 outside, 1.5 inside; devices 1 um inside the ring
 set dx1 3.5; set dy1 [expr {$yM - 2.5}]
 set dx2 [expr {[dict get $NX rr] + 2.5}]; set dy2 [expr {[dict get $NX rt] + 2.5}]
@@ -435,17 +469,21 @@ tapring $NX
 P metal1 [expr {[dict get $Nna rl] + 0.17}] [expr {$yM + 0.03}] [expr {[dict get $Nna rr] - 0.17}] [expr {$yM + 0.26}]
 set xyn [fdarray $Nna $jF $jD]
 # nc gate bar over every finger but the dummies; XMNd2's drains up to it; xr columns down to the ring
-gatebar2 $NX 1 [expr {$nl - 1}]
-dumgates $NX
+gatebar2 $NX 1 [expr {$kB - 1}]
+dumgates $NX $kB
 row2gate $NX [netcols $NX nc]
 rowext $NX [netcols $NX xr]
+# xc gate bar over XMNxc and XMNls; XMNls's drain up to it
+gatebar2 $NX $kC $nl
+P metal1 [expr {[col $NX $nl] - 0.3}] [expr {[dict get $NX dtop] + 0.16}] [expr {[col $NX $nl] + 0.115}] [expr {[dict get $NX dtop] + 0.59}]
+row2gate $NX [netcols $NX xc]
 # the short end segments' vdd columns joined to their neighbours in metal1
-foreach {k1 k2} [list 2 3 [expr {$nl - 3}] [expr {$nl - 2}]] {
+foreach {k1 k2} [list 2 3 [expr {$kB - 3}] [expr {$kB - 2}]] {
     P metal1 [expr {[col $NX $k1] - 0.115}] [expr {[dict get $NX dtop] - 3.0}] [expr {[col $NX $k2] + 0.115}] [expr {[dict get $NX dtop] - 2.0}]
 }
 # vdd: drains of XMNfc, XMNxr to the vdd strap on the left edge (and the n-tap frame)
 set vc [lsearch -all -inline -not -exact [netcols $NX vdd] 2]
-set vc [lsearch -all -inline -not -exact $vc [expr {$nl - 2}]]
+set vc [lsearch -all -inline -not -exact $vc [expr {$kB - 2}]]
 set y [bar $NX 1 1.0 [expr {[col $NX [lindex $vc end]] + 0.2}] [list [list $NX $vc]]]
 via12 1.25 $y
 P metal1 0 [expr {$y - 0.5}] [expr {$dx1 + 0.5}] [expr {$y + 0.5}]
@@ -457,9 +495,13 @@ bar $NX 3 [expr {[col $Nna 0] - 0.2}] [expr {[col $NX [lindex $c end]] + 0.2}] [
 set c [netcols $NX x]
 set yxn [bar $NX 5 [expr {[col $NX [lindex $c 0]] - 0.2}] [expr {$dx2 - 0.8}] [list [list $NX $c]]]
 via12 [expr {$dx2 - 1.0}] $yxn
+# dx: XMNx's drains to XMNxc's sources (slot 6); dn: XMNxc's drains (slot 7), up to CU
+set c [netcols $NX dx]
+bar $NX 6 [expr {[col $NX [lindex $c 0]] - 0.2}] [expr {[col $NX [lindex $c end]] + 0.2}] [list [list $NX $c]]
 set c [netcols $NX dn]
 set y [bar $NX 7 [expr {[col $NX [lindex $c 0]] - 0.2}] [expr {[col $NX [lindex $c end]] + 0.2}] [list [list $NX $c]]]
-tstub [gmid $NX 19] $y U dn 0
+tstub [gmid $NX [expr {$kC + 3}]] $y U dn 0
+tstub [expr {[col $NX $nl] - 0.5}] [ygv $NX] U xc 1
 tstub $xyn [ygv $Nna] U y 0
 tstub [gmid $NX 4] [ygv $NX] U nc 1
 tstub [gmid $Nna 4] [yring $Nna] L na 1
@@ -542,6 +584,19 @@ foreach key [array names ::TX] {
     trk $T($net) [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]
 }
 
+# metal2 stubs of different nets closer than the spacing rule
+set bad 0
+foreach a $::STUBS {
+    foreach b $::STUBS {
+        lassign $a na xa ya1 ya2; lassign $b nb xb yb1 yb2
+        if {$na eq $nb || $xa > $xb} continue
+        if {$xb - $xa < 0.64 && $ya1 < $yb2 + 0.14 && $yb1 < $ya2 + 0.14} {
+            puts "CLASH $na [format %.2f $xa] ([format %.1f $ya1]-[format %.1f $ya2]) / $nb [format %.2f $xb] ([format %.1f $yb1]-[format %.1f $yb2])"
+            incr bad
+        }
+    }
+}
+puts "zv_ccii_core: [llength $::STUBS] stubs, $bad clashes"
 # sizes of the cell and of its wells (um, um2)
 proc area {x1 y1 x2 y2} { return [format %.0f [expr {($x2 - $x1) * ($y2 - $y1)}]] }
 set iy1 [expr {$dy1 + 1.5}]; set iy2 [expr {$dy2 - 1.5}]

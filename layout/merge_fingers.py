@@ -1,13 +1,17 @@
-"""Merges the parallel fingers of Magic's extracted netlist into one device per set.
+"""Merges the parallel fingers of Magic's extracted netlist into one instance per set.
 
 Usage: merge_fingers.py IN.spice OUT.spice
 Magic gives each finger of a drawn MOS its own instance; ngspice then evaluates hundreds of
-devices. Fingers with the same model, gate, body, drain/source pair (either way round) and L
-become one device whose W, junction areas and perimeters are their sums: the device the
-schematic has, with one mismatch draw for its whole area (a copy made with m would share one
-draw of a single finger's size). Every other line (resistors, MIM capacitors,
-parasitic capacitors, .subckt/.ends, comments) passes through unchanged. A line that cannot
-be read ends it with exit status 1.
+devices. Fingers with the same model, gate, body, drain/source pair (either way round), L and
+W become one instance of one finger at that W with m = their count (ngspice multiplies the
+device) and mult = their count (the kit's mismatch term, sqrt(l*w*mult), then draws once for
+their whole area); its junction areas and perimeters are the fingers' means, so m brings back
+their sums. Each finger keeps its drawn width and so its model bin and width terms: the
+currents are the fingers' own. A set whose fingers differ in W becomes one instance a width.
+W summed into one device moves the bin and the width terms; W summed with nf does too,
+since ngspice picks the bin from the instance's whole w and the kit's delvto reads it. Every
+other line (resistors, MIM capacitors, parasitic capacitors, .subckt/.ends, comments)
+passes through unchanged. A line that cannot be read ends it with exit status 1.
 """
 
 import sys
@@ -61,13 +65,14 @@ def merge(lines):
         if words and words[0][0] in "Xx" and len(words) > 5 and words[5] in MOS:
             d, g, s, b, model = words[1:6]
             p = _params(words[6:], line)
-            if "w" not in p or "l" not in p or any(k not in p for k in GEOM) or "m" in p:
-                raise MergeError(f"MOS without w, l, ad, as, pd, ps (or with m): {line}")
+            if ("w" not in p or "l" not in p or any(k not in p for k in GEOM)
+                    or {"m", "mult", "nf"} & set(p)):
+                raise MergeError(f"MOS without w, l, ad, as, pd, ps (or with m, mult, nf): {line}")
             flip = s < d
             if flip:                                   # one orientation a set
                 d, s = s, d
                 p["ad"], p["as"], p["pd"], p["ps"] = p["as"], p["ad"], p["ps"], p["pd"]
-            key = (model, g, b, d, s, p["l"])
+            key = (model, g, b, d, s, p["l"], p["w"])
             if key not in groups:
                 groups[key] = []
                 order.append(key)
@@ -82,11 +87,11 @@ def merge(lines):
             out.append(line)
     merged = []
     for i, key in enumerate(order):
-        model, g, b, d, s, l = key
+        model, g, b, d, s, l, w = key
         ps = groups[key]
-        w = sum(p["w"] for p in ps)
-        geom = " ".join(f"{k}={sum(p[k] for p in ps):.6g}" for k in GEOM)
-        merged.append(f"XM{i} {d} {g} {s} {b} {model} w={w:.6g} l={l:.6g} {geom}")
+        n = len(ps)
+        geom = " ".join(f"{k}={sum(p[k] for p in ps) / n:.8g}" for k in GEOM)
+        merged.append(f"XM{i} {d} {g} {s} {b} {model} w={w:.8g} l={l:.8g} m={n} mult={n} {geom}")
     if where is None:
         where = len(out)
     return out[:where] + merged + out[where:]

@@ -50,7 +50,7 @@ proc R {lay x1 y1 {x2 ""} {y2 ""}} {
 set NETS {ibf {XCC ibf XCB ibf} vcn1 {XCC vcn1 XCB vcn1} vcp1 {XCC vcp1 XCB vcp1} vbp {XCC vbp XCB vbp}
           nc {XCC nc XCB nc} pc {XCC pc XCB pc} dn {XCC dn XCB dn} dp {XCC dp XCB dp}
           zc {XCB z XTIA in} ibt {XCB ibt XTIA ib} ibo {XCB ibo XFOL ib} g {XTIA g XFOL g}}
-set PORTS {y {XCC y} x {XCC x} w {XFOL w} z {XFOL z} ib {XCB ib} tp {XCB tp} tn {XCB tn}}
+set PORTS {y {XCC y} x {XCC x} w {XFOL w} z {XFOL z} ze {XFOL ze} ib {XCB ib} tp {XCB tp} tn {XCB tn}}
 # which edge each routed pin is on; gaps sized for one m4 column (1.2 um) per pin
 foreach {n l} $NETS {
     foreach {i p} $l {

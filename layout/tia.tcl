@@ -1,4 +1,4 @@
-# zv_tia (ip/tia.spice): N mirror row on vss, P row on vdd, m2 buses between, MIM Cp on the right.
+# zv_tia (ip/tia.spice): N row on vss, m2 buses, P row and decap row on vdd, MIM Cp on the right.
 drc off
 snap internal
 cd build/layout
@@ -47,39 +47,69 @@ proc D {name type w l nf x y {dum 0}} {
     set G($name,rt) [expr {$cy+$w/2.0+$rg}]; set G($name,rb) [expr {$cy-$w/2.0-$rg}]
     set G($name,x2) [expr {$x+2*$hx}]; set G($name,y2) [expr {$y+2*$hy}]; set G($name,cx) $cx
 }
-set W 62.0; set H 38.0
-R m1 0 0 $W 3.0
-R m1 0 [expr {$H-3.0}] $W $H
+# rows: N row on the vss rail, m2 channel, P row under the vdd rail at yA, decap row under the
+# top vdd rail; the two vdd rails joined at both edges
+set yA 39.0
+box 0 0 0 0
 # N row: mirror array (10/2 units, 2 fingers of 5, dummy fingers at the ends): V1 S S B R K S S;
-# G and its replica V2 at L = 1
+# G and its replica V2 at L = 1; the stacked diode Bs and R's cascode Rc (gate ib), 2.5/0.5
 D XA n 5 2 16 3.5 3.5 1
 D XMNG n 5 1 4 $G(XA,x2) 3.5
 D XMNV2 n 5 1 1 $G(XMNG,x2) 3.5
-# P row: vbp array (25/2 units, 2 fingers of 12.5, dummies at the ends): S S R V S S; cascode Sc; vcp diode K
-D XB p 12.5 2 12 4.6 19.4 1
-D XMPSc p 12.5 1 8 $G(XB,x2) 19.4
-D XMPK p 2 1 1 $G(XMPSc,x2) 29.9
+D XMNBs n 2.5 0.5 1 $G(XMNV2,x2) 3.5
+D XMNRc n 2.5 0.5 1 $G(XMNBs,x2) 3.5
+# P row: vbp array (25/2 units, 2 fingers of 12.5, dummies at the ends): S S R V S S; cascodes
+# at L = 1 on vcp: Sc, and Rc, Vc beside it at Sc's finger; vcp diode K; the hold H on the left,
+# in its own well (on `in`), 2.3 um clear of the vdd wells
+set yP 23.4
+D XB p 12.5 2 12 6.9 $yP 1
+D XMPSc p 12.5 1 8 $G(XB,x2) $yP
+D XMPRc p 12.5 1 2 $G(XMPSc,x2) $yP
+D XMPVc p 12.5 1 2 $G(XMPRc,x2) $yP
+D XMPK p 2 1 1 $G(XMPVc,x2) [expr {$G(XB,y2)-4.62}]
+D XMPH p 4 1 1 1.02 [expr {$G(XB,y2)-6.62}]
+# decap row: vbp to vdd, two 20/20 fingers, vcp to vdd, one
+D XCDB p 20 20 2 4.6 [expr {$yA+3.4}]
+D XCDC p 20 20 1 $G(XCDB,x2) [expr {$yA+3.4}]
+set H [expr {ceil(($G(XCDB,y2)+3.5)*2)/2.0}]
+set W [expr {ceil(max($G(XMNRc,x2), $G(XMPK,x2), $G(XCDC,x2))+3.0)}]
+R m1 0 0 $W 3.0
+R m1 0 $yA $W [expr {$yA+3.0}]
+R m1 0 [expr {$H-3.0}] $W $H
+R m1 0 $yA 1.0 $H
+R m1 [expr {$W-1.0}] $yA $W $H
 # buses (m2) bottom to top, all in the channel between the rows
 set i 0
-foreach n {in ib v1 vb vbp g vcp gs} {set Y($n,1) [expr {11.5+$i}]; incr i}
-set body {XA vss XMNG vss XMNV2 vss XB vdd XMPSc vdd XMPK vdd}
+# (the lines that follow vdd on top, vbp the highest, over an n-well on vdd: their wires load
+# vdd-following neighbours, not the substrate or the quiet lines)
+foreach n {in ib nb nr v1 g vb vcp gs prs pvs vbp} {set Y($n,1) [expr {11.5+$i}]; incr i}
+set body {XA vss XMNG vss XMNV2 vss XMNBs vss XMNRc vss XB vdd XMPSc vdd XMPRc vdd XMPVc vdd XMPK vdd XCDB vdd XCDC vdd XMPH in}
 # connections {device terminal net channel}: terminal = stripe k, da/db (dummy's outer stripe),
-# gN (gate riser at finger N), rb (ring tie); channel 0 = the rail
+# gN (gate riser at finger N), rb/rt (ring tie); channel 0 = the rail (vdd: the decaps' the top
+# one, the P row's the one at yA)
 set C {XA da vss 0 XA db vss 0 XB da vdd 0 XB db vdd 0}
 foreach k {0 2 4 6 8 10 12 14 16} {lappend C XA $k vss 0}
-foreach k {1 3 5 7 9 11 13 15} n {v1 in in ib vbp vcp in in} {lappend C XA $k $n 1}
+foreach k {1 3 5 7 9 11 13 15} n {v1 in in nb nr vcp in in} {lappend C XA $k $n 1}
 foreach k {0 1 2 3 4} n {in g in g in} {lappend C XMNG $k $n 1}
 lappend C XMNG g0 vb 1 XMNG rb vss 0 XMNV2 0 vb 1 XMNV2 1 v1 1 XMNV2 rb vss 0
+lappend C XMNBs 0 ib 1 XMNBs 1 nb 1 XMNBs rb vss 0
+lappend C XMNRc 0 nr 1 XMNRc 1 vbp 1 XMNRc g0 ib 1 XMNRc rb vss 0
 foreach k {0 2 4 6 8 10 12} {lappend C XB $k vdd 0}
-foreach k {1 3 5 7 9 11} n {gs gs vbp vb gs gs} {lappend C XB $k $n 1}
+foreach k {1 3 5 7 9 11} n {gs gs prs pvs gs gs} {lappend C XB $k $n 1}
+lappend C XB g4 vbp 1
 foreach k {0 1 2 3 4 5 6 7 8} n {gs g gs g gs g gs g gs} {lappend C XMPSc $k $n 1}
-lappend C XMPSc g0 vcp 1 XMPSc rt vdd 0 XMPK 0 vcp 1 XMPK 1 vdd 0
+lappend C XMPSc g0 vcp 1 XMPSc rt vdd 0
+lappend C XMPRc 0 prs 1 XMPRc 1 vbp 1 XMPRc 2 prs 1 XMPRc g0 vcp 1 XMPRc rt vdd 0
+lappend C XMPVc 0 pvs 1 XMPVc 1 vb 1 XMPVc 2 pvs 1 XMPVc g0 vcp 1 XMPVc rt vdd 0
+lappend C XMPK 0 vcp 1 XMPK 1 vdd 0
+lappend C XMPH 0 vss 0 XMPH 1 in 1 XMPH g0 vb 1
+lappend C XCDB 0 vdd 0 XCDB 1 vdd 0 XCDB 2 vdd 0 XCDC 0 vdd 0 XCDC 1 vdd 0
 # gate bars (li): {device first-finger last-finger left-extension}; diodes: drain stripe to its gate bar
-foreach {d f0 f1 e} {XA 0 1 0 XA 2 15 0 XMNG 0 3 0 XMNV2 0 0 0.31 XB 0 11 0 XMPSc 0 7 0 XMPK 0 0 0.31} {
+foreach {d f0 f1 e} {XA 0 1 0 XA 2 15 0 XMNG 0 3 0 XMNV2 0 0 0.31 XMNBs 0 0 0.31 XMNRc 0 0 0 XB 0 11 0 XMPSc 0 7 0 XMPRc 0 1 0 XMPVc 0 1 0 XMPK 0 0 0.31 XMPH 0 0 0 XCDB 0 1 0 XCDC 0 0 0} {
     set xs $G($d,xs); set gy $G($d,gy)
     R li [expr {[lindex $xs $f0]+0.145-$e}] [expr {$gy-0.085}] [expr {[lindex $xs [expr {$f1+1}]]-0.145}] [expr {$gy+0.085}]
 }
-foreach {d k} {XA 1 XA 7 XMNV2 0 XB 5 XMPK 0} {R mcon [lindex $G($d,xs) $k] $G($d,gy)}
+foreach {d k} {XA 1 XA 7 XMNV2 0 XMNBs 0 XMPK 0} {R mcon [lindex $G($d,xs) $k] $G($d,gy)}
 # dummies: gate onto the outer stripe, which goes to the body with the sources
 foreach d {XA XB} {
     lassign $G($d,dx) xa xb
@@ -96,7 +126,7 @@ set used {}
 # risers (m1) to the buses or rails; a source on its body ties the ring it crosses
 foreach {d k n ch} $C {
     set xs $G($d,xs)
-    set y1 [expr {$ch == 0 ? ($n eq "vss" ? 2.9 : $H-2.9) : $Y($n,$ch)}]
+    set y1 [expr {$ch == 0 ? ($n eq "vss" ? 2.9 : ($d in {XCDB XCDC} ? $H-2.9 : $yA+0.1)) : $Y($n,$ch)}]
     set dir [expr {$y1 > $G($d,top) ? 1 : -1}]
     if {[string index $k 0] eq "g"} {
         set f [string range $k 1 end]
@@ -126,6 +156,18 @@ foreach {d k n ch} $C {
         if {$n2 eq $n && $c2 == $ch && $ch > 0 && abs($x2-$x) < 0.6} {R m1 [expr {min($x,$x2)-0.13}] [expr {$Y($n,$ch)-0.25}] [expr {max($x,$x2)+0.13}] [expr {$Y($n,$ch)+0.25}]}
     }
     lappend used $x [expr {min($y0,$y1)}] [expr {max($y0,$y1)}] $n $ch
+}
+# n-well under the upper buses, joined to the P row's wells (vdd), 2.8 um clear of the hold's
+R nwell 7.4 [expr {$Y(vcp,1)-0.5}] [expr {$G(XMPK,x2)-0.5}] [expr {$yP+1.0}]
+# decap gates: a via stack on the gate bar, m3 down to the line's bus (clear of Cp's plate)
+foreach {d n xv} {XCDB vbp 24.0 XCDC vcp 62.0} {
+    set gy $G($d,gy)
+    R mcon $xv $gy
+    R via1 $xv $gy
+    R via2 $xv $gy
+    R m3 [expr {$xv-0.2}] $Y($n,1) [expr {$xv+0.2}] $gy
+    R via2 $xv $Y($n,1)
+    lappend X($n,1) $xv
 }
 # Cp: 17.5 x 17.5 MIM over the right of the N row; bottom plate to vss at the rail, top plate (m4) left to g
 set xm 40.5

@@ -262,13 +262,13 @@ def deck_blocks(env):
     return f"""* Zarvia model: block runs (OFC transimpedance and X, sense paths, string unit, coupling)
 {_head(env)}{_supplies()}XBIAS ib1 ib2 vdd 0 zv_bias
 * OFC1 on ladder 1, W1's wire estimate
-XO1   vcm x1 w1 vdd vdd 0 ib1 vcm vcm zv_ofc
+XO1   vcm x1 w1 vdd vdd 0 ib1 vcm vcm 0 zv_ofc
 XL1   w1 l1 vcm g1_0n g1_1 g1_2 g1_3 g1_4 g1_5 vdd 0 vddd zv_lad1
 LB1   l1 x1 1g
 IX1   0 x1 dc 0 ac 0
 CW1   w1 0 40f
 * OFC2 on ladder 2 and the bench's load
-XO2   vcm x2 w2 vdd vdd 0 ib2 vcm vcm zv_ofc
+XO2   vcm x2 w2 vdd vdd 0 ib2 vcm vcm 0 zv_ofc
 XL2   w2 l2 vcm g2_0n g2_1 g2_2 g2_3 g2_4 g2_5 vdd 0 vddd zv_lad2
 LB2   l2 x2 1g
 IX2   0 x2 dc 0 ac 0
@@ -333,10 +333,10 @@ def deck_stages(env):
 VSRC  src vcm dc 0 ac 1
 RSRC  src vin 200
 XBIAS ib1 ib2 vdd 0 zv_bias
-XOFC1 vin x1 w1 vdd vdd 0 ib1 vcm vcm zv_ofc
+XOFC1 vin x1 w1 vdd vdd 0 ib1 vcm vcm 0 zv_ofc
 XLAD1 w1 x1 vcm g1_0n g1_1 g1_2 g1_3 g1_4 g1_5 vdd 0 vddd zv_lad1
 XCC   w1 y2 vcm fs vdd 0 vddd zv_cc
-XOFC2 y2 x2 vout vdd vdd 0 ib2 vcm vcm zv_ofc
+XOFC2 y2 x2 vout vdd vdd 0 ib2 vcm vcm 0 zv_ofc
 XLAD2 vout x2 vcm g2_0n g2_1 g2_2 g2_3 g2_4 g2_5 vdd 0 vddd zv_lad2
 CW1   w1 0 40f
 CWY2  y2 0 40f
@@ -345,7 +345,7 @@ CL    vout vcm 2p
 * stage 2 alone, Y driven
 VY    y2b vcm dc 0 ac 1
 XBIASB ib1b ib2b vdd 0 zv_bias
-XOFC2B y2b x2b voutb vdd vdd 0 ib2b vcm vcm zv_ofc
+XOFC2B y2b x2b voutb vdd vdd 0 ib2b vcm vcm 0 zv_ofc
 XLAD2B voutb x2b vcm g2_0n g2_1 g2_2 g2_3 g2_4 g2_5 vdd 0 vddd zv_lad2
 CWY2B y2b 0 40f
 RLB   voutb vcm 10k

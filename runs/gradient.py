@@ -12,7 +12,8 @@ centre keeps its nominal and its two edges are G apart. m
 multiplies the device's current at any bias and moves neither the model's bin nor its width
 terms, as a gradient of mobility or oxide capacitance across the die does. A set of merged
 fingers (build/extracted/zv_ofc_m.spice, the IP's signed netlist) gets the W-weighted mean of
-its fingers' factors, which for a linear gradient is the sum of its fingers' currents. The
+its fingers' factors (its m, the finger count, times that mean), which for a linear gradient
+is the sum of its fingers' currents. The
 "sources alone" cases give only XMPSC and XMNSC the gradient, measured from the W-weighted
 centroid of their references (XMPSA with XMPR, XMNSA with XMNRa); two more give XMPSC, then
 XMNSC, +1% alone. Each case's netlist and
@@ -273,11 +274,12 @@ def merge_key(words):
     p = params(words[6:])
     if s < d:
         d, s = s, d
-    return (model, g, b, d, s, round(p["l"], 6))
+    return (model, g, b, d, s, round(p["l"], 6), round(p["w"], 6))
 
 
 def graded_merged(merged_lines, finger_lines, fac):
-    """The merged netlist, each merged device at its fingers' W-weighted mean factor."""
+    """The merged netlist, each merged device (one finger's w, m = the count) at its fingers'
+    mean factor: m becomes the count times that mean."""
     acc = {}
     for i, m in fac.items():
         w = finger_lines[i].split()
@@ -294,9 +296,12 @@ def graded_merged(merged_lines, finger_lines, fac):
             if k not in acc or k in seen:
                 raise GradientError(f"merged device without its own fingers: {ln}")
             seen.add(k)
-            if not math.isclose(acc[k][1], params(w[6:])["w"], rel_tol=1e-5):
+            pm = params(w[6:])
+            n = pm.get("m", 1.0)
+            if not math.isclose(acc[k][1], pm["w"] * n, rel_tol=1e-5):
                 raise GradientError(f"fingers' width {acc[k][1]} is not the merged one: {ln}")
-            out.append(with_m(ln, acc[k][0] / acc[k][1]))
+            kept = " ".join(t for t in w if not t.lower().startswith("m="))
+            out.append(f"{kept} m={n * acc[k][0] / acc[k][1]:.8f}")
         else:
             out.append(ln)
     if seen != set(acc):

@@ -41,7 +41,8 @@ WHOLE_TOL = 1e-3        # split netlist against the unsplit IP, relative
 OFC_PATHS = [
     ("ccnc", "zv_ccii nc: the devices on nc with a vdd terminal (MNfc and MNxr drains, MPSCc's well), nc's wire to vdd"),
     ("cczm", "zv_ccii z mirrors, PMOS, whole: MPM1/2, MPC1/2 and their cascode-gate diode MPCB (dn, "
-             "the mirror's diode, carries Cgd of MNx onto nc; MPC2 drives zc), their nets' wires"),
+             "the mirror's diode, carries Cgd of MNx onto nc; MPC2 drives zc), where the cell has them MPC3 "
+             "and its gate line vcq (MPQ1, MPQ2, XCDQ), their nets' wires"),
     ("ccpc", "zv_ccii pc: pc's wire to vdd (no device on pc has a vdd terminal but the P trim pair, "
              "which is counted with the pairs)"),
     ("ccwl", "zv_ccii islands: the xr and na wells' capacitance to vdd"),
@@ -164,14 +165,14 @@ def ofc_group(tokens):
             return "ccnc"
         if "xcc_pc" in nets:
             return "ccpc"
-        if set(nets) & {"xcc_dn", "xcc_sp1", "xcc_sp2", "xcc_vcp"}:
+        if set(nets) & {"xcc_dn", "xcc_sp1", "xcc_sp2", "xcc_vcp", "xcc_zq", "xcc_vcq", "xcc_q1"}:
             return "cczm"
         if set(nets) <= {"xcc_xr", "xcc_na"}:
             return "ccwl"
         return "ccrest"
     if blocks == {"xtia"} or (not blocks and nets == ["g"]):
         return "tia"
-    if blocks == {"xfol"} or (not blocks and nets == ["w"]):
+    if blocks == {"xfol"} or (not blocks and nets in (["w"], ["ze"])):   # ze: zv_cfol's enable pin
         if set(nets) <= {"w", "xfol_na"} and len(tokens) == 2:
             return "folw"
         return "fol"
@@ -184,7 +185,8 @@ def split_ofc(cells):
     """zv_ofc_s: the extracted OFC with its vdd terminals on the paths' ports. Returns the text
     and, for the record, each path's elements."""
     ports, params, body = cells["zv_ofc"]
-    if ports != ["y", "x", "w", "z", "vdd", "vss", "ib", "tp", "tn"]:
+    if ports not in (["y", "x", "w", "z", "vdd", "vss", "ib", "tp", "tn"],
+                     ["y", "x", "w", "z", "vdd", "vss", "ib", "tp", "tn", "ze"]):
         raise SplitError(f"zv_ofc's ports changed: {ports}")
     members = {k: [] for k, _ in OFC_PATHS}
     out = []
@@ -206,7 +208,7 @@ def split_ofc(cells):
         members[grp].append(w[0])
         out.append(" ".join(w))
     head = ".subckt zv_ofc_s y x w z " + " ".join(f"v{k}" for k, _ in OFC_PATHS if k != "z") + \
-        " vss ib tp tn"
+        " vss ib tp tn" + (" ze" if "ze" in ports else "")
     # the z pin keeps its port: the bench's zv_vga_s puts it on its own node
     return "\n".join([head] + out + [".ends zv_ofc_s"]), members
 
@@ -312,7 +314,7 @@ def split_vga(cells):
                 raise SplitError(f"{name}: vdd or z not on vdd")
             sup = [f"vdd_s{stage}_{k}" for k, _ in OFC_PATHS if k != "z"]
             new = [bound[p] for p in ("y", "x", "w")] + [f"vdd_s{stage}_z"] + sup + \
-                [bound[p] for p in ("vss", "ib", "tp", "tn")]
+                [bound[p] for p in ("vss", "ib", "tp", "tn", "ze") if p in bound]
             if any(t == "vdd" for t in new):
                 raise SplitError(f"{name}: vdd on a port other than vdd and z")
             out.append(" ".join([name] + new + ["zv_ofc_s"] + prm))

@@ -13,8 +13,9 @@ the run folder, every MOS terminal on the nodes x, dn, dp, zc (zv_ccii's z, zv_t
 and g gets a 0 V source in series, so that every node's currents are read exactly, junctions
 included, and each node's sum is checked (x's is the port's current into the ladder).
 
-With a, b the currents of the P z-mirror's diode cascode (into dn, which MNx carries to x)
-and its output cascode (into zc), c, d those of the N z-mirror (out of dp, from MPx, and out
+With a, b the currents of the P z-mirror's diode cascode (into dn, which MNx carries to x,
+through its cascode MNxc where the cell has one) and its output cascode (into zc: MPC2, or
+MPC3 where MPC2 is cascoded again), c, d those of the N z-mirror (out of dp, from MPx, and out
 of zc), e the transimpedance stage's sink (out of zc) and f its common-gate device (into zc,
 carrying the g node's source current h):
 
@@ -60,8 +61,10 @@ SCHEMATIC_NETS = {"zv_ccii": {"x": "x", "dn": "xcc_dn", "dp": "xcc_dp", "z": "zc
 SCHEMATIC_PREFIX = {"zv_ccii": "xcc", "zv_tia": "xtia", "zv_cfol": "xfol"}
 
 # branches by device type and the (flat) nets of drain and source
-ROLES = (("MNx", "n", {"x", "xcc_dn"}), ("MPx", "p", {"x", "xcc_dp"}),
-         ("MPC1", "p", {"xcc_dn", "xcc_sp1"}), ("MPC2", "p", {"zc", "xcc_sp2"}),
+# (a cell with MNx cascoded by MNxc and MPC2 by MPC3 has MNx on x and dx, MPC3 on zc and zq)
+ROLES = (("MNx", "n", {"x", "xcc_dn"}), ("MNx", "n", {"x", "xcc_dx"}), ("MNxc", "n", {"xcc_dn", "xcc_dx"}),
+         ("MPx", "p", {"x", "xcc_dp"}),
+         ("MPC1", "p", {"xcc_dn", "xcc_sp1"}), ("MPC2", "p", {"zc", "xcc_sp2"}), ("MPC3", "p", {"zc", "xcc_zq"}),
          ("MNC1", "n", {"xcc_dp", "xcc_sn1"}), ("MNC2", "n", {"zc", "xcc_sn2"}),
          ("MNS", "n", {"zc", "vss"}), ("MNG", "n", {"g", "zc"}), ("MPSc", "p", {"g", "xtia_gs"}))
 
@@ -284,12 +287,15 @@ def breakdown(vals, devices, paths, stage):
         if abs(sum(nodes[n].values())) > 1e-9:
             raise XportError(f"{stage}: the currents at {n} sum to {sum(nodes[n].values()):.3g} A")
     ix = sum(nodes["x"].values())
-    for r, n in (("MPC1", "xcc_dn"), ("MNC1", "xcc_dp"), ("MPC2", "zc"), ("MNC2", "zc"),
+    pout = [r for r in ("MPC2", "MPC3") if r in nodes["zc"]]
+    if len(pout) != 1:
+        raise XportError(f"{stage}: P z-mirror outputs on zc: {pout or 'none'}")
+    for r, n in (("MPC1", "xcc_dn"), ("MNC1", "xcc_dp"), (pout[0], "zc"), ("MNC2", "zc"),
                  ("MNS", "zc"), ("MNG", "zc"), ("MPSc", "g")):
         if r not in nodes[n]:
             raise XportError(f"{stage}: no {r} on {n}")
     a, c = nodes["xcc_dn"]["MPC1"], -nodes["xcc_dp"]["MNC1"]
-    b, d = nodes["zc"]["MPC2"], -nodes["zc"]["MNC2"]
+    b, d = nodes["zc"][pout[0]], -nodes["zc"]["MNC2"]
     e, f = -nodes["zc"]["MNS"], nodes["zc"]["MNG"]
     h = nodes["g"]["MPSc"]
     terms = {"ix": ix, "pmirror": a - b, "nmirror": -(c - d), "tia": e - f, "tia_src": e - h,
@@ -406,7 +412,7 @@ def record(spec, out, corners, command):
                      f"{f[v + '_w1_mv']:.2f} |")
     for st in (2, 1):
         L += ["", f"## Stage {st}: the branches", "",
-              "| corner | cell | I_X | P mirror | N mirror | TIA input | of it: sink - source | a (MPC1) | b (MPC2) | c (MNC1) | d (MNC2) | e (MNS) | f (MNG) | h (MPSc) |",
+              "| corner | cell | I_X | P mirror | N mirror | TIA input | of it: sink - source | a (MPC1) | b (MPC2 or MPC3) | c (MNC1) | d (MNC2) | e (MNS) | f (MNG) | h (MPSc) |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for c in corners:
             f = figs[c]
@@ -416,7 +422,7 @@ def record(spec, out, corners, command):
                          ("ix", "pmirror", "nmirror", "tia", "tia_src", "a", "b", "c", "d", "e", "f", "h")) + " |")
     L += ["", "## Stage 2's z mirrors and the transimpedance input: where they sit", "",
           "The P z-mirror's devices MPM1 (diode side, under MPC1 and dn) and MPM2 (output, under "
-          "MPC2 and zc); the N mirror's MNM1 and MNM2 at sn1 and sn2 (V).", "",
+          "MPC2 (and MPC3) and zc); the N mirror's MNM1 and MNM2 at sn1 and sn2 (V).", "",
           "| corner | cell | Vsd MPM1 | Vsd MPM2 | V(dn) | V(zc) | V(sn1) | V(sn2) | V(dp) |",
           "|---|---|---|---|---|---|---|---|---|"]
     for c in corners:

@@ -76,8 +76,9 @@ def test_merged_device_gets_its_fingers_mean():
     pos = placed()
     out = gr.graded_merged(merged, lines, gr.factors(pos, lines, BOX, case("x_plus_1pct")))
     nsc = [ln for ln in out if "xcc_pcs" in ln]
-    assert len(nsc) == 1 and "w=10 " in nsc[0]
-    assert float(nsc[0].split("m=")[1]) == pytest.approx(1 + 0.01 * (5.5 - 50) / 100, abs=1e-8)
+    # two 5 um fingers: one finger's w, m = 2 times their mean factor, mult (the mismatch area) kept
+    assert len(nsc) == 1 and " w=5 " in nsc[0] and " mult=2 " in nsc[0]
+    assert float(nsc[0].split(" m=")[1]) == pytest.approx(2 * (1 + 0.01 * (5.5 - 50) / 100), abs=1e-8)
 
 
 def test_per_finger_netlist_carries_each_factor():

@@ -17,25 +17,35 @@ def devices(lines):
     for ln in lines:
         w = ln.split()
         if w and w[0].startswith("XM"):
-            p = dict(x.split("=") for x in w[6:])
-            out[(w[2], w[4])] = (w[1], w[3], w[5], {k: float(v) for k, v in p.items()})
+            p = {k: float(v) for k, v in (x.split("=") for x in w[6:])}
+            out[(w[2], p["w"])] = (w[1], w[3], w[5], p)
     return out
 
 
-def test_merge_sums_widths_and_geometry():
+def test_merge_keeps_each_finger_width_with_its_count():
     lines = mf.merge(open(CASE).readlines())
     dev = devices(lines)
-    assert len(dev) == 2                                  # X1..X5 merged; X6 (other gate) apart
-    d, s, model, p = dev[("g", "vss")]
-    assert p["w"] == pytest.approx(45.0) and p["l"] == 1 and "m" not in p
-    # in a -> b orientation the drain areas are 1, 1, 1, 3, 1 and the source areas all 2
+    assert len(dev) == 3                                  # X1..X4 (w 10), X5 (w 5), X6 (other gate)
+    d, s, model, p = dev[("g", 10.0)]
+    assert p["l"] == 1 and p["m"] == 4 and p["mult"] == 4 and "nf" not in p
+    # in a -> b orientation the drain areas are 1, 1, 1, 3 and the source areas all 2: means
+    # 1.5 and 2; drain perimeters all 3, source perimeters all 4
     if d == "a":
-        assert p["ad"] == pytest.approx(7.0) and p["as"] == pytest.approx(10.0)
+        assert (p["ad"], p["as"], p["pd"], p["ps"]) == pytest.approx((1.5, 2.0, 3.0, 4.0))
     else:
-        assert p["as"] == pytest.approx(7.0) and p["ad"] == pytest.approx(10.0)
-    assert p["pd"] + p["ps"] == pytest.approx(35.0)
-    assert dev[("g2", "vss")][2] == "sky130_fd_pr__pfet_g5v0d10v5"
-    assert dev[("g2", "vss")][3]["w"] == pytest.approx(10.0)
+        assert (d, s) == ("b", "a")
+        assert (p["ad"], p["as"], p["pd"], p["ps"]) == pytest.approx((2.0, 1.5, 4.0, 3.0))
+    d5, _, _, p5 = dev[("g", 5.0)]
+    assert p5["m"] == 1 and p5["mult"] == 1
+    assert (p5["ad"], p5["as"]) == pytest.approx((1.0, 2.0) if d5 == "a" else (2.0, 1.0))
+    assert dev[("g2", 10.0)][2] == "sky130_fd_pr__pfet_g5v0d10v5"
+    assert dev[("g2", 10.0)][3]["m"] == 1
+
+
+def test_width_times_count_is_the_fingers_sum():
+    lines = mf.merge(open(CASE).readlines())
+    got = sum(p["w"] * p["m"] for (g, _), (_, _, _, p) in devices(lines).items() if g == "g")
+    assert got == pytest.approx(45.0)
 
 
 def test_other_length_stays_apart():
@@ -43,8 +53,8 @@ def test_other_length_stays_apart():
     lines = open(CASE).read().splitlines()
     lines.insert(lines.index(".ends t"), extra)
     merged = mf.merge(lines)
-    assert sum(ln.startswith("XM") for ln in merged) == 3
-    assert any(ln.startswith("XM") and " l=2 " in ln + " " and "w=10 " in ln for ln in merged)
+    assert sum(ln.startswith("XM") for ln in merged) == 4
+    assert any(ln.startswith("XM") and " l=2 " in ln and "w=10 " in ln and " m=1 " in ln for ln in merged)
 
 
 def test_other_lines_pass_through_in_place():
@@ -65,6 +75,7 @@ def test_spice_suffixes():
     "X1 a g b vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=3 as=2 ps=4 w=ten l=1",
     "X1 a g b vss sky130_fd_pr__nfet_g5v0d10v5 pd=3 as=2 ps=4 w=10 l=1",
     "X1 a g b vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=3 as=2 ps=4 w=10 l=1 m=2",
+    "X1 a g b vss sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=3 as=2 ps=4 w=10 l=1 nf=2",
 ])
 def test_garbled_device_fails(bad):
     with pytest.raises(mf.MergeError):

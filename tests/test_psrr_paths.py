@@ -87,7 +87,7 @@ def test_split_unknown_element_on_vdd_fails():
 
 
 def test_split_ofc_ports_changed_fails():
-    text = small_netlist().replace(".subckt zv_ofc y x w z vdd vss ib tp tn", ".subckt zv_ofc y x w vdd vss ib tp tn z")
+    text = small_netlist().replace(".subckt zv_ofc y x w z vdd vss ib tp tn ze", ".subckt zv_ofc y x w vdd vss ib tp tn ze z")
     with pytest.raises(pp.SplitError):
         pp.split_netlist(text, 35)
 

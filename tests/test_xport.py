@@ -90,5 +90,6 @@ def test_a_schematic_cell_handed_over_fails():
 def test_the_schematic_variant_reads_the_same_nodes():
     text, devices, paths = xp.variant_netlist("schematic", open(CASE).read())
     roles = {xp.role(d[1], d[2]) for d in devices if d[3] in "ds"}
-    assert {"MNx", "MPx", "MPC1", "MPC2", "MNC1", "MNC2", "MNS", "MNG", "MPSc"} <= roles
+    # ip/ccii.spice cascodes MNx (MNxc) and MPC2 (MPC3)
+    assert {"MNx", "MNxc", "MPx", "MPC1", "MPC3", "MNC1", "MNC2", "MNS", "MNG", "MPSc"} <= roles
     assert paths[devices[0][5]].startswith("xcc.")

@@ -1,6 +1,6 @@
 * a few elements in the extracted OFC's form: one of each path, a shorted dummy, a
 * resistor and a MIM capacitor off vdd
-.subckt zv_ofc y x w z vdd vss ib tp tn
+.subckt zv_ofc y x w z vdd vss ib tp tn ze
 XM1 vdd xcc_nc xcc_nfd xcc_xr sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1
 XM2 vdd xcc_dn xcc_sp1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=125 l=1
 XM3 vdd xcc_vbp xcc_ncs vdd sky130_fd_pr__pfet_g5v0d10v5 w=420 l=4

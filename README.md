@@ -25,11 +25,11 @@ doc/port_note.md.
                           | ladder 1 (6 taps)   Rb 200 k to vcm, fs switch | ladder 2 (6 taps)
  vcm (vdd/2) -------------+ own return line     +----------------------------+
  gain[5:0], load, clk, rst_n -> gain_ctrl (1.8 V) -> g1, g2 one tap a ladder, fs -> switches
- bias: constant-gm beta multiplier -> one current per OFC; z of both OFCs -> vdd
+ bias: constant-gm beta multiplier -> one current per OFC; z of both OFCs off (ze -> vss), z -> vdd
 
  OFC = zv_ccii (compensated class-AB CCII+, wells on a replica of X, x - y correction port)
        -> zv_tia (common gate into the gain node, MIM Cp 0.61 pF)
-       -> zv_cfol (class-AB output follower, currents mirrored to z)
+       -> zv_cfol (class-AB output follower, currents mirrored to z while ze is high)
        zv_ccii takes the OFC's 25 uA, filters its mirror line (200 k, 2.5 pF) and feeds
        zv_tia and zv_cfol their own 25 uA each
 ```
@@ -47,6 +47,7 @@ doc/port_note.md.
 | zv_vga | vdd, vss, vddd | 4.5 to 5.5 V; ground; 1.62 to 1.98 V logic supply of the tap lines |
 | zv_ofc | y, x, w, z | high-impedance input, low-impedance X port, output, current output |
 | zv_ofc | ib | 25 uA bias current in |
+| zv_ofc | ze | z on: tied to vdd, I(z) follows I(w); tied to vss, the replicas and z mirrors draw nothing and z is open; tied to vss in both stages of zv_vga |
 | zv_ofc | tp, tn | x - y correction: tp - tn up moves x down, +-11 to +-18 mV at +-1 V (ccii bench, schematic block, doc/runs/crossings.md); tied to vcm in both stages of zv_vga |
 | zv_ofc | vdd, vss | supply, ground |
 
@@ -93,9 +94,12 @@ typical corner alone; signoff/pending, offset_sigma_corners), and `make offsetco
 sigma above the row's 2.5 mV; that adds 12.4 core-minutes, 1.8 min of CI's wall time on
 8 cores and 5.4 min on two (from the run folder's file times). "Extracted" means the OFC cell is its
 extracted layout in both stages (Magic's C-only extraction with each set of parallel fingers
-merged into one device, `make extract`) while the other blocks are schematic; signoff's own
-lines print such mixed runs as "on the schematic". The schematic column is the same rows run
-before the cell was drawn, with the well and wire estimates of doc/wells.md (`signoff run
+merged into one instance, `make extract`) while the other blocks are schematic; signoff's own
+lines print such mixed runs as "on the schematic". The figures here were made while the merge
+summed each set's W into one device; it now keeps each finger's drawn W with m and mult the
+count, which gives Magic's per-finger netlist's gain, bw and offset figures (make
+netcompare, doc/runs/netlist_compare.md), and CI has not been rerun on it. The schematic
+column is the same rows run before the cell was drawn, with the well and wire estimates of doc/wells.md (`signoff run
 signoff/vga.toml --only spec`).
 
 | row (locked) | limit | from | tt | worst corner (extracted) | schematic, worst | status |
@@ -199,7 +203,8 @@ and wires' estimates and their extracted values are in doc/wells.md.
 - `make rtl`: compiles rtl/gain_ctrl.sv with Icarus into build/rtl.
 - `make layout`: draws the OFC cell with Magic into build/layout (GDS and .mag are never
   committed) and redraws doc/plots/ofc_layout.png; `make extract` extracts it with `signoff
-  extract` and merges its parallel fingers (layout/merge_fingers.py) into the netlist the IP's
+  extract` and merges its parallel fingers (layout/merge_fingers.py: one finger's w, m and
+  mult the count) into the netlist the IP's
   runs simulate.
 - `make stress`, `make crossings`, `make mismatch`, `make powers`: runs outside CI
   (runs/extra.toml), each recorded with its command and exit status in doc/runs/ by
@@ -211,6 +216,9 @@ and wires' estimates and their extracted values are in doc/wells.md.
 - `make netcompare`: the finger-merged netlist against Magic's per-finger netlist, gain and bw
   benches at every corner (runs/netlist_compare.py, runs/fingers.toml,
   doc/runs/netlist_compare.md).
+- `make fingercheck`: one device's drain current, drawn fingers apart against one instance
+  with nf, with the summed w, and with one finger's w, m and mult (the merge's), both types at
+  tt, ss and ff (runs/finger_check.py, doc/runs/finger_check.md).
 - `make gradient`: x - y and W1 under a 1% gradient of current factor across the drawn cell
   (runs/gradient.py, doc/runs/gradient.md).
 - `make devstress`: every g5v0d10v5 device's gate and junction voltages in the start-up,
@@ -252,14 +260,14 @@ under $PDK_ROOT (sky130A), and `signoff`.
 | ip/lad1.spice, lad2.spice | the two gain strings with Kelvin tap selection |
 | ip/cc.spice, vga.spice | interstage coupling with fast settle; the IP |
 | layout/*.tcl | Magic scripts of the OFC cell: zv_ccii_core, zv_ccii_bias, zv_tia, zv_cfol, and the top zv_ofc |
-| layout/merge_fingers.py | merges each set of the extraction's parallel fingers into one device for the IP's runs |
+| layout/merge_fingers.py | merges each set of the extraction's parallel fingers into one instance (the finger's w, m and mult the count) for the IP's runs |
 | rtl/gain_ctrl.sv | the gain logic (and rtl/gain_ctrl_cosim.sv, its d_cosim wrapper for benches) |
 | model/ | the real-number model (zv_vga_model.sv), its bench (modelbench.py: block runs, fits, tones in Icarus) and its sweep |
 | benches/logic/ | the gain logic's self-checking bench around the model and its reset test (run.sh, the bench `logic`) |
 | flow/ | the gain logic through the stock OpenROAD flow on sky130hd (run.sh, the bench `flow`) |
 | benches/*.sp | one plain ngspice deck a row group, the supply-rejection (psrr) and overload benches with their stretch rows, the cell's bench (ofc), and block decks (ccii, sw, bias, ctl) |
 | benches/post/ | the project's measurements (zvmeas.py) and the benches' figure scripts (zvpost.py) |
-| runs/ | the configurations and decks of the runs outside CI, their recorder and generators (psrr_paths.py, xport_dc.py, netlist_compare.py, gradient.py, stress_volts.py, dnw_tie_cut.sh), the CI profile's generator (ci_profile.py) and the time-step record's (stepcheck.sh, accuracy.py, halfstep/) |
+| runs/ | the configurations and decks of the runs outside CI, their recorder and generators (psrr_paths.py, xport_dc.py, netlist_compare.py, finger_check.py, gradient.py, stress_volts.py, dnw_tie_cut.sh), the CI profile's generator (ci_profile.py) and the time-step record's (stepcheck.sh, accuracy.py, halfstep/) |
 | layout/dnw_check.py | the deep n-well check on the drawn cell (tests/planted/ holds its planted cut tie) |
 | benches/post/offset_corners.py | the offset row's sigma at the four corners that signoff's run leaves out |
 | tests/ | pytest: measurements on known-answer data (tests/cases), the finger merge, the logic in Icarus, the loop bench's netlist, the model's fits and the model in Icarus, the logic bench's and the flow's readers, the datasheet's tables; tests/faults: planted faults |

@@ -29,11 +29,11 @@ date and commit); **records**, runs outside CI recorded in doc/runs/ by their ge
                           | ladder 1 (6 taps)   Rb 200 k to vcm, fs switch | ladder 2 (6 taps)
  vcm (vdd/2) -------------+ own return line     +----------------------------+
  gain[5:0], load, clk, rst_n -> gain_ctrl (1.8 V) -> g1, g2 one tap a ladder, fs -> switches
- bias: constant-gm beta multiplier -> 25 uA per OFC; z of both OFCs -> vdd
+ bias: constant-gm beta multiplier -> 25 uA per OFC; z of both OFCs off (ze -> vss), z -> vdd
 
  OFC = zv_ccii (compensated class-AB CCII+, wells on a replica of X, x - y correction port)
        -> zv_tia (common gate into the gain node, MIM Cp 0.61 pF)
-       -> zv_cfol (class-AB output follower, currents mirrored to z)
+       -> zv_cfol (class-AB output follower, currents mirrored to z while ze is high)
 ```
 
 ## Pins

@@ -273,8 +273,8 @@ extracted cell. Each names where it came from:
     subcircuit a threshold shift with a 0.045·7/w term, a drain-source resistance of
     89.1·nf/w) on the summed width, not on the drawn finger's. Magic's netlist runs the gain
     bench 4.3 to 6.4 times slower, 12 to 22 minutes a corner on two shared cores against 2.5 to
-    4.5, over the gain bench's 20-minute limit in CI. Open: the fix (per-finger w with nf, or
-    Magic's netlist signed) is pending the redraw.
+    4.5, over the gain bench's 20-minute limit in CI. Fix: each set is one finger's w with m
+    and mult the count (item 57).
 51. **The translinear loop's current sources sit away from their references.** XMPSC's
     centroid is 60.5 um from the XMPSA/XMPR array's and XMNSC's 101.7 um from XMNSA/XMNRa's
     (gate centres from Magic's extraction, each matched to a drawn gate of the GDS). A 1%
@@ -338,3 +338,210 @@ extracted cell. Each names where it came from:
     runs the 30 fixed-seed samples at the other four corners and fails on a sigma above the
     row's 2.5 mV (pending, offset_sigma_corners, a 'tool:' row); the locked file's change
     is asked for.
+57. **Fingers summed with nf are not the drawn fingers in ngspice.** One instance with w the
+    fingers' sum and nf their count, against the separate fingers, drain current at five
+    operating points (runs/finger_check.py, doc/runs/finger_check.md: tt at 27 C, ss at 125 C,
+    ff at -40 C; both types; six 20/1, four 5/0.5, eight 25/4, two 12.5/0.5, two 6.5/0.5, four
+    15.63/1 um fingers): the six 20/1 um fingers agree to 3e-7 at tt at Vgs 1.5 V, Vds 2 V
+    (0.13% at 3 V, 5 V), but fingers under 20 um are 0.3 to 2% off at that point and up to 8%
+    (tt) and 17% (ff) near threshold, and four 5/0.5 fingers end the operating
+    point with Pclm < 0 (a BSIM4 fatal error, every corner). Cause: ngspice picks the
+    model bin from the instance's whole w (four 5 um fingers as w = 20 take the 15 to 20 um
+    bin) while BSIM4 evaluates that bin's terms at w/nf, and the kit's subcircuit computes its
+    delvto width term (0.045·7/w for the NMOS, -0.012·7/w for the PMOS) on the whole w, which
+    moves the threshold at every corner but tt. Fix: layout/merge_fingers.py writes each set
+    as one finger's w with m = the count (ngspice multiplies the device) and mult = the count
+    (the kit's mismatch term sqrt(l·w·mult) then draws once for the whole area, not for one
+    finger as m alone did, item 37); junction areas and perimeters are the fingers' means.
+    The same decks give the fingers' current to the last printed digit at every case; a set
+    whose fingers differ in w (four sets of shorted dummies here) becomes one instance a
+    width. In the whole IP the merged netlist gives Magic's per-finger figures within 0.01 mV
+    of W1 and 0.01% of bw41 at every corner (make netcompare, doc/runs/netlist_compare.md,
+    extracted), and stage 1's offset sigma is 1.50, 1.53 and 1.50 mV at tt, ss_hot and ff_hot
+    (`signoff sim signoff/vga.toml offset --samples 30`; 1.55, 1.57 and 1.54 with the summed
+    devices, doc/runs/mismatch_offset.md).
+58. **Two repairs of the switch latch's kick tried, neither taken.** A short deck of one
+    zv_sw and one zv_sw0 switching on and off (ff_hot, 5.5 V, lines through 1 kohm, every
+    node saved, the stress figures of runs/stress_volts.py; scratch, not kept) gives the sw
+    bench's worst, 5.755 V across xpq (gate qb at -0.211 V as xmon releases it, q at 5.5 V),
+    53 of its 62 devices over. Every other rail-to-rail node is kicked past its rail on the
+    edges by the gate-drain capacitance of its driver or load: k -46/+28 mV, b2 +29, c2 +40,
+    c3 -38, gn +14/-31, gp +36/-17, sq and sqb -54/-58 mV, q and qb +48/+53 mV as their
+    pull-downs turn on. Tried: (1) a cascode NMOS 24/0.5 (gate vddd) between each pull-down
+    (24/0.5) and its latch node: 5.675 V, 50 over, since the cascode is in triode while its
+    node is low and passes the release kick (qb -0.166 V); (2) on through a vddd buffer that
+    rises fast and falls slowly (NMOS 0.42/4), and the off inverter likewise: qb's dip is
+    gone (-4 mV), but the buffer's weakly held low is kicked to -0.225 V (xmon 5.708 V gate
+    to drain), q and qb rise to +69/+58 mV on the stronger edges, and off comes about 6 ns
+    later, since the latch cannot flip until on releases. Cause: at vdd equal to the rating a
+    node that swings rail to rail crosses the rating by any kick it takes; the latch is weak by
+    design (its power-up state) and the drivers' edges are fast, so no resize brings every
+    node within 1 mV of its rail. With the cells' own supply at 5.2 V (the same deck and
+    corner) all 62 devices are within the rating (largest 5.456 V); at 5.25 V four are over
+    (5.506 V). Open: the cells' gates need their internal swing under the supply (a drive
+    rail held at or below about 5.2 V at the top of the supply range and in dropout under it,
+    or the gates' bodies on their own terminals with the pre-drivers on a reduced rail), a
+    change of the cells' architecture to be read by a fresh reviewer first; ip/sw.spice is
+    unchanged.
+59. **zv_ccii's z node reaches both rails in a fast start-up.** In the start-up bench's 1 us
+    ramps at ff_hot (extracted, fingers merged with each finger's w) zc, the z node and
+    zv_tia's input, rises to 5.503 V about 0.3 us after vdd is up, while zv_ccii's P
+    z-mirror conducts and the N cascode's gate (vcn, 0.57 V) and zv_tia's sink reference
+    (ibt, 0.46 V) are still low, then falls to -12 mV 0.13 us later; the 100 us ramps keep it
+    at or under 1.21 V (its operating point). Its junctions see up to 5.512 V: zv_ccii XMNC2
+    and XMPC2 and zv_tia XMNS (Magic's xm4, xm67, xm35), for which z is the drain (rated
+    11 V), and zv_tia XMNG (xm69), for which z is the source (5.503 V against 5.5); the stress
+    checker reads the merged netlist's terminal order, which names z the source of all four.
+    Fix, for the cells' owners (not made here): hold z off vdd until the bias settles, e.g. a
+    PMOS from z to vss with its gate on zv_tia's vb (2.70 V in operation, where z sits at
+    1.21 V and the PMOS is off; 1.17 V before the bias settles), or bring zv_tia's sink up
+    with zv_ccii's P z-mirror. A 2/1 um PMOS so placed (body vdd), added to zv_tia and to the
+    merged netlist of a scratch copy, keeps z at or under 4.53 V (stage 1) and 4.19 V (stage
+    2) in the same runs, with z at 1.2143 V at the end as before and start-up 3.00 us against
+    3.01 (start-up bench alone, ff_hot; no other bench run with it).
+60. **W1's clip made symmetric about vcm left the overload baseline as far off, worse at three
+    corners.** A PMOS diode in zv_cfol's output NMOS drain (MPDo) brings W1's clip levels
+    within 20 mV of symmetric about vcm at every corner (39 to 101 mV before), yet the
+    overload bench (schematic) gives 72 to 228 mV 1 us after the burst and 24 to 52 mV 5 us
+    after, against 104 to 179 and 28 to 47 mV before: better at tt and ss_cold, worse at
+    ss_hot, ff_cold and ff_hot. Cause: Cc keeps the clipped wave's mean about W1's rest level,
+    not about vcm, and at code 35 W1 rests 33 to 97 mV above vcm at tt, ss_hot, ff_cold and
+    ff_hot (stage 1's systematic offset times 64; -9 mV at ss_cold), so a clip symmetric about
+    vcm has a mean of about minus that rest (-89 mV at ss_hot and ff_hot); the old clip's upward
+    skew had cancelled part of it. A part's own offset moves the rest by up to 0.3 V (3 sigma).
+    A linear Rb·Cc model fed with the bench's W1 gives every case's baseline within 2.3 mV, and
+    W1 itself is back within 1 mV of its rest 78 to 516 ns after the burst: the loop's own
+    recovery and zv_ccii's slewing play no part at 1 us. Fix: not in the clip alone (next item).
+61. **Cc keeps the last half cycle's ripple whatever the clip.** With W1's rest brought to vcm
+    by an input offset and the clip symmetric (scratch, code 35, schematic), the baseline is
+    +70/-47 mV 1 us after and +25/-17 mV 5 us after at ss_hot, +141/-124 and +28/-25 mV at
+    ff_hot. A full-scale burst that never clips leaves 9 to 10 mV 1 us after and 3.2 to 3.3 mV
+    5 us after (ss_cold, ss_hot): the high-pass's own tail nearly fills the plan's 4 mV. Cause:
+    each half cycle at the clip level A moves Cc by about A·T/(2·Rb·Cc), and the burst stops
+    with one such step on it, which decays with Rb·Cc (2.3 to 3.9 us); hp_corner (<= 100 kHz)
+    forbids a shorter Rb·Cc. Fix (for the redraw, not built): close fs again for its 32 clocks
+    once an overload ends, from a clip flag of the cell (g at a rail, or nc at vdd and pc at
+    vss, is seen only in a clip) through the gain logic. With fs pulsed for 320 ns from the
+    burst's end (scratch, the bench's fs line, code 35): 0.6 to 3.5 mV 1 us after and 0.3 to
+    0.8 mV 5 us after at ss_cold, ss_hot and ff_hot, with or without the symmetric clip.
+62. **The z output gave 0.67 I(w), by design 0.8.** zv_cfol's w carries its outputs and their
+    quarter-size replicas, I(w) = 5/4 (I(MNo) - I(MPo)), but the z mirrors were 1:4, so
+    I(z) = 0.8 I(w); the replicas' lower Vds (DIBL at L = 0.5) took it to 0.67 at tt (scratch:
+    one OFC at gain 2, 2 kohm load, z into vcm; no bench uses z, every one ties it to vdd).
+    Fix: mirrors 1:5 (MPZ2 150/1, MNZ2 60/1): 0.90 to 0.92 I(w) at tt, ss_cold and ff_hot, with
+    -30 to -94 uA at zero output current and less near a clip (the replicas' and the mirrors'
+    drains sit at other voltages than the outputs'). Open: cascoded mirrors for an accurate z.
+63. **The replicas and z mirrors drew 0.4 mA an OFC that the IP never uses.** Both stages tie
+    z to vdd, yet MNo4, MPo4 and the z mirrors conducted (MNZ2 into z at vdd): 4.1 mW of the
+    IP's 34.1 mW at tt. Fix: a pin ze (z enable): switches in the replicas' drains, on with ze
+    at vdd, off with ze at vss (both stages of zv_vga), and their inverter: 30.0 mW at tt with
+    MNo's drain on vdd (scratch, code 35), 29.6 mW with MPDo (power bench, schematic).
+64. **An overload repair by a clip flag that re-pulses fs was read for faults and not built.**
+    Proposed after item 61: a flag of stage 1's zv_cfol (nc near vdd or pc near vss) through a
+    level shifter into the gain logic, which closes fs for 32 clocks once the flag has been
+    low for 16. The review by reading (design review table, RA1 to RA6) found the flag's
+    thresholds inside the legal swing at 4.5 V (pc at 0.50 V with W1 = vcm - 0.41 V, a 0.8 Vpp
+    tone at code 30), the wanted signal stored on Cc whenever a tone continues after the
+    burst, a clock that must run through reception, and undefined logic cases. Cause: an
+    absolute level on the gate lines does not separate a clip from the legal swing, and an
+    automatic settle cannot tell a burst from the wanted signal. Fix: none built; the
+    overload row stands in pending (overload_recovery) with items 53, 60, 61 and this one.
+65. **A drive rail for the switch cells from an NMOS follower was read for faults and not
+    built.** Proposed after item 58: the latch, drivers and gate wells of the switch cells on
+    a rail held at about 5.1 V by an NMOS follower on vdd. The review (RA7 to RA12) found that
+    such a follower gives vdd less a threshold at every supply (about 3.3 to 3.6 V at 4.5 V:
+    every transmission gate's NMOS off, by hand), that the keeper gates, MIM returns and the
+    fast-settle switch would stay on vdd, that a rail from the bias is absent for the bias's
+    start-up, and that a quiet rail removes the switches' part of code 0's supply coupling,
+    which today cancels most of the rest. Cause: a rail between the stress limit (about 5.2
+    V) and the least supply (4.5 V) needs a regulator and a reference over temperature that
+    the IP does not have. Fix: none built; device_stress stands in pending with items 54, 58
+    and this one.
+66. **vcm's power-off current goes through ladder and switch PMOS, not the OFC's wells.** Item
+    55 put the part that the tap-5 gate does not carry in the OFC's isolated p-wells. `make
+    poweroff` (doc/runs/poweroff_paths.md, extracted cell, tt / ff_hot, 42.94 / 48.20 mA): 16.3
+    / 18.9 mA through the tap-5 gate's PMOS junctions to its n-well (t5 at 1.39 V), 15.6 / 16.5
+    mA through zv_cc's fast-settle switch PMOS, whose source is vcm itself, 10.8 / 12.3 mA
+    through ladder 1's other tap gates; with a diode from each drawn p-well island to its deep
+    n-well (none is extracted), 0.43 / 0.52 mA through them, nearly all from w1 and vout.
+    Cause: every PMOS with a terminal on vcm, string 1 or x1 has its n-well on vdd. Open: the
+    datasheet's supply order stands; a fix must take those n-wells off vdd or limit the pin's
+    current.
+67. **The start-up bench's vcm-first figure is read before it settles.** Averaged over 8 to 9
+    us it gives 40.66 mA at tt; the same case run for 200 us (scratch copy of runs/poweroff.sp
+    with the bench's ramp and 100 nF, extracted cell) gives 40.96 mA at 50 us and 41.21 mA at
+    199 us, and the operating point 42.94 mA; at ff_hot 47.06, 47.99, 48.20 and 48.20 mA. Cause:
+    not traced; some node of the unpowered IP moves over hundreds of us. Open: `make poweroff`
+    takes the operating point; the bench's window is unchanged.
+68. **The kit's p-well to deep n-well diode stopped the power-off solve.** With the kit's
+    sky130_fd_pr__model__parasitic__diode_pw2dn on the eight p-well islands, the operating
+    point failed (gmin and source stepping), and a 1 us vcm ramp stopped at 80 ns, time step
+    too small at vdd's source. Fix: plain diodes with the kit's saturation currents per area and
+    perimeter, emission coefficient, gap and xti (runs/poweroff_dnw.sp), which solve at once;
+    its high-injection and series-resistance terms are left out (DC only).
+69. **zv_tia's N row was missing from the first drawing of its redraw.** LVS: 4 NMOS in the
+    layout against 9 in the schematic. Cause: Magic's generator places a device at the box, and
+    the script now draws its devices before the rails, whose painting had set the first box; the
+    first device, the mirror array, was not placed ("Box tool must be present" in Magic's log).
+    Fix: a box is set before the first device.
+70. **g shorted to vb when the P row moved right to give the hold its own well.** LVS merged
+    the two nets, and the script's riser check printed the clash: with the row 2.0 um right,
+    XMPSc's g riser ran 0.2 um from XMNG's vb riser. Fix: the row 2.3 um right, every riser of
+    another net at least 0.4 um away (no clash printed); DRC and LVS clean.
+71. **make psrrpaths failed once the z enable was drawn**: "no block for an element on
+    ['vdd', 'ze']". Cause: the ze pin (zv_cfol's z enable, item 63) has a wire
+    capacitance to vdd that no path claimed. Fix: counted with zv_cfol in runs/psrr_paths.py.
+72. **Five repairs of zv_tia's supply coupling tried, none taken.** Scratch AC runs, the OFC as
+    schematic in the whole IP, tt, code 0, 10 MHz, zv_tia's vdd terminals in both stages on a
+    source of their own; the figure is zv_tia's at vout, 36.7 mV/V for the cell's schematic as
+    it stood before this redraw. (1) MPSc in an n-well of its own on its source gs: 24.5 mV/V,
+    but that well's capacitance to the substrate then sits on gs, which follows vdd: 9.8 with
+    30 fF from gs to vss, 26.2 with 60 fF, two paths of opposite phase cancelling, not a repair.
+    (2) vcp's decap to vss instead of vdd, with (1): 94.4. (3) both decaps 200/2 instead of
+    20/20, with (1): 24.2. (4) vbp's reference at MPS's current (MPR, MPRc and MNR four times,
+    0.75 mW more for both stages): 29.3 and 31.4 (MNRc small or four times) against 27.8. (5)
+    MPS's gate and vbp's decap on a node of their own behind 100 kohm from vbp: 24.1 against
+    27.8, not worth a resistor of some 300 squares and its own capacitance to ground (not in
+    the run). Cause, as far as found: with MPS's gate alone tied to vdd through 1 uF (and (1))
+    zv_tia gives 0.44 mV/V, with MPSc's gate alone so tied 22.2, and an ideal 25 uA sink in
+    place of MNR and MNRc 9.8 against 24.5: MPS's gate voltage against vdd at 10 MHz, in part
+    through MNRc's drain on vbp; what carries the rest (MPS's own Cgd onto gs is the next
+    suspect) is not found. Kept: MNBs and MNRc 2.5/0.5 (30.7 alone), vbp's decap twice (30.9
+    alone), both 27.8; in the drawn cell the lines that follow vdd on the upper buses over an
+    n-well on vdd, vbp between two of them (vbp's wire capacitance to vss 6.4 down to 3.6 fF, to
+    vb 3.3 down to 0.5 fF, extracted). Open: at code 0, 10 MHz zv_tia gives 17.2 (ff_cold) to
+    22.6 mV/V (ss_hot) at vout from stage 1 and 17.9 to 23.9 from stage 2 against 30.7 to 35.5
+    and 31.7 to 36.6 in the record, stage 1's 8.8 to 12.0 mV/V input-referred against 15.5 to
+    18.4 (make psrrpaths's command, every corner, extracted); 40 dB asks about 10 mV/V from the
+    whole IP.
+73. **zv_ccii's z node at a rail in a fast start-up (item 59): the hold is built.** A PMOS
+    4/1 from `in` (z) to vss with its gate on zv_tia's vb and its body on `in`, in a well of its
+    own: no junction from `in` to vdd, and a lower Vsg than 2/1 with its body on vdd for the
+    start-up current. Start-up bench and the start-up part of make devstress at ff_hot,
+    extracted: z peaks at 3.72 V (stage 1) and 3.29 V (stage 2) against 5.503 V, start-up 2.71
+    us; z at 1.182 V and vb at 2.660 V at the
+    operating point (ff_hot; 1.107 and 2.513 V at tt), the hold off by 1.48 V. Left in the start-up
+    part of make devstress: z dips to about -2 mV, read as 5.502 V across zv_ccii's MPC2 to its
+    well (z is that device's drain, rated 11 V; the checker names it the source), and zv_cfol's
+    ze inverter at 5.501 V; 9 devices over by more than 1 mV against 12 in the record.
+74. **The first draw of zv_ccii's supply repair shorted nc to ncs and vcp1 to vbp.** LVS of
+    zv_ofc (make extract) found 54 PMOS against 55 and two merged nets in zv_ccii_core. Causes:
+    the core's bar procedure reads a one-element column list as a parity, so XMPSCc's drain bar
+    (L = 0.5, one drain column) took a via on every even column, its source column 4 among them;
+    and the xr p-well, 7.4 um wider with XMNxc and XMNls, moved the gap's vbp vertical under
+    XMPRc's vcp1 gate stub. Fix: the bar procedure takes a lone column above 1 as a column;
+    XMPRc's gate stub on its fourth finger; the core's layout script now lists metal2 stubs of
+    different nets closer than the spacing rule, as the bias cell's already did.
+75. **Three metal2 notches in the redrawn zv_ccii.** signoff's drc (KLayout m2.2, Magic
+    met2.2) after the first clean LVS: the xc stub 0.01 um from XMPSCc's nc stub, and two stubs
+    of one net 0.11 um and 0.46 um apart (XMPC3b's z stub beside XMNC2a's, XMPSAc's pas stub
+    beside row B's at the CM track), which no check of different nets sees. Fix: the xc stub at
+    XMNls's gate end, XMPC3b's z stub 0.18 um off its column, XMPSAc's pas stub on its fourth
+    finger.
+76. **The X-port record stops at the hot corners of the redrawn cell.** make outputdc (runs/
+    xport_dc.py) ends with "the terms do not add up to the port's current" at ss_hot and
+    ff_hot, having printed tt, ss_cold and ff_cold. Cause: its P z-mirror term reads MPC1 on dn
+    against the x port, and with XMNx's cascode the current on dn is XMNx's plus the junctions
+    of the new node dx, 1.1 nA at ss_hot (its run, extracted, merged: XMNx's source -553.4376 uA,
+    the device on dn -553.4387 uA), over the record's 1 nA closure. Open: the record should count the dx
+    node's junction current as a term of its own; not changed here.
