@@ -26,6 +26,8 @@ xlc2 dc2 dc2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd
 
 .control
 set num_threads=1
+* KLU solves the same circuit about a quarter faster than Sparse 1.3 on the extracted cell
+option klu
 save vdda vddb i(vma1) i(vma2) i(vmb1) i(vdda) xa.s2 i(vpin)
 save @m.xa.xmn1.msky130_fd_pr__nfet_g5v0d10v5[gm] @r.xa.xr.rbody[i]
 save @m.xa.xmsu3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xa.xms.msky130_fd_pr__nfet_g5v0d10v5[id]

@@ -72,6 +72,8 @@ clcl   clamp 0 50f
 
 .control
 set num_threads=1
+* KLU solves the same circuit about a quarter faster than Sparse 1.3 on the extracted cell
+option klu
 save v(vddd) v(g1_0n) v(g1_1) v(g1_2) v(g1_3) v(g1_4) v(g1_5)
 +  v(g2_0n) v(g2_1) v(g2_2) v(g2_3) v(g2_4) v(g2_5) v(fs) v(clamp)
 tran 5n 3200n 0 0.1n

@@ -49,6 +49,8 @@ VLOAD lds 0 PWL(0 0 0.5u 0 0.5001u {vddd} 0.52u {vddd} 0.5201u 0 4u 0 4.0001u {v
 + 35.52u {vddd} 35.5201u 0)
 .control
 set num_threads=1
+* KLU solves the same circuit about a quarter faster than Sparse 1.3 on the extracted cell
+option klu
 shell rm -f func_out.txt func_exc.txt func_sched.txt
 * func_sched.txt: code, load time, tone on; a load every 3.5 us
 * to 11 us, no tone: codes 0 -> 30 -> 24, for W2's distance from its final DC 1 us after fs

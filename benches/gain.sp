@@ -9,6 +9,8 @@
 .include ip/vga.spice
 .control
 set num_threads=1
+* KLU solves the same circuit about a quarter faster than Sparse 1.3 on the extracted cell
+option klu
 * gain_codes.txt: code, gain dB with vcm behind 10 ohm and 50 ohm (a current on vcm would
 * move the gain); w1_dc.txt: code, W1 - vcm at codes 30 to 35 (stage 1's systematic offset
 * x 63 would take W1 to a rail); vout_dc.txt: code, vout - vcm on every code (the cell's

@@ -33,6 +33,8 @@ CW1   w1  0 40f
 CWY2  y2  0 40f
 .control
 set num_threads=1
+* KLU solves the same circuit about a quarter faster than Sparse 1.3 on the extracted cell
+option klu
 * loop_s<stage>_tv_c<code>: f, Re, f, Im of Tv = -v(wo)/v(w), voltage injected at w;
 * loop_s<stage>_ti_c<code>: Ti = -i(OFC into w)/i(w into the rest), current injected into w;
 * benches/post/zvpost.py loop combines them (pm_stage1, pm_stage2)

@@ -9,6 +9,7 @@
 .include ip/vga.spice
 .control
 set num_threads=1
+* Sparse 1.3 (ngspice's default here): its noise analysis does not run with option klu
 * v(vout) - v(vcm) referred to the 200 ohm source at 1 MHz (noise, stretch row); the 200 ohm
 * gives 1.8 nV/rtHz. The kit's fully-on nfet_g5v0d10v5 gives negative thermal noise, so the
 * switches' share is not trusted here: the 36 dB tap's 5.3 ohm switch, in series with X,

@@ -33,6 +33,8 @@ CW1   w1  0 40f
 CWY2  y2  0 40f
 .control
 set num_threads=1
+* KLU solves the same circuit about a quarter faster than Sparse 1.3 on the extracted cell
+option klu
 shell rm -f loop_s1_t* loop_s2_t*
 * stage 1 on ladder 1's 36 dB tap (code 30; that tap, codes 30 to 35, has the least margin of
 * both loops in the loop bench at every corner)

@@ -9,6 +9,8 @@
 .include ip/vga.spice
 .control
 set num_threads=1
+* KLU solves the same circuit about a quarter faster than Sparse 1.3 on the extracted cell
+option klu
 * stage 1 at 36 dB (code 35); offset_w1.txt: W1 - vcm, all of stage 1's mismatch, mirrors
 * included; benches/post/zvpost.py offset refers it to the input over the tap ratio 64
 * (offset_sigma: 30 fixed-seed samples at tt)

@@ -10,6 +10,8 @@
 .include ip/vga.spice
 .control
 set num_threads=1
+* KLU solves the same circuit about a quarter faster than Sparse 1.3 on the extracted cell
+option klu
 shell rm -f ovl_sched.txt ovl_c0p ovl_c0m ovl_c35p ovl_c35m
 * full scale is 0.8 Vpp at the output: an input peak of 0.4 V / 10^((6 + code)/20). Code 0
 * gets 5 times that (1.0 V peak), code 35 28 times (0.1 V peak). Burst from 0.5 us to 5.5 us,

@@ -9,6 +9,8 @@
 .include ip/vga.spice
 .control
 set num_threads=1
+* KLU solves the same circuit about a quarter faster than Sparse 1.3 on the extracted cell
+option klu
 * vcm's source stays DC only (behind 10 ohm and 100 nF, as dut.inc holds it) and vddd quiet;
 * at each code two sweeps at the same operating point: vdd at 1 V AC with the source at rest, then
 * the source at 1 V AC with vdd quiet. psrr_vdd_cCODE, psrr_sig_cCODE: f, re, f, im of

@@ -37,6 +37,8 @@ RFS  fs    0 1k
 .include ip/vga.spice
 .control
 set num_threads=1
+* KLU solves the same circuit about a quarter faster than Sparse 1.3 on the extracted cell
+option klu
 shell rm -f startup_r1 startup_r2 startup_r3 startup_r4 startup_taps.txt startup_vcm.txt
 * run: ramp, vdd start, vddd start, stop
 let runs = 4

@@ -113,6 +113,8 @@ xcf co cob z0 vdd 0 vddd zv_sw wn=400 wp=880
 
 .control
 set num_threads=1
+* KLU solves the same circuit about a quarter faster than Sparse 1.3 on the extracted cell
+option klu
 
 * ---- 4. AC at 10 MHz: cap_a_ff, cap_a_off_ff; ron_ac_ohm = 1/Re(Y) at a, a check that the
 * operating point has the cell on ----

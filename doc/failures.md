@@ -545,3 +545,14 @@ extracted cell. Each names where it came from:
     of the new node dx, 1.1 nA at ss_hot (its run, extracted, merged: XMNx's source -553.4376 uA,
     the device on dn -553.4387 uA), over the record's 1 nA closure. Open: the record should count the dx
     node's junction current as a term of its own; not changed here.
+77. **CI took 33.6 min on 8 cores with the redrawn cell.** The clean-clone CI run of 9066f54
+    passed (SIGNOFF PASS on both configurations) in 2013 s against the 30 min target: the
+    IP's bench runs took 176 core-minutes against 130 before, the loop, gain, offset and
+    power benches about twice as long (their operating points), and the drawn cell's own
+    bench 243 s a corner against 113 s; signoff started the benches in the file's order, so
+    function and overload, among the longest, started 12 and 19 minutes in. Standalone, the
+    power bench at tt took 83 s against 69 s with the earlier cell. Cause: a larger extracted
+    cell (146 devices and 585 capacitors after merging, 118 and 448 before), on ngspice's
+    Sparse 1.3 solver. Fix: every bench but the noise bench sets option klu (the loop bench at
+    tt: 140 s against 185 s with the same margins to the last printed digit; ngspice's noise
+    analysis does not run with it), and signoff/vga.toml lists the row benches longest first.
