@@ -6,12 +6,14 @@ fix or the reason for none, the test or run that covers it, and its last result:
 of the plan (DR1 to DR8), of the first circuit (DR9 to DR11), of the repair and layout plan
 (DR12 to DR16), of the x - y correction (DR17 to DR23), the model's sweep (DR24), the
 review of the signed-off IP (DR26, DR28 to DR30, DR32, DR38, DR39 so far), the review of the
-repair plan and of CI's run time (DR44, its part on CI's run time), the review of the
+repair plan (DR35, the order of the redraw) and of CI's run time (DR44, its part on CI's run
+time), the review of the
 signed-off IP at limits (DR51, DR52) and its note on device stress, and the review of two
 changes proposed for the redraw of the OFC cell (RA1 to RA12: a clip flag of stage 1 that
 re-pulses fs after an overload, and a drive rail that holds the switch cells' gates under
-the kit's rating), made by reading and hand arithmetic before either was built. A miss stays listed as a
-miss. The other findings, DR25, DR27, DR31, DR33 to DR37, DR40 to DR43 and DR45 to DR50, are
+the kit's rating), made by reading and hand arithmetic before either was built. A miss
+stays listed as a miss. The other findings, DR25, DR27, DR31, DR33, DR34, DR36, DR37, DR40
+to DR43 and DR45 to DR50, are
 not in this table yet: none of their repairs is built, and signoff/pending lists them
 (design_review_open).
 
@@ -220,13 +222,15 @@ Runs named below:
    * - DR26
      - supply rejection poor and unmeasured: 1 V on vdd, vcm held, input at rest, standard load
      - high
-     - repair in the redraw; measured here: the psrr bench (AC on vdd, codes 35 and 0, 10 kHz to
-       100 MHz) with stretch rows at 40 dB
+     - redrawn: zv_ccii's source cascodes at L = 0.5, a cascode on MNx, a third cascode on
+       the P z-mirror with its vcq replica, a vcn replica, gate lines decoupled to vdd; zv_tia's
+       reference cascodes, its lines decoupled to vdd and its upper lines over an n-well on
+       vdd; not met: what is left is stage 1's zv_ccii sources and references on code 35 and
+       the z mirrors on code 0 (doc/failures.md, items 72 and 78)
      - psrr bench ``psrr_c35_10m_db``, ``psrr_c0_10m_db``, ``psrr_min_db`` (stretch rows, every corner)
-     - before, CI run: input-referred at 10 MHz 27.0 (ss_hot) to 31.2 dB (ff_cold) on code 35
-       and 17.7 to 21.0 dB on code 0. After the redraw (psrr bench at every corner, extracted):
-       32.5 (ss_hot) to 38.1 dB (ff_cold) on code 35 and 21.8 to 28.9 dB on code 0; the least
-       from 10 kHz to 10 MHz on code 0 is 19.8 dB (ff_hot, at 10 kHz) (pending, psrr_budget)
+     - CI run: input-referred at 10 MHz 33.0 (ss_hot) to 38.8 dB (ff_cold) on code 35 and 26.8
+       (ss_hot) to 42.6 dB (ff_cold) on code 0, against 27.0 to 31.2 and 17.7 to 21.0 dB before
+       the redraw (pending, psrr_budget)
    * - DR28
      - a floating or mis-tied deep n-well passes DRC, LVS and extraction, since no device has
        it as a terminal
@@ -272,30 +276,35 @@ Runs named below:
      - the pending list that CI prints; noise and startup benches, every corner
      - CI run: noise 11.9 to 17.7 nV/rtHz (14.3 at tt), start-up 2.7 to 6.4 us (4.1 at tt),
        both listed
+   * - DR35
+     - a redraw after the model and every-code work would leave their records on a cell that no
+       longer exists
+     - medium
+     - the redraw comes first and in one pass: zv_ccii's supply repair and source arrays,
+       zv_tia's, zv_cfol's symmetric clip and z enable, and the merge with each finger's w,
+       drawn and extracted together; the overload repair and the switch cells' stress are not
+       in it (RA1 to RA12); the model and every-code work follow on this cell
+     - ``signoff run signoff/ofc.toml`` (DRC, LVS, ofc_pm) and the IP's CI run on the redrawn
+       cell; the records rerun on it name its commit
+     - CI run: SIGNOFF PASS on both configurations with the redrawn cell
    * - DR38
      - the supply repair aimed at zv_ccii's nc node, which the breakdown does not bear out
      - high
-     - repair in the redraw; measured here: each block of each stage fed from its own vdd source,
-       shares at 10 MHz by superposition
+     - the redraw aimed at the paths the breakdown names (DR26's row); the breakdown rerun on the
+       redrawn cell
      - ``make psrrpaths`` (doc/runs/psrr_paths.md)
-     - records at every corner, before: code 35, stage 1's zv_ccii current sources and
-       references 88 to 98%, nc -24 to -13%; code 0, the z mirrors of both stages 96 to 122%,
-       zv_tia 27 to 33%, nc -9 to -2%, the switches -91 to -71%. After the redraw (extracted):
-       code 35, the current sources and references 108 to 132%, nc -26 to -13%; code 0, the z
-       mirrors 126 to 191%, zv_tia 41 to 84%, the switches -199 to -126%
+     - records at every corner: see doc/runs/psrr_paths.md (the redrawn cell) and
+       signoff/pending, psrr_budget
    * - DR39
      - the OFC cell draws a systematic X-port current that sets the output's DC on every code
      - medium
-     - repair in the redraw; measured here: the gain bench prints vout - vcm on all 36 codes (stretch
-       row output_dc, 20 mV); the X-port current broken down by branch
-     - gain bench ``vout_dc_max_mv`` (every corner); ``make outputdc`` (doc/runs/output_dc.md)
-     - before, CI run: -7.9 (ss_cold), 17.2 (ss_hot), 18.1 (tt), 27.0 (ff_cold), 79.4 mV
-       (ff_hot), mainly stage 2's P z-mirror copying 1.1 to 1.6% more than its diode side. After
-       the redraw (gain bench at every corner, extracted): -13.8 (tt), -24.7 (ss_cold), -13.5
-       (ss_hot), -9.9 (ff_cold), +10.1 mV (ff_hot); stage 2's X-port current (make outputdc's
-       run, extracted, merged): zv_ccii's P z-mirror -0.05 to +0.06 uA, its N z-mirror -0.23 to
-       -0.57 uA, zv_tia's sink over its own source +2.5 to +4.1 uA (tt, ss_cold, ff_cold; the
-       record's closure check stops at ss_hot and ff_hot) (pending, output_dc_budget)
+     - redrawn: the P z-mirror's output held at its diode side's Vsd by a third cascode (MPC3 on
+       vcq), the N mirror's cascode bias from a replica (vcn); zv_tia's references cascoded
+     - gain bench ``vout_dc_max_mv`` (stretch row output_dc, 20 mV, every corner); ``make
+       outputdc`` (doc/runs/output_dc.md, the cell before the redraw: its closure check stops
+       at the hot corners of the redrawn cell, doc/failures.md, item 76)
+     - CI run: largest |vout - vcm| over the 36 codes 1.2 (ss_cold), 3.3 (tt, ff_cold), 5.3
+       (ss_hot) and 10.7 mV (ff_hot), met, against -7.9 to 79.4 mV before the redraw
    * - DR44
      - the time-step check made when CI's run time was cut left out the function bench's
        X-node excursions and W2's settling, which a coarser step would clip; records made
@@ -313,13 +322,14 @@ Runs named below:
    * - DR51
      - an overload is rectified onto Cc and leaves the baseline off for 9 to 14 us
      - high
-     - repair in the redraw; measured here: the overload bench (five cycles of 1 MHz at 5 and 28
-       times full scale, codes 0 and 35, each burst starting up and down, fs low); symmetric
-       clip levels alone would leave the part of Cc's charge that follows the burst's last half
-       cycle (62 to 146 mV at code 35)
+     - W1's clip made symmetric about vcm (a PMOS diode in zv_cfol's output NMOS drain, MPDo):
+       not enough, since Cc keeps the clipped wave's mean about W1's rest and the last half
+       cycle's step (doc/failures.md, items 60 and 61); an fs re-pulse from a clip flag was
+       read for faults and not built (RA1 to RA6, item 64); not met
      - overload bench ``base1us_max_mv``, ``base5us_max_mv`` (stretch rows, every corner); ``make stepcheck BENCH=overload`` (doc/runs/step_overload.md)
-     - CI run: 104 to 179 mV 1 us after, 28 to 47 mV 5 us after, 9.5 to 13.9 us to within 4 mV; W1 clips at
-       -0.87 / +1.02 V (ss_cold) to -1.44 / +1.55 V (ff_hot) (pending, overload_recovery)
+     - CI run: 88 to 175 mV 1 us after, 27 to 37 mV 5 us after, 9.4 to 13.1 us to within 4 mV;
+       W1 clips at -0.86 / +0.86 V (ss_cold) to -1.42 / +1.40 V (ff_hot), against -0.87 / +1.02
+       and -1.44 / +1.55 V before (pending, overload_recovery)
    * - DR52
      - vcm applied while vdd is off draws tens of mA through forward-biased junctions
      - medium
