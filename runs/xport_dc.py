@@ -23,8 +23,10 @@ carrying the g node's source current h):
 
 the three terms are the P mirror's copy error, the N mirror's, and the current that the
 transimpedance stage's input asks of z (e - h, its sink less its source, and h - f, the g
-node's other currents). No other branch reaches x at DC; the output stage's z replica and
-its mirrors drive the cell's z pin, which both stages tie to vdd.
+node's other currents). What they leave (rest: body currents of MNx, its cascode and MPx, and
+junctions on MNx's cascode node dx) is printed, and more than 10 nA fails the run. No other
+branch reaches x at DC; the output stage's z replica and its mirrors drive the cell's z pin,
+which both stages tie to vdd, and are off with ze on vss.
 """
 
 import math
@@ -69,6 +71,11 @@ ROLES = (("MNx", "n", {"x", "xcc_dn"}), ("MNx", "n", {"x", "xcc_dx"}), ("MNxc", 
          ("MNS", "n", {"zc", "vss"}), ("MNG", "n", {"g", "zc"}), ("MPSc", "p", {"g", "xtia_gs"}))
 
 MOS_RE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__([np])fet_\S+)(.*)$", re.I)
+
+
+# the largest current that the three terms may leave unexplained (A): 10 nA moves the output
+# by about 0.06 mV at code 0 (some 5.5 kohm from I_X2 to vout - vcm)
+REST_MAX = 10e-9
 
 
 class XportError(RuntimeError):
@@ -300,8 +307,12 @@ def breakdown(vals, devices, paths, stage):
     h = nodes["g"]["MPSc"]
     terms = {"ix": ix, "pmirror": a - b, "nmirror": -(c - d), "tia": e - f, "tia_src": e - h,
              "tia_g": h - f, "a": a, "b": b, "c": c, "d": d, "e": e, "f": f, "h": h}
-    if abs(terms["pmirror"] + terms["nmirror"] + terms["tia"] - ix) > 1e-9:
-        raise XportError(f"{stage}: the terms do not add up to the port's current")
+    # what the three terms leave: junction and body currents off the read nodes' branches (MNx's
+    # cascode node dx and the devices' bodies), printed; more than REST_MAX is not a breakdown
+    terms["rest"] = ix - (terms["pmirror"] + terms["nmirror"] + terms["tia"])
+    if abs(terms["rest"]) > REST_MAX:
+        raise XportError(f"{stage}: the terms do not add up to the port's current "
+                         f"({terms['rest'] * 1e9:.3g} nA left, over {REST_MAX * 1e9:.0f} nA)")
     return nodes, terms
 
 
@@ -331,7 +342,7 @@ def bench():
         print(f"{variant}_x2y2_mv = {(vals['v(xdut.x2)'] - vals['v(xdut.y2)']) * 1e3:.6g}")
         for st, stage in enumerate(STAGES, 1):
             nodes, t = breakdown(vals, devices, paths, stage)
-            for k in ("ix", "pmirror", "nmirror", "tia", "tia_src", "tia_g"):
+            for k in ("ix", "pmirror", "nmirror", "tia", "tia_src", "tia_g", "rest"):
                 print(f"{variant}_s{st}_{k}_ua = {t[k] * 1e6:.6g}")
             for k in "abcdefh":
                 print(f"{variant}_s{st}_{k}_ua = {t[k] * 1e6:.8g}")
@@ -382,7 +393,7 @@ def record(spec, out, corners, command):
         folder = os.path.join(spec, "xport_dc", c)
         f = figures(folder)
         need = [f"{v}_s{s}_{k}_ua" for v in VARIANTS for s in (1, 2)
-                for k in ("ix", "pmirror", "nmirror", "tia", "tia_src") + tuple("abcdefh")]
+                for k in ("ix", "pmirror", "nmirror", "tia", "tia_src", "rest") + tuple("abcdefh")]
         need += [f"{v}_{k}" for v in VARIANTS for k in ("vout_mv", "w1_mv", "x2y2_mv", "rsense_kohm",
                                                       "s2_vsd_mpm1", "s2_vsd_mpm2")]
         need += [f"{v}_s2_v_{n}" for v in VARIANTS for n in VNODES]
@@ -400,7 +411,8 @@ def record(spec, out, corners, command):
          "I_X = P mirror + N mirror + TIA input, with P mirror = a - b (the P z-mirror's diode-side",
          "cascode current less its output's), N mirror = d - c (the N z-mirror's output less its",
          "diode side), TIA input = e - f (the transimpedance stage's sink less its common-gate",
-         "current), e - h its sink less its own source; runs/xport_dc.py says how each is read.", ""]
+         "current), e - h its sink less its own source; rest is what the three terms leave (junction",
+         "and body currents, at most 10 nA or the run fails); runs/xport_dc.py says how each is read.", ""]
     L += ["## The output's DC and the X-port currents", "",
           "| corner | cell | vout - vcm (mV) | X2 - Y2 (mV) | (vout - vcm)/I_X2 (kohm) | I_X2 | I_X1 | W1 - vcm (mV) |",
           "|---|---|---|---|---|---|---|---|"]
@@ -412,14 +424,14 @@ def record(spec, out, corners, command):
                      f"{f[v + '_w1_mv']:.2f} |")
     for st in (2, 1):
         L += ["", f"## Stage {st}: the branches", "",
-              "| corner | cell | I_X | P mirror | N mirror | TIA input | of it: sink - source | a (MPC1) | b (MPC2 or MPC3) | c (MNC1) | d (MNC2) | e (MNS) | f (MNG) | h (MPSc) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| corner | cell | I_X | P mirror | N mirror | TIA input | of it: sink - source | rest | a (MPC1) | b (MPC2 or MPC3) | c (MNC1) | d (MNC2) | e (MNS) | f (MNG) | h (MPSc) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for c in corners:
             f = figs[c]
             for v in VARIANTS:
                 p = f"{v}_s{st}_"
                 L.append(f"| {c} | {v} | " + " | ".join(f"{f[p + k + '_ua']:.3f}" for k in
-                         ("ix", "pmirror", "nmirror", "tia", "tia_src", "a", "b", "c", "d", "e", "f", "h")) + " |")
+                         ("ix", "pmirror", "nmirror", "tia", "tia_src", "rest", "a", "b", "c", "d", "e", "f", "h")) + " |")
     L += ["", "## Stage 2's z mirrors and the transimpedance input: where they sit", "",
           "The P z-mirror's devices MPM1 (diode side, under MPC1 and dn) and MPM2 (output, under "
           "MPC2 (and MPC3) and zc); the N mirror's MNM1 and MNM2 at sn1 and sn2 (V).", "",

@@ -93,3 +93,18 @@ def test_the_schematic_variant_reads_the_same_nodes():
     # ip/ccii.spice cascodes MNx (MNxc) and MPC2 (MPC3)
     assert {"MNx", "MNxc", "MPx", "MPC1", "MPC3", "MNC1", "MNC2", "MNS", "MNG", "MPSc"} <= roles
     assert paths[devices[0][5]].startswith("xcc.")
+
+
+def test_breakdown_prints_a_small_rest_and_fails_a_large_one():
+    _, devices, paths = merged()
+    cur = consistent(CUR)
+    # 1.1 nA more out of MNx's drain into x than its source takes from dn: a body current,
+    # which none of the three terms counts
+    cur[("XM2", "d")] -= 1.1e-9
+    nodes, t = xp.breakdown(readings(devices, paths, "xofc2", cur), devices, paths, "xofc2")
+    assert t["ix"] == pytest.approx(MNX - MPX + 1.1e-9, abs=1e-15)
+    assert t["rest"] == pytest.approx(1.1e-9, rel=1e-3)
+    assert t["pmirror"] == pytest.approx(-6.0e-6)
+    cur[("XM2", "d")] -= 20e-9
+    with pytest.raises(xp.XportError):
+        xp.breakdown(readings(devices, paths, "xofc2", cur), devices, paths, "xofc2")
