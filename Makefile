@@ -113,7 +113,7 @@ mismatch: $(VVP) extract
 # a bench's figures before a change (BEFORE: the spec/ folder of a finished run; none for a
 # new bench), after it, and after it with the time step halved (runs/halfstep/BENCH.patch on a
 # copy), at tt and the bench's worst corners: BENCH=function (the default), BENCH=overload
-# (ss_cold: the 5 us baseline; ff_hot: the 1 us one) or BENCH=startup (ss_cold: the slowest
+# (tt on the redrawn cell and ss_cold before it: the 5 us baseline; ff_hot: the 1 us one) or BENCH=startup (ss_cold: the slowest
 # start); STEP_J=N runs N at once (default: all)
 STEP_BENCH            = $(or $(BENCH),function)
 STEP_CORNERS_function = tt,ss_hot

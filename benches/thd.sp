@@ -19,30 +19,30 @@ linearize v(vout) v(vcm) v(xdut.w1)
 let vo = v(vout) - v(vcm)
 let w1 = v(xdut.w1) - v(vcm)
 wrdata thd_out.txt vo w1
-* then codes 30 and 35 with a stage-1 input offset of +-3 sigma, 4.64 mV (thd_vos_db, the
-* worst of four): sigma 1.55 mV from the offset row, extracted cell (signoff sim signoff/vga.toml offset
-* --corner tt, 30 samples). Code 30 takes 0.4 V / 10^(36/20) = 6.33 mV at the source.
+* then codes 30 and 35 with a stage-1 input offset of +-3 sigma, 4.81 mV (thd_vos_db, the
+* worst of four): sigma 1.604 mV, the offset row's largest over the five corners (ss_hot; its
+* 30 fixed-seed samples, extracted cell, 1c29baf). Code 30 takes 0.4 V / 10^(36/20) = 6.33 mV at the source.
 * Cases 0..3: c30p c30m c35p c35m (code, sign); reset rereads vos and vin_amp, puts vcode
 * back and clears vectors, so the code is a shell variable set after it
 foreach k 0 1 2 3
   if $k = 0
     alterparam vin_amp = 6.33m
-    alterparam vos = 4.64m
+    alterparam vos = 4.81m
     set cv = 30
     set nm = thd_vos_c30p
   end
   if $k = 1
-    alterparam vos = -4.64m
+    alterparam vos = -4.81m
     set nm = thd_vos_c30m
   end
   if $k = 2
     alterparam vin_amp = 3.565m
-    alterparam vos = 4.64m
+    alterparam vos = 4.81m
     set cv = 35
     set nm = thd_vos_c35p
   end
   if $k = 3
-    alterparam vos = -4.64m
+    alterparam vos = -4.81m
     set nm = thd_vos_c35m
   end
   reset

@@ -39,6 +39,9 @@ def main():
     at10 = {c: min(m.value_at_db(data[(c, k)][0], data[(c, k)][1], 1e7) for k in (35, 0)) for c in CORNERS}
     worst = min((c for c in CORNERS if c != "tt"), key=lambda c: at10[c])
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                           text=True).stdout.strip()
+    tree = f"{head or 'no commit'}" + (" plus the working tree" if dirty else ", a clean tree")
     fig, axes = plt.subplots(1, 2, figsize=(6.4, 2.9), dpi=100)
     for corner, color in (("tt", "C0"), (worst, "C3")):
         for code, style in ((35, "-"), (0, "--")):
@@ -57,7 +60,7 @@ def main():
     name = os.path.basename(os.path.normpath(RUN))
     run = "CI run" if name == "vga" else f"signoff sim signoff/vga.toml psrr, five corners ({name})"
     fig.suptitle(f"Zarvia supply rejection, codes 35 (41 dB) and 0 (6 dB), tt and {worst} (the least at "
-                 f"10 MHz), OFC extracted\n{run}, {head or 'no commit'} plus the working tree", fontsize=7)
+                 f"10 MHz), OFC extracted\n{run}, {tree}", fontsize=7)
     fig.tight_layout()
     fig.savefig(OUT)
     print(f"psrr.py: {OUT} from {RUN} (tt and {worst})")
