@@ -162,7 +162,7 @@ outputdc: $(VVP) extract
 
 # supply power at every corner (the row judges tt alone), for the datasheet
 powers: $(VVP) extract
-	runs/record.sh doc/runs/power_corners.md "Supply power at every corner, code 35" \
+	runs/record.sh doc/runs/power_corners.md "Supply power at every corner, the most over codes 0, 7, 14, 21, 28 and 35" \
 	  signoff sim $(EXTRA) power --corner $(ALL5) -j $(J) --out build/signoff/powers
 
 

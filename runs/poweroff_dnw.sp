@@ -31,7 +31,7 @@ RFS  fs    0 1k
 * the kit's p-well to deep n-well junction (saturation current per area and per perimeter,
 * emission coefficient, gap, xti, tnom), DC only
 .model pwdnw_na  d is={1.4693e-17*642.0+7.41e-18*101.5} n=1.0791 eg=1.17 xti=3 tnom=30
-.model pwdnw_xr  d is={1.4693e-17*1155.8+7.41e-18*144.5} n=1.0791 eg=1.17 xti=3 tnom=30
+.model pwdnw_xr  d is={1.4693e-17*1333.2+7.41e-18*159.3} n=1.0791 eg=1.17 xti=3 tnom=30
 .model pwdnw_fna d is={1.4693e-17*117.3+7.41e-18*43.3} n=1.0791 eg=1.17 xti=3 tnom=30
 .model pwdnw_w   d is={1.4693e-17*172.8+7.41e-18*53.6} n=1.0791 eg=1.17 xti=3 tnom=30
 DNA1 xdut.xofc1.xcc_na  vdd pwdnw_na
