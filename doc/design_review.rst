@@ -20,8 +20,8 @@ not in this table yet: none of their repairs is built, and signoff/pending lists
 Runs named below:
 
 - **CI run**: ``signoff run signoff/vga.toml`` and ``signoff run signoff/ofc.toml``, the
-  README's test command, in the CI check of a clean clone of 5861746 on 8 cores on
-  2026-12-25 on the design as committed (the circuit of 8967e7a), with ``make
+  README's test command, in the CI check of a clean clone of 7dc5b19 on 8 cores on
+  2026-12-25 on the design as committed (the OFC cell as redrawn in 9066f54), with ``make
   offsetcorners`` after it, which runs the offset row's samples at the four corners that
   signoff's run leaves out. The OFC cell is its extracted layout in both stages (Magic's
   C-only extraction, parallel fingers merged by ``make extract``); zv_bias, the switches,
@@ -48,7 +48,7 @@ Runs named below:
      - compensated translinear CCII+ (same-type Vgs differences at equal density, bootstrap
        cascodes, cascoded sources)
      - gain bench ``w1_dc_v`` at codes 30 and 35, every corner; gain, thd and function rows
-     - CI run: w1_dc_v 0.009 to 0.097 V over the five corners; sigma(W1) 99 mV at tt (signoff sim offset, extracted), so 0.097 + 3 x 0.099 = 0.39 V by hand, just inside the 0.4 V budget; rows met
+     - CI run: w1_dc_v 0.011 to 0.060 V over the five corners; sigma(W1) 100 to 103 mV over the five corners (the offset row's 30 samples each), so at most 0.060 + 3 x 0.103 = 0.37 V by hand, inside the 0.4 V budget; rows met
    * - DR2
      - a single-pole model with open-loop Cp misses the bandwidth by 20 to 30%
      - high
@@ -56,7 +56,7 @@ Runs named below:
        tap with its real load; rx0 is X's impedance through the selected switch; the bench
        prints each stage's parameters beside both bandwidths
      - model bench (``model.bw41_err_pct``, row model_bw), every corner
-     - CI run: 1.10 to 1.77% (row 10%); model 29.8 to 60.8 MHz against the transistors' 30.3 to 61.5 MHz
+     - CI run: 0.16 to 0.90% (row 10%); model 32.0 to 68.1 MHz against the transistors' 32.3 to 67.8 MHz
    * - DR3
      - vcm carries the string-1 return and the z replica currents
      - medium
@@ -69,7 +69,7 @@ Runs named below:
      - high
      - fast-settle switch from Y2 to vcm, closed by fs for 32 clocks
      - function bench ``w2_settle_mv`` (W2 from its final DC 1 us after fs falls)
-     - CI run: 0.027 to 0.084 mV at every corner (1% of 0.4 V is 4 mV)
+     - CI run: 0.028 to 0.093 mV at every corner (1% of 0.4 V is 4 mV)
    * - DR5
      - with 5 V up before 1.8 V the level shifters are undefined
      - high
@@ -83,13 +83,13 @@ Runs named below:
      - function bench ``x1_exc_mv``, ``x2_exc_mv``; sw bench ``overlap_ns``; the logic bench's
        stopped-clock cases (a load of both ladders, and one of stage 2 alone with the model's
        gain read while the clock is stopped)
-     - CI run: X1 up to 235 to 331 mV, X2 up to 65 to 158 mV in the 0.5 us after a load (read on the solver's own points; the 1 ns print grid read 64 to 289 and 62 to 154 mV, doc/failures.md, item 47), with the gain right later (function row met); records: overlap 1.5 to 4.1 ns at the crossings (sw bench, schematic); logic bench: 0 failures
+     - CI run: X1 up to 242 to 341 mV, X2 up to 45 to 126 mV in the 0.5 us after a load (read on the solver's own points, doc/failures.md, item 47), with the gain right later (function row met); records: overlap 1.5 to 4.1 ns at the crossings (sw bench, schematic); logic bench: 0 failures
    * - DR7
      - the offset budget counted only the followers
      - medium
      - every term sized; matched devices as separate instances
      - offset row (30 fixed-seed samples: tt in signoff's run, ss_cold, ss_hot, ff_cold and ff_hot in ``make offsetcorners``); doc/runs/mismatch_offset.md
-     - CI run: sigma 1.55 mV at tt, 1.526 (ff_cold) to 1.572 mV (ss_hot) at the other four corners (row 2.5 mV); 1.11 mV on the schematic run (tt); records (make mismatch): 1.53 to 1.57 mV over the five corners
+     - CI run: sigma 1.577 mV at tt, 1.564 (ff_cold) to 1.604 mV (ss_hot) at the other four corners (row 2.5 mV); 1.11 mV on the schematic run (tt); records (make mismatch, the cell before its redraw): 1.53 to 1.57 mV over the five corners
    * - DR8
      - the follower's gain and distortion had no budget
      - medium
@@ -103,25 +103,28 @@ Runs named below:
        tenth-size replica of the x pair; every well carried in the schematic until extraction
      - bw rows with the estimates (schematic run) and extracted (CI run); variant with the
        bodies on x
-     - variant, bodies on x (schematic with estimates): ratio 0.28 (tt); schematic run: 0.85 to 0.97; CI run: 0.83 to
-       0.92
+     - variant, bodies on x (schematic with estimates): ratio 0.28 (tt); schematic run: 0.85 to 0.97; CI run: 0.75 to
+       0.86
    * - DR10
      - the 41 dB dip is a loop through the bias line; 20 fF from W1 to ib1 gives 10.6 MHz
      - high
      - zv_tia and zv_cfol mirror from their own diodes, fed by cascoded copies; zv_ccii's
        mirror gates behind a 200 kohm, 2.5 pF filter; no cascode on zv_cfol's sinks
      - bw bench ``ripple_db`` at every corner; ``make stress`` (20 fF added); noise row
-     - CI run: ripple 0.23 to 0.32 dB at tt and the fast corners, **0.77 dB (ss_cold) and
-       1.05 dB (ss_hot): over the 0.5 dB budget**, a roll-off of the band, not a dip (pending,
-       ripple_20mhz); records (make stress): 44.7 MHz (tt), 30.4 MHz (ss_hot) against the
-       20 MHz budget; noise 14.3 nV/rtHz at tt (17.3 before)
+     - CI run: ripple 0.45 dB at tt, **0.51 (ss_cold, ss_hot), 0.60 (ff_cold) and 0.55 dB
+       (ff_hot): over the 0.5 dB budget**, the redrawn cell's peaking at the fast corners and
+       the band's roll-off at the slow ones, not a dip (pending, ripple_20mhz; doc/failures.md,
+       item 79); records (make stress, the cell before its redraw): 44.7 MHz (tt), 30.4 MHz
+       (ss_hot) against the 20 MHz budget; noise 14.3 nV/rtHz at tt (17.3 before)
    * - DR11
      - stage 1's output range at ss_cold does not hold its amplified offset with full swing
      - high
-     - offset sigma 1.55 mV (1.89 before); the x - y correction port is in the cell, tied
-       off; no servo or trim built (DR17)
-     - thd bench ``thd_vos_db``: codes 30 and 35 at +-3 sigma (3.39 mV), every corner
-     - CI run at 4.64 mV (3 x 1.55 mV): thd_vos_db -52.3 (ss_hot) to -73.6 dB (budget -40 dB)
+     - offset sigma 1.58 mV at tt, 1.60 mV at worst (1.89 before); the x - y correction port
+       is in the cell, tied off; no servo or trim built (DR17)
+     - thd bench ``thd_vos_db``: codes 30 and 35 at +-3 sigma of the offset row's largest
+       sigma (4.81 mV), every corner
+     - CI run at 4.81 mV (3 x 1.604 mV, ss_hot): thd_vos_db -44.6 (ss_cold) to -74.0 dB (budget
+       -40 dB); at 4.64 mV on the cell before its redraw -52.3 (ss_hot) to -73.6 dB
    * - DR12
      - a single-pole Cp a stage cannot bring the cascade within 10%
      - high
@@ -129,15 +132,15 @@ Runs named below:
        fitted to each stage's -3 dB point and peaking (the peaking by a least-squares fit of
        the magnitude up to the -3 dB point, since the stages hardly peak at tt)
      - model bench, every corner; ``make sweep`` on all 36 codes (doc/runs/model_sweep.md)
-     - CI run: model_bw 1.10 to 1.77%; the sweep shows the low codes' band 30 to 37% under the
-       transistors' (DR24)
+     - CI run: model_bw 0.16 to 0.90%; the sweep (the cell before its redraw) shows the low
+       codes' band 30 to 37% under the transistors' (DR24)
    * - DR13
      - lowering the low taps' sense resistance does not cure DR9
      - medium
      - not used for DR9 (the replica is); taps 0 to 3 of ladder 1 were shortened later only to
        equalise the bands once X's wells were off X
      - bw_ratio and pm_stage2 at every corner
-     - CI run: ratio 0.83 to 0.92; pm_stage2 59.1 to 64.4 deg
+     - CI run: ratio 0.75 to 0.86; pm_stage2 57.8 to 63.3 deg
    * - DR14
      - matched sets span wells at different potentials
      - high
@@ -154,8 +157,8 @@ Runs named below:
        bw_ratio; Cc at a tenth (ip/cc.spice), caught by hp_corner; the logic fault drops
        g2_5 from g2_0n's OR (rtl/gain_ctrl.sv), caught by the logic bench
      - faults checks of signoff/ofc.toml and signoff/vga.toml
-     - CI run: every fault caught (faults passes in both); variants at tt: bw_ratio 0.366 and
-       hp_corner 410 kHz (signoff sim bw on a patched copy, extracted cell)
+     - CI run: every fault caught (faults passes in both): with the small switch bw_ratio 0.27
+       to 0.38, with Cc at a tenth hp_corner 338 to 483 kHz over the five corners
    * - DR16
      - sizing alone cannot give stage 1 the range DR11 asks for
      - high
@@ -187,13 +190,13 @@ Runs named below:
      - medium
      - the port is tied to vcm in the offset bench, as in the IP; the row is before trim
      - offset row, every corner (signoff's run and ``make offsetcorners``)
-     - CI run: sigma 1.526 to 1.572 mV over the five corners (1.55 at tt)
+     - CI run: sigma 1.564 to 1.604 mV over the five corners (1.577 at tt)
    * - DR21
      - the tied port's uncascoded tails move W1 by up to 31 mV at the fast corners
      - low
      - cascoded tails
      - gain ``w1_dc_v`` at every corner
-     - CI run: 0.088 (ff_cold) and 0.097 V (ff_hot)
+     - CI run: 0.011 (ff_cold) and 0.060 V (ff_hot)
    * - DR22
      - an NMOS pair sinking from pc has no drain voltage
      - low
@@ -250,9 +253,12 @@ Runs named below:
      - ``make netcompare`` (doc/runs/netlist_compare.md); runs/finger_check.py
        (doc/runs/finger_check.md)
      - before, W1 - vcm at code 35 merged against per-finger 32.7 / 40.7 mV (tt), 88.4 / 113.0
-       (ss_hot); after, 40.69 / 40.69 (tt), 5.18 / 5.18 (ss_cold), 112.95 / 112.96 (ss_hot),
-       83.94 / 83.94 (ff_cold), 99.35 / 99.35 mV (ff_hot), bw41 within 0.01%, offset.vos_mv
-       within 0.0001 mV; one device's current to the last printed digit (finger check)
+       (ss_hot); with the repair, on the cell before its redraw, 40.69 / 40.69 (tt) to
+       112.95 / 112.96 mV (ss_hot); on the redrawn cell (make netcompare on 1c29baf), -49.91
+       (tt), -41.56 (ss_cold), 21.62 (ss_hot), -10.78 (ff_cold) and -60.21 mV (ff_hot) in both
+       netlists to the printed 0.01 mV, bw41 within 0.002 MHz, offset.vos_mv within 0.0001 mV;
+       one device's current in the merge's form within 2.3e-8 of the drawn fingers at every
+       case of the finger check (doc/runs/finger_check.md; the nf form up to 3.9% off)
    * - DR30
      - the translinear loop's sources XMPSC and XMNSC lie off their references' arrays
      - medium
@@ -263,9 +269,9 @@ Runs named below:
      - ``make gradient`` (doc/runs/gradient.md)
      - before: XMPSC 60.5 um and XMNSC 101.7 um from their references' centroids; 1% across the
        width moved x - y by 0.76 mV (tt) and 0.99 mV (ss_hot). After (make gradient on the
-       redrawn, extracted cell): XMPSC 0.0 um across and 33.4 um under its references'
-       centroid, XMNSC 0.0 and 0.5 um; 1% across the width moves x - y by 0.014 mV (tt) and
-       0.018 mV (ss_hot), 1% across the height 0.19 and 0.25 mV (XMPSC's row; the array's
+       redrawn, extracted cell, 1c29baf): XMPSC 0.0 um across and 33.4 um under its
+       references' centroid, XMNSC 0.0 and 0.5 um; 1% across the width moves x - y by 0.013 mV
+       (tt) and 0.016 mV (ss_hot), 1% across the height 0.19 and 0.25 mV (XMPSC's row; the array's
        row is full)
    * - DR32
      - two budgets missed and not listed: input noise (plan 10 nV/rtHz) and bias start-up
@@ -274,7 +280,7 @@ Runs named below:
      - both listed in signoff/pending and the datasheet's Not met with their figures
        (noise_budget, startup_budget); neither is met
      - the pending list that CI prints; noise and startup benches, every corner
-     - CI run: noise 11.9 to 17.7 nV/rtHz (14.3 at tt), start-up 2.7 to 6.4 us (4.1 at tt),
+     - CI run: noise 11.9 to 17.5 nV/rtHz (14.3 at tt), start-up 2.7 to 6.6 us (4.4 at tt),
        both listed
    * - DR35
      - a redraw after the model and every-code work would leave their records on a cell that no
@@ -293,18 +299,26 @@ Runs named below:
      - the redraw aimed at the paths the breakdown names (DR26's row); the breakdown rerun on the
        redrawn cell
      - ``make psrrpaths`` (doc/runs/psrr_paths.md)
-     - records at every corner: see doc/runs/psrr_paths.md (the redrawn cell) and
-       signoff/pending, psrr_budget
+     - records at every corner, 10 MHz, before the redraw: code 35, stage 1's zv_ccii current
+       sources and references 88 to 98% of vdd to vout, nc -24 to -13%; code 0, the z mirrors
+       of both stages 96 to 122%, zv_tia 27 to 33%, the switches -91 to -71%. On the redrawn
+       cell (make psrrpaths on 1c29baf): code 35, the current sources and references 100 to
+       129%, nc -28 to -13%; code 0, the z mirrors 14 to 293%, zv_cfol 19 to 75%, zv_tia -30 to
+       +55%, the current sources and references -166 to -22%, ladder 1's gates and off-switch
+       drivers down to -231 and -187% (ff_hot): not met (pending, psrr_budget)
    * - DR39
      - the OFC cell draws a systematic X-port current that sets the output's DC on every code
      - medium
      - redrawn: the P z-mirror's output held at its diode side's Vsd by a third cascode (MPC3 on
        vcq), the N mirror's cascode bias from a replica (vcn); zv_tia's references cascoded
      - gain bench ``vout_dc_max_mv`` (stretch row output_dc, 20 mV, every corner); ``make
-       outputdc`` (doc/runs/output_dc.md, the cell before the redraw: its closure check stops
-       at the hot corners of the redrawn cell, doc/failures.md, item 76)
+       outputdc`` (doc/runs/output_dc.md, every corner; its closure prints what the three terms
+       leave, doc/failures.md, item 76)
      - CI run: largest |vout - vcm| over the 36 codes 1.2 (ss_cold), 3.3 (tt, ff_cold), 5.3
-       (ss_hot) and 10.7 mV (ff_hot), met, against -7.9 to 79.4 mV before the redraw
+       (ss_hot) and 10.7 mV (ff_hot), met, against -7.9 to 79.4 mV before the redraw; records
+       (make outputdc on 1c29baf): stage 2's X-port current -0.31 to -2.35 uA (-3.3 to -15.7
+       before), its largest term now the N mirror's copy error (-0.30 to -2.04 uA), the P
+       mirror's -0.06 to 0.19 uA (3.3 to 12.2 before)
    * - DR44
      - the time-step check made when CI's run time was cut left out the function bench's
        X-node excursions and W2's settling, which a coarser step would clip; records made
@@ -313,12 +327,18 @@ Runs named below:
      - the time-step record holds every figure of the function bench at tt and ss_hot (the
        function row's least margin) before, after and with the step halved, X excursions and
        W2's settling at 5%; its first run found the excursions read on the 1 ns print grid
-       (doc/failures.md, item 47), now read on the solver's own points. Reruns of the check and refreshes of README and
-       datasheet after later changes of the circuit are not done yet
-     - ``make stepcheck`` (doc/runs/step_function.md)
-     - records: with the step halved the gains move by at most 0.0001 dB, W2's settling by
-       0.04%, X1 by 0.15% and X2 by 1.2%; the excursions read before were 18% (X1, tt) and 59%
-       (X1, ss_hot) low
+       (doc/failures.md, item 47), now read on the solver's own points. After the redraw of the
+       OFC cell the check is rerun on the function, overload and start-up benches and README
+       and datasheet are refreshed from the CI run of the redrawn cell; the thd bench, whose
+       offset value changed, has no halved-step patch and is not rechecked; the stress,
+       crossings, mismatch and sweep records are not rerun on the redrawn cell
+     - ``make stepcheck`` (doc/runs/step_function.md, step_overload.md, step_startup.md)
+     - records on the redrawn cell (1c29baf): with the step halved every figure of the
+       function bench (tt, ss_hot) and the overload bench (tt, ss_cold, ff_hot) stays within its
+       resolution: the gain error moves by at most 0.00003 dB, X1 by 0.015%, W2's settling by
+       0.025%, the overload baselines by at most 0.021 mV. The start-up bench (tt, ss_cold): the start-up time moves by 0.07 us
+       at tt and 0.005 us at ss_cold against its 0.1 us resolution. Before the redraw the
+       excursions read on the print grid were 18% (X1, tt) and 59% (X1, ss_hot) low
    * - DR51
      - an overload is rectified onto Cc and leaves the baseline off for 9 to 14 us
      - high
@@ -341,7 +361,8 @@ Runs named below:
      - startup bench ``icm_off_ma``, ``vcm_off_v``; ``make poweroff`` (doc/runs/poweroff_paths.md)
      - CI run: 40.7 mA at tt, vcm pulled to 2.09 V; 30.4 (ss_cold) to 54.8 mA (ff_hot) over the
        corners (doc/failures.md, item 55); the vcm-first case with the time step halved within
-       0.001% at tt and ss_cold (doc/runs/step_startup.md)
+       its resolution at tt and ss_cold (doc/runs/step_startup.md); records (make poweroff on
+       the redrawn cell, 6df6f6f): 42.94 mA at tt and 48.20 mA at ff_hot with vcm at 2.5 V
    * - stress (lesser note)
      - no check of gate-oxide and junction voltages against the kit's rating for g5v0d10v5
      - medium
@@ -349,9 +370,10 @@ Runs named below:
        start-up, function and sw benches at ff_hot with every node saved; what exceeds 5.5 V is
        listed for the redraw
      - ``make devstress`` (doc/runs/stress_volts.md)
-     - records: up to 5.76 V gate to drain in the switch cells' level shifters and drivers on their
-       edges (function and sw benches); none of the OFC cell's gates over; junctions at most
-       5.71 V (pending, device_stress)
+     - records on the redrawn cell (make devstress on 1c29baf): up to 5.76 V gate to drain in
+       the switch cells' level shifters and drivers on their edges (function and sw benches);
+       of the OFC cell only zv_cfol's ze inverter, by up to 7 mV, and zv_ccii's z node 3 mV
+       below vss in the start-up bench; source to body at most 5.71 V (pending, device_stress)
    * - RA1
      - A clip flag that compares nc and pc with device thresholds fires inside the legal swing at 4.5 V: pc reaches 0.50 V at W1 = vcm - 0.41 V (DR11), a 0.8 Vpp tone at code 30; fs would then chop every cycle of a legal tone
      - high

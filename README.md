@@ -56,128 +56,173 @@ doc/port_note.md.
 - `make`: builds the gain logic for ngspice's co-simulation (build/rtl), draws the OFC cell
   and extracts it (build/layout, build/extracted), then runs every bench once at tt, one
   after another, printing each bench's figures and rows as `signoff sim` gives them (a
-  `signoff sim` line is no sign-off). 21.0 min wall time on a clean clone of 78e6636
-  (one ngspice run at a time, so the cores do not matter; other runs shared the machine).
+  `signoff sim` line is no sign-off). 30.6 min wall time on a clean clone of 6df6f6f
+  (one ngspice run at a time, so the cores do not matter; the two-core CI run shared the
+  machine for most of it).
 - `make test`: the project's pytest cases, the deep n-well check on the drawn cell, then
   `signoff run signoff/ofc.toml` and `signoff run signoff/vga.toml` whole, each with one
   ngspice run a core, then the offset row's samples at the four corners signoff leaves out
   (make offsetcorners). This is the README's test command, which `.ci/run` calls after its
-  install; its wall time is CI's (below, under Results) less the install: 22.9 min on 8 cores
-  (clean clone of 5861746).
+  install; its wall time is CI's (below, under Results) less the install: 13.9 min on 8 cores
+  (clean clone of 7dc5b19).
 
 ## Results
 
 `signoff` is the tool the project needs for sign-off (installed on this machine). Its last
 line is its verdict, and only SIGNOFF PASS is signed off. `signoff run signoff/ofc.toml` (the
 drawn cell alone) and `signoff run signoff/vga.toml` (the IP, with its three planted faults)
-both end SIGNOFF PASS: every row of the specification is met at every corner (the offset
-row's four corners besides tt by the project's own `make offsetcorners`, below). What stays
-open are listed in signoff/pending: two checks that signoff cannot make, with the project's
-own standing in (the offset row beyond tt, the deep n-well ties); the project's own budgets
-(flatness to 20 MHz at the slow corners, power, noise, bias start-up, supply rejection, the
-output's DC, overload recovery, gate voltages in the switch cells); the model's band on the
-low codes; stage 1's offset correction; and the findings of the design review of the
-signed-off IP, of its repair plan and of its limits whose repair is not built yet (DR25 to
-DR52 but DR28, DR32 and the part of DR44 on CI's run time; DR26, DR29, DR30, DR38, DR39, DR51
-and DR52 are measured, their repair due in the redraw of the OFC cell).
+both end SIGNOFF PASS on the redrawn OFC cell: every row of the specification is met at every
+corner (the offset row's four corners besides tt by the project's own `make offsetcorners`,
+below). What stays open is listed in signoff/pending: two checks that signoff cannot make,
+with the project's own standing in (the offset row beyond tt, the deep n-well ties); the
+project's own budgets (flatness to 20 MHz, power, noise, bias start-up, supply rejection,
+overload recovery, gate voltages in the switch cells); the model's band on the low codes;
+stage 1's offset correction; and the findings of the design review whose repair is not built
+or is built in part (design_review_open). The output's DC, a budget missed before the redraw,
+is now met.
 
 The figures below were made by the CI check of a clean clone (`.ci/run`, the README's test
 command: `signoff run` on signoff/ofc.toml and signoff/vga.toml, then `make offsetcorners`) of
-commit 5861746 on 2026-12-25; it took 23.0 min on 8 cores and 62.4 min under `taskset -c 0,1`
-(318 pytest cases passed; doc/runs/ci_profile.md gives each bench's minutes at each corner).
-The circuit is the one of 8967e7a; every figure below is from the 8-core run of 5861746. `signoff run --release`
-on a clone of d50f7f9, with the same circuit (outside CI), ended SIGNOFF PASS on both
-configurations. The offset row now holds at every corner: signoff runs its 30 fixed-seed
-samples at tt (the locked row lists no corners, and signoff then runs a row's samples at the
-typical corner alone; signoff/pending, offset_sigma_corners), and `make offsetcorners`, in
-`make test` after signoff, runs the same 30 samples at the other four corners and fails on a
-sigma above the row's 2.5 mV; that adds 12.4 core-minutes, 1.8 min of CI's wall time on
-8 cores and 5.4 min on two (from the run folder's file times). "Extracted" means the OFC cell is its
-extracted layout in both stages (Magic's C-only extraction with each set of parallel fingers
-merged into one instance, `make extract`) while the other blocks are schematic; signoff's own
-lines print such mixed runs as "on the schematic". The figures here were made while the merge
-summed each set's W into one device; it now keeps each finger's drawn W with m and mult the
-count, which gives Magic's per-finger netlist's gain, bw and offset figures (make
-netcompare, doc/runs/netlist_compare.md), and CI has not been rerun on it. The schematic
-column is the same rows run before the cell was drawn, with the well and wire estimates of doc/wells.md (`signoff run
-signoff/vga.toml --only spec`).
+commit 7dc5b19 on 2026-12-25; it took 14.0 min on 8 cores and 69.8 min under `taskset -c 0,1`
+(331 pytest cases passed; doc/runs/ci_profile.md gives each bench's minutes at each corner).
+The commits after it change the records in doc/runs/ and the docs, the power-off record's deck
+(runs/poweroff_dnw.sp), the power record's title in the Makefile, and add the finger check's
+script and its 30 tests, which had been lost (doc/failures.md, item 81); no circuit or bench.
+The circuit is the OFC cell as redrawn in 9066f54 (zv_ccii's supply cascodes, replicas and
+source arrays, zv_tia's reference cascodes and z hold, zv_cfol's symmetric clip and z enable)
+with every other block as before; every figure below is from the 8-core run of 7dc5b19 unless
+named. The offset row holds at every corner: signoff runs its 30 fixed-seed samples at tt
+(the locked row lists no corners, and signoff then runs a row's samples at the typical corner
+alone; signoff/pending, offset_sigma_corners), and `make offsetcorners`, in `make test` after
+signoff, runs the same 30 samples at the other four corners and fails on a sigma above the
+row's 2.5 mV. "Extracted" means the OFC cell is its extracted layout in both stages (Magic's
+C-only extraction with each set of parallel fingers merged into one instance of the drawn
+finger's w with m and mult the count, `make extract`; within 0.01 mV of Magic's per-finger
+netlist at every corner, make netcompare, doc/runs/netlist_compare.md) while the other blocks
+are schematic; signoff's own lines print such mixed runs as "on the schematic". The
+schematic column is the same rows run before the cell was first drawn, with the well and wire
+estimates of doc/wells.md (`signoff run signoff/vga.toml --only spec`), and is not rerun.
 
-| row (locked) | limit | from | tt | worst corner (extracted) | schematic, worst | status |
+| row (locked) | limit | from | tt | worst corner (extracted) | schematic, worst (first circuit) | status |
 |---|---|---|---|---|---|---|
-| bw_41db: -3 dB bandwidth at 41 dB | >= 10 MHz | extracted | 44.3 MHz | 30.3 MHz (ss_hot) | 30.9 MHz | met |
-| bw_ratio: bw at 41 dB / bw at 6 dB | >= 0.5 | extracted | 0.883 | 0.826 (ff_cold) | 0.849 | met |
-| hp_corner: interstage lower corner | <= 100 kHz | extracted | 52.9 kHz | 69.2 kHz (ff_cold) | 69.3 kHz | met |
-| gain_error: all 36 codes at 1 MHz | <= 1 dB | extracted | 0.136 dB | 0.184 dB (ss_hot) | 0.174 dB | met |
-| step_error: 35 steps at 1 MHz | <= 0.3 dB | extracted | 0.086 dB | 0.087 dB (ff_hot) | 0.087 dB | met |
-| thd: 0.8 Vpp out, 1 MHz, 41 dB | <= -40 dB | extracted | -81.1 dB | -64.3 dB (ss_hot) | -65.5 dB | met |
-| offset_sigma: stage 1 at 36 dB, 30 samples | <= 2.5 mV | extracted | 1.55 mV | 1.57 mV (ss_hot; four corners by make offsetcorners) | 1.11 mV (tt) | met |
-| pm_stage1: least over the taps | >= 45 deg | extracted | 60.6 deg | 57.3 deg (ff_cold) | 59.9 deg | met |
-| pm_stage2: least over the taps | >= 45 deg | extracted | 62.5 deg | 59.1 deg (ff_hot) | 61.4 deg | met |
-| power: 5.0 V, typical | <= 35 mW | extracted | 34.1 mW | (tt only) | 34.1 mW | met |
-| model_bw: model vs transistors at 41 dB | <= 10 % | model and extracted | 1.53 % | 1.77 % (ss_cold) | - | met |
-| function_tt: whole IP with the logic | <= 1 dB | extracted | 0.110 dB | (tt only) | 0.098 dB | met |
-| function: the same at every corner | <= 1 dB | extracted | 0.110 dB | 0.160 dB (ss_hot) | 0.149 dB | met |
-| startup: vdd at 90% to bias within 5% | <= 10 us | extracted | 4.1 us | 6.4 us (ss_cold) | 6.3 us | met |
+| bw_41db: -3 dB bandwidth at 41 dB | >= 10 MHz | extracted | 48.6 MHz | 32.3 MHz (ss_hot) | 30.9 MHz | met |
+| bw_ratio: bw at 41 dB / bw at 6 dB | >= 0.5 | extracted | 0.821 | 0.754 (ff_cold) | 0.849 | met |
+| hp_corner: interstage lower corner | <= 100 kHz | extracted | 52.8 kHz | 69.2 kHz (ff_cold) | 69.3 kHz | met |
+| gain_error: all 36 codes at 1 MHz | <= 1 dB | extracted | 0.144 dB | 0.207 dB (ss_hot) | 0.174 dB | met |
+| step_error: 35 steps at 1 MHz | <= 0.3 dB | extracted | 0.087 dB | 0.087 dB (ff_cold) | 0.087 dB | met |
+| thd: 0.8 Vpp out, 1 MHz, 41 dB | <= -40 dB | extracted | -78.9 dB | -59.0 dB (ss_hot) | -65.5 dB | met |
+| offset_sigma: stage 1 at 36 dB, 30 samples | <= 2.5 mV | extracted | 1.58 mV | 1.60 mV (ss_hot; four corners by make offsetcorners) | 1.11 mV (tt) | met |
+| pm_stage1: least over the taps | >= 45 deg | extracted | 60.3 deg | 56.3 deg (ff_cold) | 59.9 deg | met |
+| pm_stage2: least over the taps | >= 45 deg | extracted | 60.5 deg | 57.8 deg (ff_cold) | 61.4 deg | met |
+| power: 5.0 V, typical | <= 35 mW | extracted | 29.6 mW | (tt only) | 34.1 mW | met |
+| model_bw: model vs transistors at 41 dB | <= 10 % | model and extracted | 0.17 % | 0.90 % (ss_hot) | - | met |
+| function_tt: whole IP with the logic | <= 1 dB | extracted | 0.115 dB | (tt only) | 0.098 dB | met |
+| function: the same at every corner | <= 1 dB | extracted | 0.115 dB | 0.176 dB (ss_hot) | 0.149 dB | met |
+| startup: vdd at 90% to bias within 5% | <= 10 us | extracted | 4.4 us | 6.6 us (ss_cold) | 6.3 us | met |
 | logic_bench: failed checks around the model | 0 | Icarus | 0 | (no corners) | - | met |
 | logic_reset: output bits unknown after reset | 0 | Icarus | 0 | (no corners) | - | met |
 | logic_clock: period of the routed logic | <= 10 ns | OpenROAD, sky130hd | 10 ns | (slow and fast) | - | met |
 | logic_setup, logic_hold: worst slack, 5% derate | >= 0 | OpenROAD, sky130hd | - | 4.55 ns (slow), 0.104 ns (fast) | - | met |
 | logic_route: DRC and antenna violations | 0 | OpenROAD, sky130hd | 0 | - | - | met |
-| bw_41db_stretch (gates nothing) | >= 20 MHz | extracted | 44.3 MHz | 30.3 MHz (ss_hot) | 30.9 MHz | met |
-| noise stretch (gates nothing), .noise estimate | <= 20 nV/rtHz | extracted | 14.3 | 17.7 (ss_hot) | 17.7 | met |
-| ofc_pm (signoff/ofc.toml): the drawn cell | >= 45 deg | extracted | 60.2 deg | 57.1 deg (ff_cold) | - | met |
-| psrr_c35 stretch (gates nothing): input-referred, 10 kHz to 10 MHz, code 35 | >= 40 dB | extracted | 29.1 dB | 27.0 dB (ss_hot, at 10 MHz) | - | missed |
-| psrr_c0 stretch (gates nothing): the same, code 0 | >= 40 dB | extracted | 19.5 dB | 16.1 dB (ff_hot, at 10 kHz); 17.7 dB at 10 MHz (ss_hot) | - | missed |
-| output_dc stretch (gates nothing): largest \|vout - vcm\| over 36 codes | <= 20 mV | extracted | 18.1 mV | 79.4 mV (ff_hot) | - | missed |
-| overload_1us stretch (gates nothing): baseline 1 us after a burst | <= 4 mV | extracted | 135 mV | 179 mV (ff_hot) | - | missed |
-| overload_5us stretch (gates nothing): baseline 5 us after a burst | <= 4 mV | extracted | 36 mV | 47 mV (ss_cold) | - | missed |
+| bw_41db_stretch (gates nothing) | >= 20 MHz | extracted | 48.6 MHz | 32.3 MHz (ss_hot) | 30.9 MHz | met |
+| noise stretch (gates nothing), .noise estimate | <= 20 nV/rtHz | extracted | 14.3 | 17.5 (ss_hot) | 17.7 | met |
+| ofc_pm (signoff/ofc.toml): the drawn cell | >= 45 deg | extracted | 60.3 deg | 56.3 deg (ff_cold) | - | met |
+| psrr_c35 stretch (gates nothing): input-referred, 10 kHz to 10 MHz, code 35 | >= 40 dB | extracted | 36.2 dB | 33.0 dB (ss_hot, at 10 MHz) | - | missed |
+| psrr_c0 stretch (gates nothing): the same, code 0 | >= 40 dB | extracted | 35.8 dB | 26.8 dB (ss_hot, at 10 MHz) | - | missed |
+| output_dc stretch (gates nothing): largest \|vout - vcm\| over 36 codes | <= 20 mV | extracted | 3.3 mV | 10.7 mV (ff_hot) | - | met |
+| overload_1us stretch (gates nothing): baseline 1 us after a burst | <= 4 mV | extracted | 138 mV | 175 mV (ff_hot) | - | missed |
+| overload_5us stretch (gates nothing): baseline 5 us after a burst | <= 4 mV | extracted | 37 mV | 37 mV (tt) | - | missed |
+
+The redraw against the cell before it (the CI run of 5861746, extracted): bw at 41 dB 48.6
+against 44.3 MHz at tt and 32.3 against 30.3 MHz at ss_hot; bw_ratio 0.754 against 0.826 at
+worst; power 29.6 against 34.1 mW at tt; supply rejection at 10 MHz 33.0 against 27.0 dB on
+code 35 and 26.8 against 17.7 dB on code 0 at worst; the output's DC 10.7 against 79.4 mV at
+worst; the overload baseline 175 against 179 mV 1 us after and 37 against 47 mV 5 us after at
+worst; the least phase margin 56.3 against 57.1 degrees (ofc_pm, ff_cold).
 
 Budgets of the repairs, from the same run (extracted) unless named:
 - **Flatness** (`ripple_db`, the largest |gain(f) - gain(1 MHz)| from 1 to 20 MHz at codes 35
-  and 0; budget 0.5 dB): 0.32 dB at tt, 0.23 and 0.32 dB at ff_cold and ff_hot, **0.77 dB at
-  ss_cold and 1.05 dB at ss_hot**, missed (signoff/pending, ripple_20mhz). The bias-line dip is
-  gone (0.06 dB at code 35, tt); what remains at the slow corners is the band's own roll-off
-  (30.3 MHz at 41 dB at ss_hot).
+  and 0; budget 0.5 dB): 0.45 dB at tt, **0.51 dB at ss_cold and ss_hot, 0.60 dB at ff_cold
+  and 0.55 dB at ff_hot**, missed (signoff/pending, ripple_20mhz). The slow corners' roll-off
+  eased with the wider band; the fast corners now peak (1.55 dB at 41 dB at ff_cold;
+  doc/failures.md, item 79, its cause not traced).
 - **THD with offset** (`thd_vos_db`, codes 30 and 35 with stage 1's input offset at +3 and -3
-  sigma, 4.64 mV from the offset row's 1.55 mV; budget -40 dB): -52.3 dB (ss_hot) to -73.6 dB
-  (ff_cold).
-- **Stress** (`make stress`, doc/runs/stress.md; 20 fF added from W1 to ib1, extracted cell):
-  bw at 41 dB 44.7 MHz at tt and 30.4 MHz at ss_hot (budget 20 MHz); before the repair it was
-  10.6 and 9.4 MHz (the design review's own runs).
-- **Corner crossings** (`make crossings`, doc/runs/crossings.md, extracted cell: slow and cold
-  with passives low; fast and hot at 4.5 V with passives high; slow and hot at 5.5 V): every
-  block works and every bw row is met (bw41 30.8 to 58.7 MHz, ratio 0.78 to 0.96); flatness
-  misses at two of them (1.17 and 1.00 dB).
-- **Mismatch** (`make mismatch`, extracted cell, doc/runs/mismatch_offset.md and
-  mismatch_gain.md): offset sigma 1.53 to 1.57 mV over the five corners (30 samples each);
-  the worst sample 4.57 mV (ss_hot); over 30 samples at tt the gain error is 0.093 to
-  0.204 dB and the step error 0.080 to 0.114 dB, every sample within the rows' limits.
-- **Model over every code** (`make sweep`, doc/runs/model_sweep.md, model with its block runs
-  on the extracted cell): within 1.1 to 1.8% of the transistors at 41 dB, but 30 to 37% under
-  them at 6 dB at every corner (signoff/pending, model_low_codes; design review, DR24).
-- **W2's settling and X's excursions** (CI run, extracted, function bench; DR4 and DR6): W2 within 0.027 to
-  0.084 mV of its final DC 1 us after fs falls; X1 up to 235 to 331 mV and X2 up to 65 to
-  158 mV in the 0.5 us after a load, spikes at the switch edges narrower than 1 ns (read on
-  the solver's own points; the 1 ns print grid had read 64 to 289 and 62 to 154 mV, doc/failures.md,
-  item 47). With the time step halved every function figure stays within its resolution at
-  tt and ss_hot (`make stepcheck`, doc/runs/step_function.md).
-- **CI time** (doc/runs/ci_profile.md; `.ci/run` on clean clones of 5861746): 23.0 min on 8
-  cores and 62.4 min on two; the IP's bench runs take 129.8 core-minutes, the function bench
-  31.7 of them, the overload bench 19.1, and `make offsetcorners` 12.4 more. At 8967e7a,
-  before the supply-rejection, output-DC and overload benches and the offset row's four
-  further corners, it took 13.4 min on 8 cores and 42.0 min on two (that commit's
-  doc/runs/ci_profile.md).
-- **Power** 34.1 mW at tt against the plan's 25 mW (signoff/pending, power_budget); 18.4 mW
-  at ss_cold, 32.5 at ss_hot, 38.5 at ff_cold and 67.7 mW at ff_hot (`make powers`,
-  doc/runs/power_corners.md, extracted cell; the row judges tt alone).
+  sigma, 4.81 mV from the offset row's largest sigma, 1.604 mV at ss_hot; budget -40 dB):
+  -44.6 dB (ss_cold, code 30) to -74.0 dB (ff_cold), -64.8 dB at tt, met; at 4.64 mV on
+  the cell before its redraw it was -52.3 to -73.6 dB.
+- **Supply rejection** (psrr bench, every corner; plan 40 dB input-referred to 10 MHz): 33.0
+  (ss_hot) to 38.8 dB (ff_cold) at 10 MHz on code 35 and 26.8 (ss_hot) to 42.6 dB (ff_cold) on
+  code 0, the least from 10 kHz to 10 MHz on code 0 26.8 (ss_hot) to 35.8 dB (tt), missed
+  (signoff/pending, psrr_budget). By path at 10 MHz (`make psrrpaths`, doc/runs/psrr_paths.md, the redrawn cell): on
+  code 35 stage 1's zv_ccii current sources and references give 100 to 129% of vdd to vout;
+  on code 0 the z mirrors, zv_cfol and zv_tia, partly cancelled by the current sources and
+  ladder 1's switches (doc/failures.md, item 78).
+- **Output DC** (`vout_dc_max_mv`, the largest |vout - vcm| over the 36 codes; budget 20 mV):
+  1.2 (ss_cold) to 10.7 mV (ff_hot), 3.3 mV at tt, met. Stage 2's X-port current at code 0 is -0.31 to -2.35 uA over the corners (-3.3 to
+  -15.7 uA before the redraw), its largest term now the N z-mirror's copy error (`make
+  outputdc`, doc/runs/output_dc.md).
+- **Overload** (overload bench: five cycles of 1 MHz at 5 and 28 times full scale, fs low;
+  budget 4 mV 5 us after): 88 to 175 mV 1 us after, 27 to 37 mV 5 us after, within 4 mV
+  after 9.4 to 13.1 us; W1's two clip levels about vcm now differ in size by at most 41 mV
+  (39 to 101 mV before), -0.86/+0.86 V (ss_cold) to -1.42/+1.40 V (ff_hot), missed (signoff/pending, overload_recovery: the
+  high-pass keeps the last clipped half cycle whatever the clip).
+- **Power** 29.6 mW at tt against the plan's 25 mW (signoff/pending, power_budget);
+  15.9 mW at ss_cold, 29.2 at ss_hot, 31.8 at ff_cold and 59.3 mW at ff_hot, the most
+  over codes 0, 7, .., 35 (code 0 at four corners) (`make powers`, doc/runs/power_corners.md, extracted cell; the row judges tt alone).
+- **Power-off** (startup bench's vcm-first case): vcm driven at 2.5 V behind 10 ohm with vdd
+  and vddd at 0 draws 40.7 mA at tt, 30.4 (ss_cold) to 54.8 mA (ff_hot), through the PMOS
+  junctions of ladder 1's tap gates and the fast-settle switch to their n-wells on vdd (`make
+  poweroff`, doc/runs/poweroff_paths.md); the datasheet's ratings and supply order ask that
+  it be held to 1 mA.
+- **Matched sources** (`make gradient`, doc/runs/gradient.md, on 1c29baf): XMPSC and XMNSC
+  now in their references' arrays; 1% of current factor across the cell's width moves x - y
+  by 0.013 mV at tt and 0.016 mV at ss_hot (0.76 and 0.99 mV before the redraw), 1% across
+  its height 0.19 and 0.25 mV.
+- **Device stress** (`make devstress`, doc/runs/stress_volts.md, ff_hot, 5.5 V): the switch cells'
+  level-shifter latches and drivers reach 5.76 V across a gate on their edges, 224 of 697
+  devices over the kit's 5.5 V rating by more than 1 mV in the function bench and 133 of 646
+  in the sw bench; zv_cfol's ze inverter by up to 7 mV; in the start-up bench 9 devices by at
+  most 3 mV. Missed (signoff/pending, device_stress): the cells need their internal swing
+  under the supply, a change of their architecture not built.
+- **W2's settling and X's excursions** (function bench; DR4 and DR6): W2 within 0.028 to
+  0.093 mV of its final DC 1 us after fs falls; X1 up to 242 to 341 mV and X2 up to 45 to
+  126 mV in the 0.5 us after a load, spikes at the switch edges narrower than 1 ns (read on
+  the solver's own points). With the time step halved every figure of the function bench (tt, ss_hot), the
+  overload bench (tt, ss_cold, ff_hot) and the start-up bench (tt, ss_cold) stays within its
+  resolution on the redrawn cell (`make stepcheck`, doc/runs/step_function.md,
+  step_overload.md, step_startup.md); the thd bench has no halved-step patch and is not
+  rechecked.
+- **CI time** (doc/runs/ci_profile.md; `.ci/run` on clean clones of 7dc5b19): 14.0 min on 8
+  cores and 69.8 min on two; the IP's bench runs take 77.6 core-minutes (thd, gain, function and overload about 13 each; 129.8 before the redraw), and `make offsetcorners` 7.0 more, about 1 min of wall time on 8 cores. Before the redraw (5861746) it took 23.0 min on 8
+  cores and 62.4 on two; the redrawn cell's larger extraction took 33.6 min on 8 cores
+  (9066f54) until every bench but the noise bench set ngspice's KLU solver and signoff/vga.toml
+  listed the row benches longest first (doc/failures.md, item 77).
+
+Records made on the cell before its redraw, not rerun on it (each names its commit):
+- **Stress** (`make stress`, doc/runs/stress.md; 20 fF added from W1 to ib1): bw at 41 dB
+  44.7 MHz at tt and 30.4 MHz at ss_hot (budget 20 MHz); before the bias repair it was 10.6
+  and 9.4 MHz (the design review's own runs).
+- **Corner crossings** (`make crossings`, doc/runs/crossings.md: slow and cold with passives
+  low; fast and hot at 4.5 V with passives high; slow and hot at 5.5 V): every block works
+  and every bw row is met (bw41 30.8 to 58.7 MHz, ratio 0.78 to 0.96); flatness misses at two
+  of them (1.17 and 1.00 dB).
+- **Mismatch** (`make mismatch`, doc/runs/mismatch_offset.md and mismatch_gain.md): offset
+  sigma 1.53 to 1.57 mV over the five corners (30 samples each; 1.56 to 1.60 mV on the redrawn
+  cell in the CI run); over 30 samples at tt the gain error is 0.093 to 0.204 dB and the step
+  error 0.080 to 0.114 dB, every sample within the rows' limits.
+- **Model over every code** (`make sweep`, doc/runs/model_sweep.md): within 1.1 to 1.8% of
+  the transistors at 41 dB, but 30 to 37% under them at 6 dB at every corner
+  (signoff/pending, model_low_codes; design review, DR24).
 
 Notes on the figures:
 - **The old 41 dB dip was a loop through the bias line**, not X's inductance: W1 reached the
   OFC's shared bias line through zv_cfol's sinks, and stage 1 multiplied zv_ccii's response
   to that line by 64 (doc/failures.md, items 8 and 21). With own references and the filter the
-  response is flat to 0.06 dB up to 20 MHz at code 35, tt (CI run, extracted).
+  response of the cell before its redraw was flat to 0.06 dB up to 20 MHz at code 35, tt (CI
+  run of 5861746); the redrawn cell peaks instead, 0.46 dB at tt and 1.55 dB at ff_cold at
+  41 dB (doc/failures.md, item 79).
 - **Noise** (CI run, extracted, a .noise estimate): 14.3 nV/rtHz at tt (17.3 in the first circuit's CI run, schematic; the design review's runs found 8.0 of it from the bias line), 11.9
-  to 17.7 over the corners, including the 200 ohm source (1.8 nV/rtHz). The sense switches'
+  to 17.5 over the corners, including the 200 ohm source (1.8 nV/rtHz). The sense switches'
   share is estimated by hand (0.3 nV/rtHz), because the kit's fully-on NMOS gives wrong noise.
 - **The gain error is mostly systematic**; stage 2's taps lie in 48 units, within 0.082 dB of
   j dB (arithmetic on the unit counts).
@@ -191,7 +236,8 @@ Notes on the figures:
 The response, gain-error and phase-margin plots are drawn by doc/plots/plots.py from the CI
 run's folders (extracted cell); the model's plot by doc/plots/model_response.py from `make
 sweep`'s tt run; the layout plot by doc/plots/ofc_layout.py from build/layout/zv_ofc.gds
-(285.7 x 243.3 um, 69,511 um2 of area as signoff reports it).
+(309.7 x 274.1 um, 84,889 um2 of area as signoff reports it; 285.7 x 243.3 um before the
+redraw).
 
 Design failures met so far, with their causes and fixes, are in doc/failures.md. The design
 review's findings are in doc/design_review.rst, each with the run that shows it. The wells'

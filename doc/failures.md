@@ -359,7 +359,16 @@ extracted cell. Each names where it came from:
     of W1 and 0.01% of bw41 at every corner (make netcompare, doc/runs/netlist_compare.md,
     extracted), and stage 1's offset sigma is 1.50, 1.53 and 1.50 mV at tt, ss_hot and ff_hot
     (`signoff sim signoff/vga.toml offset --samples 30`; 1.55, 1.57 and 1.54 with the summed
-    devices, doc/runs/mismatch_offset.md).
+    devices, doc/runs/mismatch_offset.md). The script and record named here were lost (item
+    81); the check written again (runs/finger_check.py, doc/runs/finger_check.md, the same
+    finger sets, five points, tt at 27 C, ss at 125 C, ff at -40 C, ngspice-45) does not
+    reproduce the nf figures above: one instance with the summed w and nf is within about
+    1e-8 of the fingers at tt at Vgs 1.5 V, Vds 2 V, 1.3e-3 off for six 20/1 um fingers at
+    3 V, 5 V, and at most 3.9% off anywhere (a PMOS of four 5/0.5 um fingers near threshold at
+    ff), with no Pclm fatal error at any corner; the summed w without nf is up to 53% off; the
+    merge's form (m and mult) is within 2.3e-8 of the fingers at every case, though not to the
+    last of 13 printed digits in 50 of 180. Why the lost runs differed is not known; the merge
+    stands on the new record.
 58. **Two repairs of the switch latch's kick tried, neither taken.** A short deck of one
     zv_sw and one zv_sw0 switching on and off (ff_hot, 5.5 V, lines through 1 kohm, every
     node saved, the stress figures of runs/stress_volts.py; scratch, not kept) gives the sw
@@ -543,8 +552,10 @@ extracted cell. Each names where it came from:
     ff_hot, having printed tt, ss_cold and ff_cold. Cause: its P z-mirror term reads MPC1 on dn
     against the x port, and with XMNx's cascode the current on dn is XMNx's plus the junctions
     of the new node dx, 1.1 nA at ss_hot (its run, extracted, merged: XMNx's source -553.4376 uA,
-    the device on dn -553.4387 uA), over the record's 1 nA closure. Open: the record should count the dx
-    node's junction current as a term of its own; not changed here.
+    the device on dn -553.4387 uA), over the record's 1 nA closure. Fix: the record prints what
+    the three terms leave as a column of its own (rest: body currents of MNx, its cascode and
+    MPx, and dx's junctions) and fails only above 10 nA, some 0.06 mV at the output
+    (tests/test_xport.py gives it a 1.1 nA body current to print and a 21 nA one to fail).
 77. **CI took 33.6 min on 8 cores with the redrawn cell.** The clean-clone CI run of 9066f54
     passed (SIGNOFF PASS on both configurations) in 2013 s against the 30 min target: the
     IP's bench runs took 176 core-minutes against 130 before, the loop, gain, offset and
@@ -556,3 +567,50 @@ extracted cell. Each names where it came from:
     Sparse 1.3 solver. Fix: every bench but the noise bench sets option klu (the loop bench at
     tt: 140 s against 185 s with the same margins to the last printed digit; ngspice's noise
     analysis does not run with it), and signoff/vga.toml lists the row benches longest first.
+78. **Supply rejection after the redraw: 33.0 to 38.8 dB on code 35 and 26.8 to 42.6 dB on
+    code 0 at 10 MHz, under the plan's 40 dB.** The redraw took on each path that the
+    breakdown of the earlier cell named (zv_ccii's source cascodes at L = 0.5, a cascode on
+    MNx, a third cascode on the P z-mirror with its vcq replica, a vcn replica, zv_ccii's and
+    zv_tia's gate lines decoupled to vdd, zv_tia's reference cascodes and its upper lines over
+    an n-well on vdd), and gained 6 dB on code 35 and 9 dB on code 0 at the worst corner
+    (27.0 and 17.7 dB before; psrr bench, CI run of 7dc5b19, extracted). The breakdown rerun on
+    the redrawn cell (make psrrpaths, doc/runs/psrr_paths.md, every corner, 10 MHz): on code 35
+    stage 1's zv_ccii current sources and references are 100 to 129% of vdd to vout, zv_ccii's
+    nc -28 to -13%, ladder 1's gates and on-switch driver -10 to -6% each; on code 0 the z
+    mirrors give 14 to 257% (stage 1) and 73 to 293% (stage 2), zv_cfol 19 to 75% a stage,
+    zv_tia -30 to +55%, and the current sources and references (-166 to -22%) and ladder 1's
+    gates and off-switch drivers (down to -231 and -187% at ff_hot) cancel most of it, so
+    code 0's figure rests on cancellation between paths that move with the corner. Cause, as
+    far as found: the gate lines' decoupling gave more in the schematic runs of the repair than
+    the extracted cell reaches; what takes the difference in the extraction is not traced, and
+    no path was removed outright. Attempts recorded: the redraw itself (this item), zv_tia's five
+    repairs (item 72). Open: a filtered local rail for zv_ccii's sources and z mirrors (an RC
+    from vdd with its own decoupling to vss), which the IP's 4.5 V headroom must carry; not
+    built. psrr_budget stands in pending with these figures.
+79. **The redrawn cell peaks at the fast corners, and flatness misses at four corners.**
+    The bw bench on the redrawn, extracted cell (CI run of 7dc5b19): flatness to 20 MHz at
+    codes 35 and 0 is 0.45 dB at tt, 0.51 at ss_cold and ss_hot, 0.60 at ff_cold and 0.55 dB at
+    ff_hot against the plan's 0.5 dB, where the cell before the redraw gave 0.23 to 0.32 dB at
+    tt and the fast corners and 0.77 and 1.05 dB at the slow ones. The slow corners gained
+    from a wider band (32.3 MHz at 41 dB at ss_hot, 30.3 before); at ff_cold the response at
+    41 dB now peaks by 1.55 dB (0.51 before), stage 2 alone at its top tap by 1.04 dB (0.16
+    before) and stage 1 by 0.53 dB (0.32), while the loop bench's least margins moved little
+    (56.3 degrees at ff_cold against 57.3). Cause: not traced. The redraw added cascodes on
+    zv_ccii's z mirrors and decoupling on the bias lines, which change the capacitance on the
+    gain node and X; which of them lifts the closed stages' peaking is not found. Open: the
+    resize of the sense paths, which judges flatness on every code at every corner, is the
+    next change to the ladders; ripple_20mhz stands in pending with these figures.
+80. **make poweroff stopped on the redrawn cell: its deck's xr island was the earlier one.**
+    runs/poweroff_paths.py checks the p-well islands written in runs/poweroff_dnw.sp against
+    those it measures in the drawn GDS, and stopped with "the deck's p-well islands ... are
+    not the drawn": zv_ccii's xr island is 1333.2 um2 / 159.3 um as redrawn (XMNxc and XMNls
+    beside the x pair, item 74) against 1155.8 um2 / 144.5 um in the deck. Cause: the deck
+    was written during the redraw, before the xr well grew. Fix: the deck's xr diode takes the
+    drawn island; the record is rerun on the redrawn cell.
+81. **The finger check was cited but never committed.** Item 57, the review table's DR29 row,
+    the README and the Makefile's `make fingercheck` named runs/finger_check.py and its record
+    doc/runs/finger_check.md, and neither was in the repository: `make fingercheck` stopped on
+    the missing script. Cause: the script and record were made in a working tree whose merge
+    into the project left them out, and nothing ran the target after. Fix: the script is
+    written again with its tests (tests/test_finger_check.py) and its record made on the
+    redrawn cell's commit.

@@ -33,8 +33,8 @@ zv_cfol's own line 4.1 fF and to zv_tia's 1.0 fF, each inside its own block.
 With vdd and vddd at 0 and vcm driven at 2.5 V behind 10 ohm (vin at vcm through its 200 ohm
 source, every tap and fs line low), vcm's current leaves the IP through these paths, all into
 vdd. Figures from `make poweroff` (doc/runs/poweroff_paths.md: the extracted OFC cell, fingers
-merged, in both stages; the other blocks as schematics; commit 2786714 with changed tracked
-files), at the DC operating point, tt / ff_hot:
+merged, in both stages; the other blocks as schematics; commit 6df6f6f, a clean tree, the
+redrawn cell), at the DC operating point, tt / ff_hot:
 
 | path | junction | tt (mA) | ff_hot (mA) |
 |---|---|---|---|
@@ -56,8 +56,8 @@ coefficient), the paths through it are:
 |---|---|---|---|
 | zv_cfol's w (172.8 um², 53.6 um), stage 1 | w1 | 0.712 V, 0.223 mA | 0.539 V, 0.262 mA |
 | zv_cfol's w, stage 2 | vout | 0.709 V, 0.202 mA | 0.531 V, 0.214 mA |
-| zv_ccii's xr (1155.8 um², 144.5 um), stage 1 / 2 | xr | 0.489 / 0.340 V, 0.47 / 0.002 uA | 0.406 / 0.234 V, 44 / 0.4 uA |
-| zv_ccii's na (642.0 um², 101.5 um), zv_cfol's na (117.3 um², 43.3 um), both stages | na | 0.25 V at most, under 0.1 nA | 0.17 V at most, under 0.05 uA |
+| zv_ccii's xr (1333.2 um², 159.3 um), stage 1 / 2 | xr | 0.488 / 0.339 V, under 0.1 mA | 0.404 / 0.233 V, under 0.1 mA |
+| zv_ccii's na (642.0 um², 101.5 um), zv_cfol's na (117.3 um², 43.3 um), both stages | na | 0.25 V at most, under 0.1 mA | 0.17 V at most, under 0.1 mA |
 
 x carries no well of its own (a wire; the table above). With the diodes the pin draws 42.96 mA
 at tt and 48.23 mA at ff_hot: the wells take 1.0% and 1.1% of it, and pull w1 and vout from
