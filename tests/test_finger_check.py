@@ -150,7 +150,7 @@ def test_missing_or_garbled_currents_raise(bad, match):
 
 
 def test_the_pclm_fatal_error_is_a_result_not_a_crash():
-    log = read("finger_check_pclm.log")
+    log = read("finger_check_pclm_out.txt")
     cur, err = fc.outcome(1, log, "", 5)
     assert cur is None and err == "BSIM4 fatal error: Pclm = -0.5 is not positive"
 
@@ -166,7 +166,7 @@ def test_a_clean_run_gives_its_currents():
     (0, "Error: unknown subckt: x1 d1 g1 s s foo\n", read("finger_check_known.out"), "unknown subckt"),
     (0, "op simulation(s) aborted\n", read("finger_check_known.out"), "aborted"),
     (0, "", None, "no printed currents"),
-    (1, read("finger_check_pclm.log") + "Fatal: Toxe = 0 is not positive.\n", "", "another fatal"),
+    (1, read("finger_check_pclm_out.txt") + "Fatal: Toxe = 0 is not positive.\n", "", "another fatal"),
 ])
 def test_other_failures_raise(rc, log, out, match):
     with pytest.raises(fc.FingerError, match=match):

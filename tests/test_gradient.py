@@ -21,7 +21,7 @@ def read(name):
 
 
 def placed(ext=None, flat=None, extr=None):
-    return gr.positions(gr.ext_devices(ext or read("gradient_flat.ext")),
+    return gr.positions(gr.ext_devices(ext or read("gradient_flat_ext.txt")),
                         flat or read("gradient_flat.spice"), extr or read("gradient_extracted.spice"))
 
 
@@ -107,13 +107,13 @@ def test_drawn_gate_check():
 
 
 def test_missing_ext_device_fails():
-    ext = [ln for ln in read("gradient_flat.ext") if "16000 10000" not in ln]
+    ext = [ln for ln in read("gradient_flat_ext.txt") if "16000 10000" not in ln]
     with pytest.raises(gr.GradientError, match="no .ext device"):
         placed(ext=ext)
 
 
 def test_garbled_ext_line_fails():
-    ext = [ln.replace('"a_3#" 1000', '"a_3#"') for ln in read("gradient_flat.ext")]
+    ext = [ln.replace('"a_3#" 1000', '"a_3#"') for ln in read("gradient_flat_ext.txt")]
     with pytest.raises(gr.GradientError, match="unread"):
         placed(ext=ext)
 

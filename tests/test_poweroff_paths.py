@@ -16,7 +16,7 @@ def case(name):
         return fh.read()
 
 
-def split(net="net.txt", raw="op.raw", mos="mos.txt"):
+def split(net="net.txt", raw="op_raw.txt", mos="mos.txt"):
     elems = pp.parse_listing(case(net))
     return pp.paths(elems, pp.parse_raw(case(raw)), pp.parse_prints(case(mos))), elems
 
@@ -57,7 +57,7 @@ def test_kind_totals_and_islands():
     assert tot["nwell"] == pytest.approx(7e-3, abs=1e-12)
     assert tot["resistor"] == pytest.approx(3e-3, abs=1e-12)
     assert pp.kind_totals(found)[0][0] == "nwell"
-    raw = pp.parse_raw(case("op.raw"))
+    raw = pp.parse_raw(case("op_raw.txt"))
     assert pp.pwell_islands(elems, raw) == [("n1", pytest.approx(1.0), 1)]
 
 
@@ -82,7 +82,7 @@ def test_the_pmos_terminals_in_both_modes():
 
 def test_a_sign_or_a_factor_off_breaks_kirchhoff():
     elems = pp.parse_listing(case("net.txt"))
-    raw = pp.parse_raw(case("op.raw"))
+    raw = pp.parse_raw(case("op_raw.txt"))
     prints = pp.parse_prints(case("mos.txt"))
     key = "@m.xa.mp1.msky130_fd_pr__pfet_g5v0d10v5[ibs]"
     for bad in (-prints[key], 2 * prints[key]):
@@ -94,7 +94,7 @@ def test_a_sign_or_a_factor_off_breaks_kirchhoff():
 
 def test_the_report_lists_paths_largest_first():
     (ipin, vpin, found, total), elems = split(net="net_reversed.txt")
-    islands = pp.pwell_islands(elems, pp.parse_raw(case("op.raw")))
+    islands = pp.pwell_islands(elems, pp.parse_raw(case("op_raw.txt")))
     text = pp.report({"tt": (ipin, vpin, found, total, islands)})
     assert "Pin current 10.00 mA, vcm 2.400 V" in text
     # grouped by where it goes, the larger group first, each group largest first
@@ -104,7 +104,7 @@ def test_the_report_lists_paths_largest_first():
 
 def test_missing_or_garbled_inputs_fail():
     with pytest.raises(pp.PathError):
-        pp.parse_raw(case("op_garbled.raw"))
+        pp.parse_raw(case("op_garbled_raw.txt"))
     with pytest.raises(pp.PathError, match="ibs"):
         split(mos="mos_missing.txt")
     with pytest.raises(pp.PathError):
@@ -114,7 +114,7 @@ def test_missing_or_garbled_inputs_fail():
     with pytest.raises(pp.PathError):
         pp.parse_prints("no figures here\n")
     with pytest.raises(pp.PathError):
-        pp.parse_raw(case("op.raw").replace("No. Points: 1", "No. Points: 2"))
+        pp.parse_raw(case("op_raw.txt").replace("No. Points: 1", "No. Points: 2"))
 
 
 def test_the_deck_islands_must_be_the_drawn_ones():

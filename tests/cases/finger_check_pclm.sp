@@ -1,5 +1,5 @@
 * a BSIM4 model whose channel-length modulation coefficient is negative: the parameter check's
-* fatal error, which the finger check records as a form's error; its ngspice log is finger_check_pclm.log
+* fatal error, which the finger check records as a form's error; its ngspice log (ngspice -b of this deck) is finger_check_pclm_out.txt
 .model nn nmos level=54 version=4.5 pclm=-0.5
 VG1 g1 0 1.5
 VD1 dd1 0 2

@@ -71,9 +71,11 @@ doc/port_note.md.
 `signoff` is the tool the project needs for sign-off (installed on this machine). Its last
 line is its verdict, and only SIGNOFF PASS is signed off. `signoff run signoff/ofc.toml` (the
 drawn cell alone) and `signoff run signoff/vga.toml` (the IP, with its three planted faults)
-both end SIGNOFF PASS on the redrawn OFC cell: every row of the specification is met at every
+both end SIGNOFF PASS on the redrawn OFC cell: every row of the specification passes at every
 corner (the offset row's four corners besides tt by the project's own `make offsetcorners`,
-below). What stays open is listed in signoff/pending: two checks that signoff cannot make,
+below). model_bw passes signoff, but its figure agrees by construction (the model's Cp and Lx are
+fitted at the code it judges), so it is not counted as met. What stays open is listed in
+signoff/pending: two checks that signoff cannot make,
 with the project's own standing in (the offset row beyond tt, the deep n-well ties); the
 project's own budgets (flatness to 20 MHz, power, noise, bias start-up, supply rejection,
 overload recovery, gate voltages in the switch cells); the model's band on the low codes;
@@ -115,7 +117,7 @@ estimates of doc/wells.md (`signoff run signoff/vga.toml --only spec`), and is n
 | pm_stage1: least over the taps | >= 45 deg | extracted | 60.3 deg | 56.3 deg (ff_cold) | 59.9 deg | met |
 | pm_stage2: least over the taps | >= 45 deg | extracted | 60.5 deg | 57.8 deg (ff_cold) | 61.4 deg | met |
 | power: 5.0 V, typical | <= 35 mW | extracted | 29.6 mW | (tt only) | 34.1 mW | met |
-| model_bw: model vs transistors at 41 dB | <= 10 % | model and extracted | 0.17 % | 0.90 % (ss_hot) | - | met |
+| model_bw: model vs transistors at 41 dB | <= 10 % | model and extracted | 0.17 % | 0.90 % (ss_hot) | - | passes signoff, but fitted where judged: not counted as met (pending, model_bw_fit) |
 | function_tt: whole IP with the logic | <= 1 dB | extracted | 0.115 dB | (tt only) | 0.098 dB | met |
 | function: the same at every corner | <= 1 dB | extracted | 0.115 dB | 0.176 dB (ss_hot) | 0.149 dB | met |
 | startup: vdd at 90% to bias within 5% | <= 10 us | extracted | 4.4 us | 6.6 us (ss_cold) | 6.3 us | met |

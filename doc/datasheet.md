@@ -114,7 +114,7 @@ specification's; a row judged at tt alone has one value.
 | whole IP with the logic stepping codes, gain error | <= 1 dB | 0.104 dB (ss_cold) | 0.115 dB | 0.176 dB (ss_hot) | extracted |
 | start-up, vdd at 90% to bias within 5% | <= 10 us | 2.7 us (ss_hot) | 4.4 us | 6.6 us (ss_cold) | extracted |
 | input noise at 1 MHz, 41 dB (.noise estimate) | stretch <= 20 nV/rtHz | 11.9 (ff_cold) | 14.3 | 17.5 nV/rtHz (ss_hot) | extracted |
-| model vs transistors, bandwidth at 41 dB | <= 10 % | 0.16 % (ff_hot) | 0.17 % | 0.90 % (ss_hot) | model and extracted |
+| model vs transistors, bandwidth at 41 dB (fitted at this code: agrees by construction, not counted as met) | <= 10 % | 0.16 % (ff_hot) | 0.17 % | 0.90 % (ss_hot) | model and extracted |
 
 Other figures, from the same run unless named:
 
@@ -247,6 +247,9 @@ The OFC cell as drawn (doc/plots/ofc_layout.py): 309.7 x 274.1 um, 84,889 um2 (i
   mobility and R fall (make powers, doc/runs/power_corners.md; the row judges tt alone).
 - **Stage 1's offset correction** is a port in the drawn cell, tied to vcm; neither a servo
   nor a trim is built (every row is met without one).
+- **The model at 41 dB**: model_bw passes (0.16 to 0.90%), but the model's Cp and Lx are
+  fitted to each stage at its top tap, the response that code 35 judges, so the figure agrees
+  by construction and is not counted as met (design review, DR25).
 - **The model away from 41 dB**: its band at 6 dB was 30 to 37% under the transistors' at
   every corner on the cell before its redraw (make sweep, not rerun; model_bw, which judges
   41 dB, is met).
