@@ -10,7 +10,7 @@
 #   make netcompare gradient   the drawn OFC's two netlists compared; a gradient across it (doc/runs/)
 #   make fingercheck     one device's current, drawn fingers against the merged forms (doc/runs/)
 #   make psrrpaths       supply rejection by path at every corner (doc/runs/psrr_paths.md)
-#   make stepcheck [BENCH=overload|startup] [BEFORE=DIR BEFORE_LABEL=...]   a bench's time-step record
+#   make stepcheck [BENCH=overload|startup|thd] [BEFORE=DIR BEFORE_LABEL=...]   a bench's time-step record
 #   make outputdc        the X-port current by branch at code 0 (doc/runs/output_dc.md)
 #   make devstress dnwcut   device voltages against the kit's ratings; the planted cut deep n-well tie (doc/runs/)
 #   make poweroff        where vcm's current goes with vdd and vddd at 0, by path (doc/runs/poweroff_paths.md)
@@ -119,6 +119,7 @@ STEP_BENCH            = $(or $(BENCH),function)
 STEP_CORNERS_function = tt,ss_hot
 STEP_CORNERS_overload = tt,ss_cold,ff_hot
 STEP_CORNERS_startup  = tt,ss_cold
+STEP_CORNERS_thd      = tt,ss_cold,ss_hot
 stepcheck: $(VVP) extract
 	runs/stepcheck.sh $(STEP_BENCH) $(STEP_CORNERS_$(STEP_BENCH)) "$(BEFORE)" "$(BEFORE_LABEL)" \
 	  doc/runs/step_$(STEP_BENCH).md "$(NOTE)"

@@ -229,7 +229,9 @@ Runs named below:
        the P z-mirror with its vcq replica, a vcn replica, gate lines decoupled to vdd; zv_tia's
        reference cascodes, its lines decoupled to vdd and its upper lines over an n-well on
        vdd; not met: what is left is stage 1's zv_ccii sources and references on code 35 and
-       the z mirrors on code 0 (doc/failures.md, items 72 and 78)
+       the z mirrors on code 0 (doc/failures.md, items 72 and 78); a vdd shield on zv_ccii's
+       vbp line and MPC3 in a well of its own, tried on the extracted netlist, reach 36.9 dB on
+       code 35 at ss_hot and no corner on code 0, not built (item 82)
      - psrr bench ``psrr_c35_10m_db``, ``psrr_c0_10m_db``, ``psrr_min_db`` (stretch rows, every corner)
      - CI run: input-referred at 10 MHz 33.0 (ss_hot) to 38.8 dB (ff_cold) on code 35 and 26.8
        (ss_hot) to 42.6 dB (ff_cold) on code 0, against 27.0 to 31.2 and 17.7 to 21.0 dB before
@@ -330,14 +332,17 @@ Runs named below:
        (doc/failures.md, item 47), now read on the solver's own points. After the redraw of the
        OFC cell the check is rerun on the function, overload and start-up benches and README
        and datasheet are refreshed from the CI run of the redrawn cell; the thd bench, whose
-       offset value changed, has no halved-step patch and is not rechecked; the stress,
-       crossings, mismatch and sweep records are not rerun on the redrawn cell
-     - ``make stepcheck`` (doc/runs/step_function.md, step_overload.md, step_startup.md)
+       offset value changed, is rechecked at tt, ss_cold and ss_hot (runs/halfstep/thd.patch); the
+       stress, crossings, mismatch and sweep records are not rerun on the redrawn cell
+     - ``make stepcheck`` (doc/runs/step_function.md, step_overload.md, step_startup.md,
+       step_thd.md)
      - records on the redrawn cell (1c29baf): with the step halved every figure of the
        function bench (tt, ss_hot) and the overload bench (tt, ss_cold, ff_hot) stays within its
        resolution: the gain error moves by at most 0.00003 dB, X1 by 0.015%, W2's settling by
        0.025%, the overload baselines by at most 0.021 mV. The start-up bench (tt, ss_cold): the start-up time moves by 0.07 us
-       at tt and 0.005 us at ss_cold against its 0.1 us resolution. Before the redraw the
+       at tt and 0.005 us at ss_cold against its 0.1 us resolution. The thd bench (3454a47;
+       tt, ss_cold, ss_hot): every THD figure moves by at most 0.011 dB against its 1 dB
+       resolution. Before the redraw the
        excursions read on the print grid were 18% (X1, tt) and 59% (X1, ss_hot) low
    * - DR51
      - an overload is rectified onto Cc and leaves the baseline off for 9 to 14 us

@@ -158,7 +158,9 @@ Budgets of the repairs, from the same run (extracted) unless named:
   (signoff/pending, psrr_budget). By path at 10 MHz (`make psrrpaths`, doc/runs/psrr_paths.md, the redrawn cell): on
   code 35 stage 1's zv_ccii current sources and references give 100 to 129% of vdd to vout;
   on code 0 the z mirrors, zv_cfol and zv_tia, partly cancelled by the current sources and
-  ladder 1's switches (doc/failures.md, item 78).
+  ladder 1's switches (doc/failures.md, item 78). A third attempt, a vdd shield on zv_ccii's
+  vbp line and MPC3 in a well of its own, tried in scratch runs on the extracted netlist,
+  reaches 36.9 dB on code 35 at ss_hot and 26.9 to 36.8 dB on code 0 (item 82): not built.
 - **Output DC** (`vout_dc_max_mv`, the largest |vout - vcm| over the 36 codes; budget 20 mV):
   1.2 (ss_cold) to 10.7 mV (ff_hot), 3.3 mV at tt, met. Stage 2's X-port current at code 0 is -0.31 to -2.35 uA over the corners (-3.3 to
   -15.7 uA before the redraw), its largest term now the N z-mirror's copy error (`make
@@ -192,8 +194,8 @@ Budgets of the repairs, from the same run (extracted) unless named:
   the solver's own points). With the time step halved every figure of the function bench (tt, ss_hot), the
   overload bench (tt, ss_cold, ff_hot) and the start-up bench (tt, ss_cold) stays within its
   resolution on the redrawn cell (`make stepcheck`, doc/runs/step_function.md,
-  step_overload.md, step_startup.md); the thd bench has no halved-step patch and is not
-  rechecked.
+  step_overload.md, step_startup.md), and so does the thd bench's at tt, ss_cold and ss_hot
+  with its offset at 4.81 mV (doc/runs/step_thd.md, THD moves by at most 0.011 dB).
 - **CI time** (doc/runs/ci_profile.md; `.ci/run` on clean clones of 7dc5b19): 14.0 min on 8
   cores and 69.8 min on two; the IP's bench runs take 77.6 core-minutes (thd, gain, function and overload about 13 each; 129.8 before the redraw), and `make offsetcorners` 7.0 more, about 1 min of wall time on 8 cores. Before the redraw (5861746) it took 23.0 min on 8
   cores and 62.4 on two; the redrawn cell's larger extraction took 33.6 min on 8 cores
@@ -277,7 +279,7 @@ and wires' estimates and their extracted values are in doc/wells.md.
   pex passing, and the check failing, on the planted cut tie (doc/runs/dnw_tie_cut.md).
 - `make offsetcorners` (in `make test`): the offset row's 30 samples at ss_cold, ss_hot,
   ff_cold and ff_hot, which signoff's run leaves out (signoff/pending, offset_sigma_corners).
-- `make stepcheck [BENCH=function|overload|startup] [BEFORE=DIR BEFORE_LABEL="..."]`: a transient
+- `make stepcheck [BENCH=function|overload|startup|thd] [BEFORE=DIR BEFORE_LABEL="..."]`: a transient
   bench's figures after a change, and after it with the time step halved
   (runs/halfstep/BENCH.patch on a copy), with those of a finished run before it when BEFORE
   names its spec/ folder; recorded in doc/runs/step_BENCH.md by runs/accuracy.py.

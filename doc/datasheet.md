@@ -262,7 +262,7 @@ The OFC cell as drawn (doc/plots/ofc_layout.py): 309.7 x 274.1 um, 84,889 um2 (i
   stretch rows print it; psrr bench, CI run, extracted). By path (doc/runs/psrr_paths.md, the redrawn cell): on code 35 stage 1's zv_ccii
   current sources and their references; on code 0 the z mirrors of both stages, zv_cfol and
   zv_tia, partly cancelled by the current sources and ladder 1's switches (doc/failures.md,
-  item 78).
+  items 78 and 82).
 - **Overload recovery**: after five cycles of 1 MHz at 5 times full scale (code 0) and 28
   times (code 35), fs low, the output's baseline is 88 to 175 mV off 1 us after the burst
   and 27 to 37 mV off 5 us after, and within 4 mV (1% of full scale) after 9.4 to 13.1 us

@@ -614,3 +614,28 @@ extracted cell. Each names where it came from:
     into the project left them out, and nothing ran the target after. Fix: the script is
     written again with its tests (tests/test_finger_check.py) and its record made on the
     redrawn cell's commit.
+82. **Shielding zv_ccii's vbp line and a well of its own for MPC3 do not reach 40 dB.** The
+    third attempt at supply rejection. Scratch AC runs at 10 MHz, input-referred, on copies of
+    make psrrpaths's whole-IP deck (the redrawn cell extracted with its fingers merged, commit
+    3454a47, every corner, codes 35 and 0) with the extracted netlist edited, not kept. Taking
+    wire capacitance off zv_ccii's nets by group found the vbp line's the largest on code 35
+    at tt: all of the OFC's wire capacitance off gives 47.8 dB against 36.2, vbp's 38
+    capacitors off 41.8, nc's 38.6; of vbp's, the 52 fF to vss 38.5 and the 22 fF to nc 37.7.
+    Tried, each such capacitor moved onto vdd, as a vdd shield under and beside the line would
+    put it (vbp shield), MPC3's body on zq instead of vdd, so that z's drain junction hangs on
+    zq (own well), and both. Code 35, base / vbp shield / own well / both: tt 36.2 / 41.9 /
+    36.4 / 42.3; ss_cold 37.2 / 40.7 / 37.4 / 41.1; ss_hot 33.0 / 36.6 / 33.1 / 36.9; ff_cold
+    38.8 / 47.7 / 39.0 / 48.3; ff_hot 35.6 / 41.3 / 35.8 / 41.5 dB. Code 0: tt 36.6 / 32.3 /
+    36.5 / 33.9; ss_cold 28.6 / 27.0 / 28.7 / 27.6; ss_hot 26.8 / 24.9 / 29.2 / 26.9; ff_cold
+    42.6 / 35.3 / 40.8 / 36.8; ff_hot 36.0 / 32.0 / 44.1 / 35.7 dB. Cause: the shield gains
+    3.5 to 8.9 dB on code 35 but ss_hot stays at 36.9 dB, and on code 0 vbp's coupling cancels
+    part of the other paths', so taking it away costs 1.6 to 7.3 dB; the own well gains 2.4 dB
+    on code 0 at ss_hot and 8.1 at ff_hot, loses 1.8 at ff_cold and leaves tt and ss_cold within
+    0.1 dB. What is left on code 0 at the slow corners is not traced to one element: split
+    element by element (tt, code 0, a scratch copy of the paths' split deck), the z mirrors'
+    elements give up to 150 mV/V each at vout (MPM1 and MPM2 on one source: 147 from stage 1,
+    150 from stage 2) and cancel one another down to the path's sum, so no single element
+    carries the 29.5 mV/V of the whole. Not built: with both, code 35 reaches 40 dB at every
+    corner but ss_hot (36.9 dB) and code 0 at none (26.9 to 36.8 dB), and either change is a
+    redraw of zv_ccii. psrr_budget stands in pending with three attempts (items 72, 78 and this
+    one).
