@@ -5,14 +5,14 @@ The findings of the design reviews of Zarvia, each with its failing case, its se
 fix or the reason for none, the test or run that covers it, and its last result: the review
 of the plan (DR1 to DR8), of the first circuit (DR9 to DR11), of the repair and layout plan
 (DR12 to DR16), of the x - y correction (DR17 to DR23), the model's sweep (DR24), the
-review of the signed-off IP (DR26, DR28 to DR30, DR32, DR38, DR39 so far), the review of the
+review of the signed-off IP (DR26, DR28 to DR32, DR38, DR39 so far), the review of the
 repair plan (DR35, the order of the redraw) and of CI's run time (DR44, its part on CI's run
 time), the review of the
 signed-off IP at limits (DR51, DR52) and its note on device stress, and the review of two
 changes proposed for the redraw of the OFC cell (RA1 to RA12: a clip flag of stage 1 that
 re-pulses fs after an overload, and a drive rail that holds the switch cells' gates under
 the kit's rating), made by reading and hand arithmetic before either was built. A miss
-stays listed as a miss. The other findings, DR25, DR27, DR31, DR33, DR34, DR36, DR37, DR40
+stays listed as a miss. The other findings, DR25, DR27, DR33, DR34, DR36, DR37, DR40
 to DR43 and DR45 to DR50, are
 not in this table yet: none of their repairs is built, and signoff/pending lists them
 (design_review_open).
@@ -53,7 +53,8 @@ Runs named below:
      - a single-pole model with open-loop Cp misses the bandwidth by 20 to 30%
      - high
      - per stage and corner, Cp and Lx fitted to that OFC closed on its own ladder at its top
-       tap with its real load; rx0 is X's impedance through the selected switch; the bench
+       tap with its real load; rx0 is the OFC's X port alone and the selected switch is in
+       Rs_k (rs1_5 at the top tap; DR31); the bench
        prints each stage's parameters beside both bandwidths
      - model bench (``model.bw41_err_pct``, row model_bw), every corner
      - CI run: 0.16 to 0.90% (row 10%); model 32.0 to 68.1 MHz against the transistors' 32.3 to 67.8 MHz
@@ -153,7 +154,7 @@ Runs named below:
      - medium
      - the layout fault patches layout/tia.tcl (Cp at its former size), caught by lvs; the
        circuit faults patch blocks that stay schematic: stage 1's 36 dB switch at the 32 dB
-       tap's size (ip/lad1.spice; rx through the switch, the model's rx01, rises), caught by
+       tap's size (ip/lad1.spice; the tap's series resistance, the model's rs1_5, rises), caught by
        bw_ratio; Cc at a tenth (ip/cc.spice), caught by hp_corner; the logic fault drops
        g2_5 from g2_0n's OR (rtl/gain_ctrl.sv), caught by the logic bench
      - faults checks of signoff/ofc.toml and signoff/vga.toml
@@ -275,6 +276,20 @@ Runs named below:
        references' centroid, XMNSC 0.0 and 0.5 um; 1% across the width moves x - y by 0.013 mV
        (tt) and 0.016 mV (ss_hot), 1% across the height 0.19 and 0.25 mV (XMPSC's row; the array's
        row is full)
+   * - DR31
+     - two claims about rx0 false: the planted fault's header said the model's rx01 moves with
+       the switch, and the datasheet and this table said rx0 is X's impedance through the
+       selected switch; the model bench reaches X through 1 Gohm, so rx0 is the OFC's port
+       alone, and the switch is in rs1_5
+     - low
+     - the fault's header (tests/faults/sw36_small.patch), the datasheet's model section and
+       DR2's and DR15's rows name rs1_5 and the model's bandwidth
+     - the model bench at tt under the fault (``signoff sim signoff/vga.toml model --corner
+       tt`` on a copy with the fault's patch applied, bc80690), against the CI run
+     - under the fault rs1_5 110.4 ohm (5.43 without it), rx01 73.697 ohm (73.7 without it),
+       the model's band at 41 dB 17.9 MHz against the transistors' 18.1 MHz (48.5 and 48.6
+       without it);
+       the claims corrected
    * - DR32
      - two budgets missed and not listed: input noise (plan 10 nV/rtHz) and bias start-up
        (plan 2 us)

@@ -389,14 +389,10 @@ def run_case(netlist_path, case_dir, corners):
 
 
 def commit():
-    try:
-        h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                           text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True,
-                               text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "no commit"
-    return h + (" plus the working tree" if dirty else "")
+    """The tree the record is made from (runs/tree.py); a tree git cannot tell stops the record."""
+    sys.path.insert(0, os.path.join(ROOT, "runs"))
+    import tree
+    return tree.describe(ROOT)
 
 
 def describe(case):

@@ -18,7 +18,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 
@@ -155,14 +154,10 @@ def compare(corners, merged, fingers, benches):
 
 
 def commit():
-    try:
-        h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                           text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True,
-                               text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "no commit"
-    return h + (" plus the working tree" if dirty else "")
+    """The tree the record is made from (runs/tree.py); a tree git cannot tell stops the record."""
+    sys.path.insert(0, os.path.join(ROOT, "runs"))
+    import tree
+    return tree.describe(ROOT)
 
 
 def table(corners, bench, m, f):

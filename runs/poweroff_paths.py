@@ -463,11 +463,10 @@ def report(results):
 
 
 def provenance():
-    rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                         text=True).stdout.strip() or "no commit"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return rev, bool(dirty)
+    """The tree the record is made from (runs/tree.py); a tree git cannot tell stops the record."""
+    sys.path.insert(0, os.path.join(ROOT, "runs"))
+    import tree
+    return tree.describe(ROOT)
 
 
 def main(argv=None):
@@ -492,8 +491,7 @@ def main(argv=None):
     text = report(results)
     print(text)
     if a.record:
-        rev, dirty = provenance()
-        tree = f"commit {rev}" + (" with changed tracked files (a dirty tree)" if dirty else " (a clean tree)")
+        tree = provenance()
         cmd = f"python3 runs/poweroff_paths.py --corner {a.corner} --out {a.out} --record {a.record}"
         isl = ", ".join(f"{ar:g} um2 / {pe:g} um" for ar, pe in islands)
         head = ["# Power-off paths: where vcm's current goes with vdd and vddd at 0", "",

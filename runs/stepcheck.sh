@@ -11,9 +11,8 @@ bench=$1; corners=$2; before=$3; before_label=$4; out=$5; note=${6:-}
 patch=runs/halfstep/$bench.patch
 [ -f "$patch" ] || { echo "stepcheck: no $patch" >&2; exit 1; }
 [ -z "$before" ] || [ -d "$before/$bench" ] || { echo "stepcheck: no $before/$bench" >&2; exit 1; }
-rev=$(git rev-parse --short HEAD)
-dirty=$(git status --porcelain --untracked-files=no | wc -l)
-tree="commit $rev"; [ "$dirty" -eq 0 ] || tree="commit $rev with $dirty changed tracked files"
+# the tree the runs are made from (runs/tree.py); a tree git cannot tell stops the record
+tree=$(python3 runs/tree.py) || { echo "stepcheck: the tree's state is unknown" >&2; exit 1; }
 mkdir -p build/logs
 n=$(echo "$corners" | tr ',' '\n' | wc -l)
 # runs at once: one a corner, or STEP_J where fewer cores are to be used

@@ -29,7 +29,6 @@ branch reaches x at DC; the output stage's z replica and its mirrors drive the c
 which both stages tie to vdd, and are off with ze on vss.
 """
 
-import math
 import os
 import re
 import subprocess
@@ -383,11 +382,9 @@ def figures(folder):
 
 
 def record(spec, out, corners, command):
-    rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                         text=True).stdout.strip() or "no commit"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    tree = f"commit {rev}" + (" with changed tracked files" if dirty else "")
+    sys.path.insert(0, os.path.join(ROOT, "runs"))
+    import tree as tree_state
+    tree = tree_state.describe(ROOT)     # runs/tree.py: a tree git cannot tell stops the record
     figs = {}
     for c in corners:
         folder = os.path.join(spec, "xport_dc", c)

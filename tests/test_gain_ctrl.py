@@ -41,8 +41,8 @@ def test_gain_ctrl_bench(tmp_path):
     assert run.returncode == 0, "vvp exit code %d" % run.returncode
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys not on PATH")
 def test_gain_ctrl_synthesises(tmp_path):
+    assert shutil.which("yosys"), "yosys is not on PATH: the synthesis check cannot run"
     env = dict(os.environ, TMPDIR="/tmp")  # abc hangs with a long TMPDIR
     script = (f"read_slang {RTL}; synth -top gain_ctrl; check -assert; "
               "select -assert-none t:$_DLATCH* t:$_SR_* t:$dlatch* t:$adlatch t:$sr; stat")

@@ -1,5 +1,5 @@
-* a deck as signoff writes it: the top, one subcircuit inline, the rest in cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
+* a deck as signoff writes it; its absolute kit include, made up, is left unread
+.include /nokit/libs.tech/combined/corners/tt.spice
 .include cells.spice
 VDD vdd 0 5
 XTOP in out vdd drv

@@ -101,39 +101,37 @@ row's 2.5 mV. "Extracted" means the OFC cell is its extracted layout in both sta
 C-only extraction with each set of parallel fingers merged into one instance of the drawn
 finger's w with m and mult the count, `make extract`; within 0.01 mV of Magic's per-finger
 netlist at every corner, make netcompare, doc/runs/netlist_compare.md) while the other blocks
-are schematic; signoff's own lines print such mixed runs as "on the schematic". The
-schematic column is the same rows run before the cell was first drawn, with the well and wire
-estimates of doc/wells.md (`signoff run signoff/vga.toml --only spec`), and is not rerun.
+are schematic; signoff's own lines print such mixed runs as "on the schematic".
 
-| row (locked) | limit | from | tt | worst corner (extracted) | schematic, worst (first circuit) | status |
-|---|---|---|---|---|---|---|
-| bw_41db: -3 dB bandwidth at 41 dB | >= 10 MHz | extracted | 48.6 MHz | 32.3 MHz (ss_hot) | 30.9 MHz | met |
-| bw_ratio: bw at 41 dB / bw at 6 dB | >= 0.5 | extracted | 0.821 | 0.754 (ff_cold) | 0.849 | met |
-| hp_corner: interstage lower corner | <= 100 kHz | extracted | 52.8 kHz | 69.2 kHz (ff_cold) | 69.3 kHz | met |
-| gain_error: all 36 codes at 1 MHz | <= 1 dB | extracted | 0.144 dB | 0.207 dB (ss_hot) | 0.174 dB | met |
-| step_error: 35 steps at 1 MHz | <= 0.3 dB | extracted | 0.087 dB | 0.087 dB (ff_cold) | 0.087 dB | met |
-| thd: 0.8 Vpp out, 1 MHz, 41 dB | <= -40 dB | extracted | -78.9 dB | -59.0 dB (ss_hot) | -65.5 dB | met |
-| offset_sigma: stage 1 at 36 dB, 30 samples | <= 2.5 mV | extracted | 1.58 mV | 1.60 mV (ss_hot; four corners by make offsetcorners) | 1.11 mV (tt) | met |
-| pm_stage1: least over the taps | >= 45 deg | extracted | 60.3 deg | 56.3 deg (ff_cold) | 59.9 deg | met |
-| pm_stage2: least over the taps | >= 45 deg | extracted | 60.5 deg | 57.8 deg (ff_cold) | 61.4 deg | met |
-| power: 5.0 V, typical | <= 35 mW | extracted | 29.6 mW | (tt only) | 34.1 mW | met |
-| model_bw: model vs transistors at 41 dB | <= 10 % | model and extracted | 0.17 % | 0.90 % (ss_hot) | - | passes signoff, but fitted where judged: not counted as met (pending, model_bw_fit) |
-| function_tt: whole IP with the logic | <= 1 dB | extracted | 0.115 dB | (tt only) | 0.098 dB | met |
-| function: the same at every corner | <= 1 dB | extracted | 0.115 dB | 0.176 dB (ss_hot) | 0.149 dB | met |
-| startup: vdd at 90% to bias within 5% | <= 10 us | extracted | 4.4 us | 6.6 us (ss_cold) | 6.3 us | met |
-| logic_bench: failed checks around the model | 0 | Icarus | 0 | (no corners) | - | met |
-| logic_reset: output bits unknown after reset | 0 | Icarus | 0 | (no corners) | - | met |
-| logic_clock: period of the routed logic | <= 10 ns | OpenROAD, sky130hd | 10 ns | (slow and fast) | - | met |
-| logic_setup, logic_hold: worst slack, 5% derate | >= 0 | OpenROAD, sky130hd | - | 4.55 ns (slow), 0.104 ns (fast) | - | met |
-| logic_route: DRC and antenna violations | 0 | OpenROAD, sky130hd | 0 | - | - | met |
-| bw_41db_stretch (gates nothing) | >= 20 MHz | extracted | 48.6 MHz | 32.3 MHz (ss_hot) | 30.9 MHz | met |
-| noise stretch (gates nothing), .noise estimate | <= 20 nV/rtHz | extracted | 14.3 | 17.5 (ss_hot) | 17.7 | met |
-| ofc_pm (signoff/ofc.toml): the drawn cell | >= 45 deg | extracted | 60.3 deg | 56.3 deg (ff_cold) | - | met |
-| psrr_c35 stretch (gates nothing): input-referred, 10 kHz to 10 MHz, code 35 | >= 40 dB | extracted | 36.2 dB | 33.0 dB (ss_hot, at 10 MHz) | - | missed |
-| psrr_c0 stretch (gates nothing): the same, code 0 | >= 40 dB | extracted | 35.8 dB | 26.8 dB (ss_hot, at 10 MHz) | - | missed |
-| output_dc stretch (gates nothing): largest \|vout - vcm\| over 36 codes | <= 20 mV | extracted | 3.3 mV | 10.7 mV (ff_hot) | - | met |
-| overload_1us stretch (gates nothing): baseline 1 us after a burst | <= 4 mV | extracted | 138 mV | 175 mV (ff_hot) | - | missed |
-| overload_5us stretch (gates nothing): baseline 5 us after a burst | <= 4 mV | extracted | 37 mV | 37 mV (tt) | - | missed |
+| row (locked) | limit | from | tt | worst corner (extracted) | status |
+|---|---|---|---|---|---|
+| bw_41db: -3 dB bandwidth at 41 dB | >= 10 MHz | extracted | 48.6 MHz | 32.3 MHz (ss_hot) | met |
+| bw_ratio: bw at 41 dB / bw at 6 dB | >= 0.5 | extracted | 0.821 | 0.754 (ff_cold) | met |
+| hp_corner: interstage lower corner | <= 100 kHz | extracted | 52.8 kHz | 69.2 kHz (ff_cold) | met |
+| gain_error: all 36 codes at 1 MHz | <= 1 dB | extracted | 0.144 dB | 0.207 dB (ss_hot) | met |
+| step_error: 35 steps at 1 MHz | <= 0.3 dB | extracted | 0.087 dB | 0.087 dB (ff_cold) | met |
+| thd: 0.8 Vpp out, 1 MHz, 41 dB | <= -40 dB | extracted | -78.9 dB | -59.0 dB (ss_hot) | met |
+| offset_sigma: stage 1 at 36 dB, 30 samples | <= 2.5 mV | extracted | 1.58 mV | 1.60 mV (ss_hot; four corners by make offsetcorners) | met |
+| pm_stage1: least over the taps | >= 45 deg | extracted | 60.3 deg | 56.3 deg (ff_cold) | met |
+| pm_stage2: least over the taps | >= 45 deg | extracted | 60.5 deg | 57.8 deg (ff_cold) | met |
+| power: 5.0 V, typical | <= 35 mW | extracted | 29.6 mW | (tt only) | met |
+| model_bw: model vs transistors at 41 dB | <= 10 % | model and extracted | 0.17 % | 0.90 % (ss_hot) | passes signoff, but fitted where judged: not counted as met (pending, model_bw_fit) |
+| function_tt: whole IP with the logic | <= 1 dB | extracted | 0.115 dB | (tt only) | met |
+| function: the same at every corner | <= 1 dB | extracted | 0.115 dB | 0.176 dB (ss_hot) | met |
+| startup: vdd at 90% to bias within 5% | <= 10 us | extracted | 4.4 us | 6.6 us (ss_cold) | met |
+| logic_bench: failed checks around the model | 0 | Icarus | 0 | (no corners) | met |
+| logic_reset: output bits unknown after reset | 0 | Icarus | 0 | (no corners) | met |
+| logic_clock: period of the routed logic | <= 10 ns | OpenROAD, sky130hd | 10 ns | (slow and fast) | met |
+| logic_setup, logic_hold: worst slack, 5% derate | >= 0 | OpenROAD, sky130hd | - | 4.55 ns (slow), 0.104 ns (fast) | met |
+| logic_route: DRC and antenna violations | 0 | OpenROAD, sky130hd | 0 | - | met |
+| bw_41db_stretch (gates nothing) | >= 20 MHz | extracted | 48.6 MHz | 32.3 MHz (ss_hot) | met |
+| noise stretch (gates nothing), .noise estimate | <= 20 nV/rtHz | extracted | 14.3 | 17.5 (ss_hot) | met |
+| ofc_pm (signoff/ofc.toml): the drawn cell | >= 45 deg | extracted | 60.3 deg | 56.3 deg (ff_cold) | met |
+| psrr_c35 stretch (gates nothing): input-referred, 10 kHz to 10 MHz, code 35 | >= 40 dB | extracted | 36.2 dB | 33.0 dB (ss_hot, at 10 MHz) | missed |
+| psrr_c0 stretch (gates nothing): the same, code 0 | >= 40 dB | extracted | 35.8 dB | 26.8 dB (ss_hot, at 10 MHz) | missed |
+| output_dc stretch (gates nothing): largest \|vout - vcm\| over 36 codes | <= 20 mV | extracted | 3.3 mV | 10.7 mV (ff_hot) | met |
+| overload_1us stretch (gates nothing): baseline 1 us after a burst | <= 4 mV | extracted | 138 mV | 175 mV (ff_hot) | missed |
+| overload_5us stretch (gates nothing): baseline 5 us after a burst | <= 4 mV | extracted | 37 mV | 37 mV (tt) | missed |
 
 The redraw against the cell before it (the CI run of 5861746, extracted): bw at 41 dB 48.6
 against 44.3 MHz at tt and 32.3 against 30.3 MHz at ss_hot; bw_ratio 0.754 against 0.826 at
@@ -225,8 +223,7 @@ Notes on the figures:
   response of the cell before its redraw was flat to 0.06 dB up to 20 MHz at code 35, tt (CI
   run of 5861746); the redrawn cell peaks instead, 0.46 dB at tt and 1.55 dB at ff_cold at
   41 dB (doc/failures.md, item 79).
-- **Noise** (CI run, extracted, a .noise estimate): 14.3 nV/rtHz at tt (17.3 in the first circuit's CI run, schematic; the design review's runs found 8.0 of it from the bias line), 11.9
-  to 17.5 over the corners, including the 200 ohm source (1.8 nV/rtHz). The sense switches'
+- **Noise** (CI run, extracted, a .noise estimate): 14.3 nV/rtHz at tt, 11.9 to 17.5 over the corners, including the 200 ohm source (1.8 nV/rtHz). The sense switches'
   share is estimated by hand (0.3 nV/rtHz), because the kit's fully-on NMOS gives wrong noise.
 - **The gain error is mostly systematic**; stage 2's taps lie in 48 units, within 0.082 dB of
   j dB (arithmetic on the unit counts).
@@ -317,7 +314,7 @@ under $PDK_ROOT (sky130A), and `signoff`.
 | flow/ | the gain logic through the stock OpenROAD flow on sky130hd (run.sh, the bench `flow`) |
 | benches/*.sp | one plain ngspice deck a row group, the supply-rejection (psrr) and overload benches with their stretch rows, the cell's bench (ofc), and block decks (ccii, sw, bias, ctl) |
 | benches/post/ | the project's measurements (zvmeas.py) and the benches' figure scripts (zvpost.py) |
-| runs/ | the configurations and decks of the runs outside CI, their recorder and generators (psrr_paths.py, xport_dc.py, netlist_compare.py, finger_check.py, gradient.py, stress_volts.py, dnw_tie_cut.sh), the CI profile's generator (ci_profile.py) and the time-step record's (stepcheck.sh, accuracy.py, halfstep/) |
+| runs/ | the configurations and decks of the runs outside CI, their recorder and generators (psrr_paths.py, xport_dc.py, netlist_compare.py, finger_check.py, gradient.py, stress_volts.py, dnw_tie_cut.sh) and the tree state each record names (tree.py: the commit, a clean tree or each changed and untracked file), the CI profile's generator (ci_profile.py) and the time-step record's (stepcheck.sh, accuracy.py, halfstep/) |
 | layout/dnw_check.py | the deep n-well check on the drawn cell (tests/planted/ holds its planted cut tie) |
 | benches/post/offset_corners.py | the offset row's sigma at the four corners that signoff's run leaves out |
 | tests/ | pytest: measurements on known-answer data (tests/cases), the finger merge, the logic in Icarus, the loop bench's netlist, the model's fits and the model in Icarus, the logic bench's and the flow's readers, the datasheet's tables; tests/faults: planted faults |

@@ -159,7 +159,8 @@ twelve tap lines, fs; vout). Each stage is
 
 which is second order in s, and the stages are joined by the interstage high-pass
 1/(2π·Rb·Cc), whose node fs holds at vcm. At each corner the model bench takes Zto and wo
-from the transimpedance stage, rx0 from X's impedance through the selected switch, Rb·Cc
+from the transimpedance stage, rx0 from the OFC's X port alone (the block deck reaches X
+through 1 Gohm; the selected switch is in Rs_k, the model's rs1_5 at the top tap), Rb·Cc
 from the coupling, and fits Cp and Lx of each stage to that OFC closed on its own ladder at
 its top tap with its real load (its -3 dB point and its peaking), all from the drawn cell's
 extraction; then it runs the model in Icarus and the transistors at 41 dB, and compares the
