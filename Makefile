@@ -10,6 +10,7 @@
 #   make netcompare gradient   the drawn OFC's two netlists compared; a gradient across it (doc/runs/)
 #   make fingercheck     one device's current, drawn fingers against the merged forms (doc/runs/)
 #   make psrrpaths       supply rejection by path at every corner (doc/runs/psrr_paths.md)
+#   make allcodes        every code's AC response at the five corners (doc/runs/allcodes.md and its plot)
 #   make stepcheck [BENCH=overload|startup|thd] [BEFORE=DIR BEFORE_LABEL=...]   a bench's time-step record
 #   make outputdc        the X-port current by branch at code 0 (doc/runs/output_dc.md)
 #   make devstress dnwcut   device voltages against the kit's ratings; the planted cut deep n-well tie (doc/runs/)
@@ -18,12 +19,12 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/vga.toml
-BENCHES := gain bw thd offset loop power noise function startup psrr overload ccii sw bias ctl
+BENCHES := gain bw allcodes thd offset loop power noise function startup psrr overload ccii sw bias ctl
 CORNER  ?= tt
 VVP     := build/rtl/gain_ctrl.vvp
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl results sim test pytest signoff clean layout extract stress crossings mismatch powers stepcheck
+.PHONY: all rtl results sim test pytest signoff clean layout extract stress crossings mismatch powers stepcheck allcodes
 
 all: results
 
@@ -205,3 +206,14 @@ sweep: build/extracted/zv_ofc_m.spice
 	signoff sim model/sweep.toml model_sweep --corner $(ALL5) -j 1 --out build/model/sweep \
 	  > build/model/sweep.log 2>&1; st=$$?; grep -v '^Not a sign-off' build/model/sweep.log; \
 	  $(PYTHON) model/sweep_record.py build/model/sweep $$st
+
+# ---- every code's AC response at the five corners (doc/runs/allcodes.md, doc/plots/allcodes.png);
+# the all-code bench also runs in CI, whose spec/allcodes folder runs/allcodes_record.py takes too ----
+.PHONY: allcodes
+ALLCODES_CMD = signoff sim signoff/vga.toml allcodes --corner $(ALL5) -j 5 --out build/signoff/allcodes
+allcodes: extract
+	@mkdir -p build/signoff
+	@tree=$$($(PYTHON) runs/tree.py) || exit 1; \
+	  $(ALLCODES_CMD) > build/signoff/allcodes.log 2>&1 || { tail -20 build/signoff/allcodes.log; exit 1; }; \
+	  grep -v '^Not a sign-off' build/signoff/allcodes.log; \
+	  $(PYTHON) runs/allcodes_record.py build/signoff/allcodes/spec/allcodes "\`$(ALLCODES_CMD)\` on $$tree"

@@ -175,6 +175,44 @@ def least_in_band(freq, level_db, f_lo, f_hi):
     return min(cand)
 
 
+def code_response(freq, gain_db, phase_deg, f_ref, f_mid=10e6, f_top=20e6):
+    """One code's response figures from its AC sweep: -3 dB point above f_ref (Hz), droop to
+    f_mid and to f_top (gain at f_ref less the gain there, dB: positive where the gain falls),
+    phase at f_mid (deg), gain at f_ref (dB), and flatness to f_top (ripple_db)."""
+    freq, gain_db = _check_sweep(freq, gain_db)
+    _, phase_deg = _check_sweep(freq, phase_deg)
+    g_ref = value_at_db(freq, gain_db, f_ref)
+    return {"bw_hz": bandwidth(freq, gain_db, f_ref),
+            "droop_mid_db": g_ref - value_at_db(freq, gain_db, f_mid),
+            "droop_top_db": g_ref - value_at_db(freq, gain_db, f_top),
+            "phase_mid_deg": value_at_db(freq, phase_deg, f_mid),
+            "gain_ref_db": g_ref,
+            "ripple_db": ripple_db(freq, gain_db, f_ref, f_ref, f_top)}
+
+
+def across_gain(rows, ref_code, codes=36):
+    """Every code against ref_code's band and droop. rows: code -> code_response(); every
+    code 0..codes-1 must be there. Returns the least and greatest band ratio bw/bw(ref), the
+    largest |droop to f_top - ref's| (and its sign) and largest ripple, each with its code,
+    and the least band with its code; ties go to the lower code."""
+    missing = [c for c in range(codes) if c not in rows]
+    if missing:
+        raise MeasureError(f"codes without a response: {missing}")
+    ref = rows[ref_code]
+    ratio = {c: rows[c]["bw_hz"] / ref["bw_hz"] for c in range(codes)}
+    droop = {c: rows[c]["droop_top_db"] - ref["droop_top_db"] for c in range(codes)}
+    lo = min(range(codes), key=lambda c: (ratio[c], c))
+    hi = max(range(codes), key=lambda c: (ratio[c], -c))
+    dd = max(range(codes), key=lambda c: (abs(droop[c]), -c))
+    rp = max(range(codes), key=lambda c: (rows[c]["ripple_db"], -c))
+    bw = min(range(codes), key=lambda c: (rows[c]["bw_hz"], c))
+    return {"band_ratio_min": ratio[lo], "band_ratio_min_code": lo,
+            "band_ratio_max": ratio[hi], "band_ratio_max_code": hi,
+            "droop_dev_max_db": abs(droop[dd]), "droop_dev_db": droop[dd], "droop_dev_code": dd,
+            "ripple_max_db": rows[rp]["ripple_db"], "ripple_max_code": rp,
+            "bw_min_hz": rows[bw]["bw_hz"], "bw_min_code": bw}
+
+
 def _uniform(t, y):
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)

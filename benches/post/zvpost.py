@@ -120,6 +120,43 @@ def post_bw(d):
     out("ripple_db", max(r35, r0))
 
 
+ALL_CODES = 36
+CODE41 = 35
+
+
+def post_allcodes(d):
+    """Every code's band, droop to 10 and 20 MHz, phase at 10 MHz and gain at 1 MHz
+    (allcodes.csv in the run folder, for the record), and the across-gain figures against
+    code 35 (printed)."""
+    rows = {}
+    for c in range(ALL_CODES):
+        name = f"ac_c{c}"
+        tab = m.read_table(os.path.join(d, name), 4)
+        if np.any(tab[:, 0] != tab[:, 2]):
+            raise m.MeasureError(f"{name}: gain and phase on different frequencies")
+        rows[c] = m.code_response(tab[:, 0], tab[:, 1], tab[:, 3], F_TONE)
+    s = m.across_gain(rows, CODE41, ALL_CODES)
+    with open(os.path.join(d, "allcodes.csv"), "w") as fh:
+        fh.write("code,bw_mhz,droop10_db,droop20_db,phase10_deg,gain1m_db,ripple20_db\n")
+        for c in range(ALL_CODES):
+            r = rows[c]
+            fh.write(f"{c},{r['bw_hz'] / 1e6:.6g},{r['droop_mid_db']:.6g},{r['droop_top_db']:.6g},"
+                     f"{r['phase_mid_deg']:.6g},{r['gain_ref_db']:.6g},{r['ripple_db']:.6g}\n")
+    out("bw41_mhz", rows[CODE41]["bw_hz"] / 1e6)
+    out("droop20_c35_db", rows[CODE41]["droop_top_db"])
+    out("band_ratio_min", s["band_ratio_min"])
+    out("band_ratio_min_code", s["band_ratio_min_code"])
+    out("band_ratio_max", s["band_ratio_max"])
+    out("band_ratio_max_code", s["band_ratio_max_code"])
+    out("droop20_dev_max_db", s["droop_dev_max_db"])
+    out("droop20_dev_db", s["droop_dev_db"])
+    out("droop20_dev_code", s["droop_dev_code"])
+    out("ripple_max_db", s["ripple_max_db"])
+    out("ripple_max_code", s["ripple_max_code"])
+    out("bw_min_mhz", s["bw_min_hz"] / 1e6)
+    out("bw_min_code", s["bw_min_code"])
+
+
 def post_thd(d):
     tab = m.read_table(os.path.join(d, "thd_out.txt"), 4)
     t, vo, w1 = tab[:, 0], tab[:, 1], tab[:, 3]
@@ -367,6 +404,7 @@ def post_psrr(d):
 POSTS = {"psrr": post_psrr, "ofc": post_ofc, "startup": post_startup, "function": post_function, "ccii": post_ccii, "gain": post_gain, "loop": post_loop, "bw": post_bw, "thd": post_thd,
          "offset": post_offset, "power": post_power}
 POSTS["overload"] = post_overload
+POSTS["allcodes"] = post_allcodes
 
 
 def main(argv):

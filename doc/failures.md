@@ -639,3 +639,13 @@ extracted cell. Each names where it came from:
     corner but ss_hot (36.9 dB) and code 0 at none (26.9 to 36.8 dB), and either change is a
     redraw of zv_ccii. psrr_budget stands in pending with three attempts (items 72, 78 and this
     one).
+83. **The band holds across gain on no corner.** The all-code bench (benches/allcodes.sp, 36
+    codes, every corner, the redrawn cell extracted; signoff sims on 02b6f34 with the bench
+    added) finds each code's -3 dB point 0.62 (ss_hot) to 0.93 (ff_cold) times code 35's at
+    its least and 1.16 to 1.33 times at its greatest, against 15% either way; the least is
+    code 23 at every corner and the greatest code 0. Codes 18 to 23 (stage 1's 24 dB tap,
+    tap 3) droop 0.51 (ff_cold) to 2.47 dB (ss_hot) more to 20 MHz than code 35, against 0.3
+    dB, and flatness to 20 MHz reaches 2.98 dB at ss_hot (code 23). Cause: the codes were
+    judged at 35 and 0 alone; between them each tap's sense path (switch and res_high_po)
+    sets its own band, and tap 3's path is the slowest. Open: the resize of taps 0 to 4's
+    sense paths; across_gain and ripple_20mhz stand in pending with these figures.
