@@ -649,3 +649,23 @@ extracted cell. Each names where it came from:
     judged at 35 and 0 alone; between them each tap's sense path (switch and res_high_po)
     sets its own band, and tap 3's path is the slowest. Open: the resize of taps 0 to 4's
     sense paths; across_gain and ripple_20mhz stand in pending with these figures.
+84. **A first resize of ladder 1's sense paths brings the band within 15% at four corners,
+    not the droop.** Scratch runs of the all-code bench on a copy (8507d51, the redrawn cell
+    extracted, every corner, codes 0, 5, 6, 11, ..., 30, 35: each stage-1 tap's first and last
+    code), not kept. Each path sized from Zf(k) = Rt(1 - 1/G_k) + G_k(rx + Rs_k), scaled by
+    each tap's measured band ratio at tt: tap 4 a 120/264 switch (18 ohm) and res_high_po
+    10/0.61 (61 ohm) behind it; tap 3 40/88 (55 ohm) and 5.73/1.70 (170 ohm); tap 2 17/37 (128
+    ohm) and 5.73/5.74 (399 ohm); taps 1 and 0 their 10/20 switches with 2.85/7.40 (993 ohm)
+    and 1.41/11.11 (2863 ohm); every switch under a quarter of its path. Band over code 35's:
+    0.984 to 1.068 at tt, 0.996 to 1.125 at ss_cold, 0.908 to 1.043 at ss_hot, 1.000 to 1.202
+    at ff_cold (codes 0 to 2 over 1.15) and 0.980 to 1.065 at ff_hot, against 0.62 to 1.33
+    before; code 35's band unchanged (48.7, 39.8, 32.4, 67.8, 58.1 MHz). Droop to 20 MHz beyond
+    code 35's: +0.43 dB at tt, +0.36 at ss_cold, +0.70 at ss_hot, +0.27 at ff_cold, +0.43 at
+    ff_hot (codes 5, 11, 17: stage 2's 5 dB tap), against 0.3 dB. Cause: tap 5's path is its
+    switch and rx alone, so its Zf carries 64 times X's inductive term and code 35 peaks
+    (gain +0.36 dB at 20 MHz at tt) where the lower taps, at the same -3 dB point, droop; and
+    rx moves about 15% with the corner where the poly paths do not, so code 0 runs 1.20
+    times code 35's band at ff_cold when centred at tt. Not built: stage 2's ladder, the loop
+    margins on every tap and the supply rejection are not rerun on it; the shape of the lower
+    taps (a zero across each sense resistor, or equal damping at tap 5 without more droop at
+    code 35) is the next step. across_gain stands in pending with one attempt.
