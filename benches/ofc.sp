@@ -1,4 +1,4 @@
-* OFC cell bench: the drawn OFC closed on its least stable networks, phase margin
+* OFC cell bench: the drawn OFC closed on every tap of both ladders, phase margin
 .param code=35 vin_ac=0 vin_amp=0 fin=1meg rcm=10
 * Middlebrook's double injection at each OFC's w pin, as in the loop bench
 .param vi1=0 ii1=0 vi2=0 ii2=0
@@ -36,11 +36,11 @@ set num_threads=1
 * KLU solves the same circuit about a quarter faster than Sparse 1.3 on the extracted cell
 option klu
 shell rm -f loop_s1_t* loop_s2_t*
-* stage 1 on ladder 1's 36 dB tap (code 30; that tap, codes 30 to 35, has the least margin of
-* both loops in the loop bench at every corner)
-* with its real load (ladder, Cc into stage 2); stage 2 on ladder 2's 4 dB tap (code 34);
-* benches/post/zvpost.py ofc prints pm_deg, the lesser
-foreach c 30 34
+* each stage closed with its real load (ladder, Cc into stage 2) on every tap of both
+* ladders, the loop bench's codes: stage 1 on taps 0 to 5 (codes 0 to 30) and on tap 5 under
+* each of stage 2's taps (31 to 35); stage 2 likewise; benches/post/zvpost.py ofc prints
+* pm_deg, the least of the 22 loops, with its stage and code
+foreach c 0 6 12 18 24 30 31 32 33 34 35
   alter vcode dc = $c
   * stage 1
   alter vi1 acmag = 1

@@ -337,8 +337,8 @@ def test_loop_post_missing_code_fails(tmp_path):
         p.post_loop(str(tmp_path))
 
 
-@pytest.mark.parametrize("worst", [0, 1])
-def test_ofc_post_takes_the_lesser_margin(tmp_path, worst):
+@pytest.mark.parametrize("worst", [0, 1, 16, 21])
+def test_ofc_post_takes_the_least_margin(tmp_path, worst):
     f = np.logspace(4, 9.5, 111)
     for k, (stage, code) in enumerate(p.OFC_NETWORKS):
         p2 = 40e6 if k == worst else 200e6
@@ -347,9 +347,11 @@ def test_ofc_post_takes_the_lesser_margin(tmp_path, worst):
         for kind, x in (("tv", t * (1 + r) + r), ("ti", t * (1 + 1 / r) + 1 / r)):
             write(tmp_path / f"loop_s{stage}_{kind}_c{code}", [(fi, v.real, fi, v.imag) for fi, v in zip(f, x)])
     v = figures(p.post_ofc, tmp_path)
+    assert len(p.OFC_NETWORKS) == 22                                # both stages on all 11 codes
     names = [f"pm{s}_c{c}_deg" for s, c in p.OFC_NETWORKS]
     assert v["pm_deg"] == pytest.approx(v[names[worst]])
-    assert v[names[worst]] < v[names[1 - worst]] - 10
+    assert all(v[names[worst]] < v[n] - 10 for k, n in enumerate(names) if k != worst)
+    assert (v["pm_stage"], v["pm_code"]) == p.OFC_NETWORKS[worst]
     # crossover near 27 MHz on a 40 MHz second pole: PM = 90 - atan(27/40) = 56 deg
     assert 50 < v["pm_deg"] < 62
 

@@ -80,7 +80,8 @@ def post_loop(d):
         out(f"fc{stage}_max_mhz", max(v[1] for v in margins.values()) / 1e6)
 
 
-OFC_NETWORKS = ((1, 30), (2, 34))       # (stage, code) closed by benches/ofc.sp
+# (stage, code) closed by benches/ofc.sp: each stage on every tap of both ladders, as the loop bench
+OFC_NETWORKS = tuple((stage, code) for stage, codes in LOOP_CODES.items() for code in codes)
 
 
 def post_ofc(d):
@@ -93,8 +94,11 @@ def post_ofc(d):
         pm, fc = m.phase_margin(f, m.middlebrook(tv, ti))
         out(f"pm{stage}_c{code}_deg", pm)
         out(f"fc{stage}_c{code}_mhz", fc / 1e6)
-        margins.append(pm)
-    out("pm_deg", min(margins))
+        margins.append((pm, stage, code))
+    pm, stage, code = min(margins)
+    out("pm_deg", pm)
+    out("pm_stage", stage)
+    out("pm_code", code)
 
 
 def _sweep(d, name):

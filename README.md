@@ -126,7 +126,7 @@ are schematic; signoff's own lines print such mixed runs as "on the schematic".
 | logic_route: DRC and antenna violations | 0 | OpenROAD, sky130hd | 0 | - | met |
 | bw_41db_stretch (gates nothing) | >= 20 MHz | extracted | 48.6 MHz | 32.3 MHz (ss_hot) | met |
 | noise stretch (gates nothing), .noise estimate | <= 20 nV/rtHz | extracted | 14.3 | 17.5 (ss_hot) | met |
-| ofc_pm (signoff/ofc.toml): the drawn cell | >= 45 deg | extracted | 60.3 deg | 56.3 deg (ff_cold) | met |
+| ofc_pm (signoff/ofc.toml): the drawn cell, least of its 22 loops (both stages, every tap) | >= 45 deg | extracted | 60.3 deg | 56.3 deg (ff_cold) | met |
 | psrr_c35 stretch (gates nothing): input-referred, 10 kHz to 10 MHz, code 35 | >= 40 dB | extracted | 36.2 dB | 33.0 dB (ss_hot, at 10 MHz) | missed |
 | psrr_c0 stretch (gates nothing): the same, code 0 | >= 40 dB | extracted | 35.8 dB | 26.8 dB (ss_hot, at 10 MHz) | missed |
 | output_dc stretch (gates nothing): largest \|vout - vcm\| over 36 codes | <= 20 mV | extracted | 3.3 mV | 10.7 mV (ff_hot) | met |

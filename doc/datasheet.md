@@ -109,7 +109,7 @@ specification's; a row judged at tt alone has one value.
 | offset sigma, stage 1 at 36 dB, input-referred, 30 samples | <= 2.5 mV | 1.56 mV (ff_cold) | 1.58 mV | 1.60 mV (ss_hot) | extracted; tt in signoff's run, the other four corners by make offsetcorners |
 | phase margin, stage 1, least over its taps | >= 45 deg | 56.3 deg (ff_cold) | 60.3 deg | 64.1 deg (ss_hot) | extracted |
 | phase margin, stage 2, least over its taps | >= 45 deg | 57.8 deg (ff_cold) | 60.5 deg | 63.3 deg (ss_hot) | extracted |
-| phase margin, the drawn cell on its least stable network | >= 45 deg | 56.3 deg (ff_cold) | 60.3 deg | 63.3 deg (ss_hot) | extracted |
+| phase margin, the drawn cell, least over both stages on every tap of both ladders (22 loops) | >= 45 deg | 56.3 deg (ff_cold) | 60.3 deg | 63.3 deg (ss_hot) | extracted |
 | supply power, 5.0 V | <= 35 mW | | 29.6 mW | | extracted |
 | whole IP with the logic stepping codes, gain error | <= 1 dB | 0.104 dB (ss_cold) | 0.115 dB | 0.176 dB (ss_hot) | extracted |
 | start-up, vdd at 90% to bias within 5% | <= 10 us | 2.7 us (ss_hot) | 4.4 us | 6.6 us (ss_cold) | extracted |
