@@ -669,3 +669,19 @@ extracted cell. Each names where it came from:
     margins on every tap and the supply rejection are not rerun on it; the shape of the lower
     taps (a zero across each sense resistor, or equal damping at tap 5 without more droop at
     code 35) is the next step. across_gain stands in pending with one attempt.
+85. **Two shapings of the lower taps' response tried on the first resize, neither taken.**
+    Scratch runs as item 84 (the resize of item 84 plus ideal capacitors in ladder 1, codes 0,
+    5, 6, 11, ..., 35), not kept. (1) A zero across each sense resistor (1.4, 4, 10 and 23 pF
+    across taps 0 to 3's, each about 40 MHz): the lower taps droop more, 0.96 to 1.24 dB at tt
+    and 1.04 to 1.46 dB at ss_hot beyond code 35's (0.27 to 0.43 and 0.39 to 0.70 without),
+    and code 0's band rises to 1.32 times code 35's at tt. (2) Capacitance from each sense
+    node to the string's return: 2.5 and 4 pF at taps 3 and 4 sit on X behind their 170 and
+    61 ohm on every code and peak the low codes by up to 9.7 dB at tt (code 0); 30, 100 and
+    500 fF at taps 0 to 2 alone move code 0's droop from +0.30 to -0.53 dB but its band from
+    1.07 to 1.53 times code 35's, and tap 2's (the 500 fF) by 0.07 dB only. Cause: code 35's
+    flatter edge comes from its loop's second-order shape (tap 5's Zf carries 64 times X's
+    inductance), so a tap whose sense path is a resistor reaches the same -3 dB point with a
+    softer edge and more droop at 20 MHz; a capacitance at the sense node raises the edge and
+    the band together, and at taps 3 and 4 it loads X. Open: droop within 0.3 dB of code 35's
+    needs each tap's loop to have tap 5's damping, which no sense-path element tried gives;
+    across_gain stands in pending with three attempts (items 84 and this one).
