@@ -11,6 +11,7 @@
 #   make fingercheck     one device's current, drawn fingers against the merged forms (doc/runs/)
 #   make psrrpaths       supply rejection by path at every corner (doc/runs/psrr_paths.md)
 #   make allcodes        every code's AC response at the five corners (doc/runs/allcodes.md and its plot)
+#   make thdhf           in-band THD at 5 and 10 MHz, code 35, at every corner (doc/runs/thd_inband.md)
 #   make stepcheck [BENCH=overload|startup|thd] [BEFORE=DIR BEFORE_LABEL=...]   a bench's time-step record
 #   make outputdc        the X-port current by branch at code 0 (doc/runs/output_dc.md)
 #   make devstress dnwcut   device voltages against the kit's ratings; the planted cut deep n-well tie (doc/runs/)
@@ -24,7 +25,7 @@ CORNER  ?= tt
 VVP     := build/rtl/gain_ctrl.vvp
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl results sim test pytest signoff clean layout extract stress crossings mismatch powers stepcheck allcodes
+.PHONY: all rtl results sim test pytest signoff clean layout extract stress crossings mismatch powers stepcheck allcodes thdhf
 
 all: results
 
@@ -121,6 +122,7 @@ STEP_CORNERS_function = tt,ss_hot
 STEP_CORNERS_overload = tt,ss_cold,ff_hot
 STEP_CORNERS_startup  = tt,ss_cold
 STEP_CORNERS_thd      = tt,ss_cold,ss_hot
+STEP_CORNERS_thdhf    = tt,ss_hot
 stepcheck: $(VVP) extract
 	runs/stepcheck.sh $(STEP_BENCH) $(STEP_CORNERS_$(STEP_BENCH)) "$(BEFORE)" "$(BEFORE_LABEL)" \
 	  doc/runs/step_$(STEP_BENCH).md "$(NOTE)"
@@ -217,3 +219,8 @@ allcodes: extract
 	  $(ALLCODES_CMD) > build/signoff/allcodes.log 2>&1 || { tail -20 build/signoff/allcodes.log; exit 1; }; \
 	  grep -v '^Not a sign-off' build/signoff/allcodes.log; \
 	  $(PYTHON) runs/allcodes_record.py build/signoff/allcodes/spec/allcodes "\`$(ALLCODES_CMD)\` on $$tree"
+
+# ---- in-band THD: 5 and 10 MHz at 0.8 Vpp out, code 35, every corner (the thdhf bench, no row) ----
+thdhf: $(VVP) extract
+	runs/record.sh doc/runs/thd_inband.md "In-band THD at 5 and 10 MHz, 0.8 Vpp out, code 35, every corner" \
+	  signoff sim $(CONFIG) thdhf --corner $(ALL5) -j 5 --out build/signoff/thdhf

@@ -5,14 +5,14 @@ The findings of the design reviews of Zarvia, each with its failing case, its se
 fix or the reason for none, the test or run that covers it, and its last result: the review
 of the plan (DR1 to DR8), of the first circuit (DR9 to DR11), of the repair and layout plan
 (DR12 to DR16), of the x - y correction (DR17 to DR23), the model's sweep (DR24), the
-review of the signed-off IP (DR26, DR28 to DR32, DR38, DR39 so far), the review of the
+review of the signed-off IP (DR26, DR28 to DR34, DR37 to DR39 so far), the review of the
 repair plan (DR35, the order of the redraw) and of CI's run time (DR44, its part on CI's run
 time), the review of the
 signed-off IP at limits (DR51, DR52) and its note on device stress, and the review of two
 changes proposed for the redraw of the OFC cell (RA1 to RA12: a clip flag of stage 1 that
 re-pulses fs after an overload, and a drive rail that holds the switch cells' gates under
 the kit's rating), made by reading and hand arithmetic before either was built. A miss
-stays listed as a miss. The other findings, DR25, DR27, DR33, DR34, DR36, DR37, DR40
+stays listed as a miss. The other findings, DR25, DR27, DR36, DR40
 to DR43 and DR45 to DR50, are
 not in this table yet: none of their repairs is built, and signoff/pending lists them
 (design_review_open).
@@ -20,8 +20,9 @@ not in this table yet: none of their repairs is built, and signoff/pending lists
 Runs named below:
 
 - **CI run**: ``signoff run signoff/vga.toml`` and ``signoff run signoff/ofc.toml``, the
-  README's test command, in the CI check of a clean clone of 7dc5b19 on 8 cores on
-  2026-12-25 on the design as committed (the OFC cell as redrawn in 9066f54), with ``make
+  README's test command, in the CI check of a clean clone of 6e1f99d on 8 cores on
+  2026-12-25 on the design as committed (the OFC cell as redrawn in 9066f54; every figure of a
+  bench that also ran in the CI check of 7dc5b19 is the same there), with ``make
   offsetcorners`` after it, which runs the offset row's samples at the four corners that
   signoff's run leaves out. The OFC cell is its extracted layout in both stages (Magic's
   C-only extraction, parallel fingers merged by ``make extract``); zv_bias, the switches,
@@ -299,6 +300,29 @@ Runs named below:
      - the pending list that CI prints; noise and startup benches, every corner
      - CI run: noise 11.9 to 17.5 nV/rtHz (14.3 at tt), start-up 2.7 to 6.6 us (4.4 at tt),
        both listed
+   * - DR33
+     - flatness and band taken on codes 35 and 0 alone; stage 1's 24 dB tap (codes 18 to 23)
+       rolls off first
+     - high
+     - measured: the all-code bench (benches/allcodes.sp) runs every code at every corner in CI
+       with stretch rows on the band and droop across gain and on flatness, recorded per code
+       (make allcodes, runs/allcodes_record.py); the resize of the sense paths tried in scratch
+       runs (doc/failures.md, items 84 and 85), not built
+     - all-code bench ``allcodes_band_low``, ``allcodes_band_high``, ``allcodes_droop``,
+       ``allcodes_ripple`` (stretch rows, every corner); doc/runs/allcodes.md
+     - CI run: band 0.621 (ss_hot, code 23) to 1.327 (ff_cold, code 0) times code 35's,
+       droop beyond code 35's up to 2.47 dB (ss_hot, code 23), flatness up to 2.98 dB: not met
+       (pending, across_gain and ripple_20mhz)
+   * - DR34
+     - a resize of the sense paths moves the weakest loop where ofc_pm does not look (the cell's
+       bench closed stage 1 on tap 5 only)
+     - medium
+     - benches/ofc.sp closes the drawn cell on every tap of both ladders (both stages on the
+       loop bench's 11 codes, 22 loops) and prints the least with its stage and code; the loop
+       bench prints each stage's least-margin code; the resize is not built, so the paths stay
+       as they were
+     - ``signoff run signoff/ofc.toml`` (ofc_pm); loop bench ``pm1_code``, ``pm2_code``
+     - CI run: ofc_pm 56.3 deg at ff_cold (stage 1, code 30: its 36 dB tap), 60.3 at tt; met
    * - DR35
      - a redraw after the model and every-code work would leave their records on a cell that no
        longer exists
@@ -310,6 +334,17 @@ Runs named below:
      - ``signoff run signoff/ofc.toml`` (DRC, LVS, ofc_pm) and the IP's CI run on the redrawn
        cell; the records rerun on it name its commit
      - CI run: SIGNOFF PASS on both configurations with the redrawn cell
+   * - DR37
+     - 0.5 dB to 20 MHz at every corner contradicts the margin row: equalising the taps to
+       code 35 leaves code 35's own droop (1.05 dB at ss_hot on the cell before its redraw)
+     - medium
+     - the flatness budget in two parts in signoff/pending: across gain (across_gain: every
+       code's band within 15% of code 35's and its droop within 0.3 dB of code 35's) and
+       absolute (ripple_20mhz, on every code); never closed by cutting Cp
+     - all-code bench (stretch rows, every corner)
+     - CI run: code 35 droops 0.52 dB to 20 MHz at ss_hot (its band 32.3 MHz) and rises 0.04
+       dB at ss_cold and 0.36 to 0.55 dB at tt and the fast corners; both parts not met
+       (pending)
    * - DR38
      - the supply repair aimed at zv_ccii's nc node, which the breakdown does not bear out
      - high

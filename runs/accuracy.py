@@ -27,6 +27,7 @@ RESOLUTION = {
     "gain": [("err_db", ("abs", 0.01)), ("step_err_db", ("abs", 0.01))],
     "bw": [("*_mhz", ("rel", 0.01)), ("ratio", ("rel", 0.01)), ("fhp_khz", ("rel", 0.01))],
     "thd": [("thd*_db", ("abs", 1.0))],
+    "thdhf": [("thd_*_db", ("abs", 1.0)), ("vout_pp_*_v", ("rel", 0.01))],
     "loop": [("pm*_deg", ("abs", 1.0))],
     # baselines to an eighth of the 4 mV band, W1's clip levels to 10 mV, recovery to 0.1 us
     "startup": [("t_us", ("abs", 0.1)), ("tap_err", ("abs", 0.0)), ("taps?_on_max", ("abs", 0.0)),

@@ -639,3 +639,33 @@ def test_psrr_post_short_band_fails(tmp_path):
         write(tmp_path / f"psrr_{kind}_c0", tab[tab[:, 0] < 5e6])
     with pytest.raises(m.MeasureError):
         p.post_psrr(str(tmp_path))
+
+
+# ---- in-band THD (thdhf) ----------------------------------------------------------------------------
+
+def thdhf_files(d, h2_5m, h3_10m):
+    for name, f0, t1, rel, k in (("5m", 5e6, 6e-6, h2_5m, 2), ("10m", 10e6, 4e-6, h3_10m, 3)):
+        t = np.arange(2e-6, t1 + 1e-12, 0.25e-9)
+        y = 0.4 * np.sin(2 * np.pi * f0 * t) + 0.4 * rel * np.sin(2 * np.pi * k * f0 * t) + 1e-3
+        write(os.path.join(d, f"thdhf_{name}"), zip(t, y))
+
+
+@pytest.mark.parametrize("rels", [(0.01, 0.001), (0.001, 0.01)])
+def test_thdhf_post_known(tmp_path, rels):
+    thdhf_files(str(tmp_path), *rels)
+    v = figures(p.post_thdhf, tmp_path)
+    assert v["thd_5m_db"] == pytest.approx(20 * math.log10(rels[0]), abs=0.05)
+    assert v["thd_10m_db"] == pytest.approx(20 * math.log10(rels[1]), abs=0.05)
+    assert v["vout_pp_5m_v"] == pytest.approx(0.8, rel=1e-3)
+    assert v["vout_pp_10m_v"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_thdhf_post_missing_or_garbled_fails(tmp_path):
+    thdhf_files(str(tmp_path), 0.01, 0.01)
+    with open(tmp_path / "thdhf_10m", "a") as fh:
+        fh.write("4.1e-6 nan\n")
+    with pytest.raises(m.MeasureError):
+        p.post_thdhf(str(tmp_path))
+    os.remove(tmp_path / "thdhf_10m")
+    with pytest.raises(m.MeasureError):
+        p.post_thdhf(str(tmp_path))

@@ -176,6 +176,14 @@ def post_thd(d):
     out("thd_vos_db", worst)
 
 
+def post_thdhf(d):
+    """THD and output swing at 5 and 10 MHz, code 35 (benches/thdhf.sp): 20 periods each."""
+    for name, f0, t0, t1 in (("5m", 5e6, 2e-6, 6e-6), ("10m", 10e6, 2e-6, 4e-6)):
+        tab = m.read_table(os.path.join(d, f"thdhf_{name}"), 2)
+        out(f"thd_{name}_db", m.thd_db(tab[:, 0], tab[:, 1], f0, t0, t1))
+        out(f"vout_pp_{name}_v", 2 * m.tone_amplitude(tab[:, 0], tab[:, 1], f0, t0, t1))
+
+
 # codes 30 and 35 with the stage-1 input offset at +3 sigma and -3 sigma (benches/thd.sp)
 THD_VOS_CASES = ("c30p", "c30m", "c35p", "c35m")
 
@@ -409,6 +417,7 @@ POSTS = {"psrr": post_psrr, "ofc": post_ofc, "startup": post_startup, "function"
          "offset": post_offset, "power": post_power}
 POSTS["overload"] = post_overload
 POSTS["allcodes"] = post_allcodes
+POSTS["thdhf"] = post_thdhf
 
 
 def main(argv):

@@ -64,7 +64,8 @@ doc/port_note.md.
   ngspice run a core, then the offset row's samples at the four corners signoff leaves out
   (make offsetcorners). This is the README's test command, which `.ci/run` calls after its
   install; its wall time is CI's (below, under Results) less the install: 13.9 min on 8 cores
-  (clean clone of 7dc5b19).
+  on a clean clone of 7dc5b19, whose CI took 14.0; CI of 6e1f99d, with the all-code bench and
+  ofc_pm on 22 loops, took 16.9 min.
 
 ## Results
 
@@ -85,15 +86,16 @@ is now met.
 
 The figures below were made by the CI check of a clean clone (`.ci/run`, the README's test
 command: `signoff run` on signoff/ofc.toml and signoff/vga.toml, then `make offsetcorners`) of
-commit 7dc5b19 on 2026-12-25; it took 14.0 min on 8 cores and 69.8 min under `taskset -c 0,1`
-(331 pytest cases passed; doc/runs/ci_profile.md gives each bench's minutes at each corner).
-The commits after it change the records in doc/runs/ and the docs, the power-off record's deck
-(runs/poweroff_dnw.sp), the power record's title in the Makefile, and add the finger check's
-script and its 30 tests, which had been lost (doc/failures.md, item 81); no circuit or bench.
-The circuit is the OFC cell as redrawn in 9066f54 (zv_ccii's supply cascodes, replicas and
-source arrays, zv_tia's reference cascodes and z hold, zv_cfol's symmetric clip and z enable)
-with every other block as before; every figure below is from the 8-core run of 7dc5b19 unless
-named. The offset row holds at every corner: signoff runs its 30 fixed-seed samples at tt
+commit 6e1f99d on 2026-12-25; it took 16.9 min on 8 cores and TWO_CORE min under `taskset -c
+0,1` (389 pytest cases passed; doc/runs/ci_profile.md gives each bench's minutes at each
+corner). It adds the all-code bench with its stretch rows and closes the drawn cell on every
+tap of both ladders in ofc_pm to the run of 7dc5b19 (14.0 min on 8 cores, 69.8 on two), whose
+circuit it shares: every figure of a bench that both ran is the same in the two runs (the
+datasheet's generated tables differ in the all-code bench's alone). The commits after
+6e1f99d change the docs and records only. The circuit is the OFC cell as redrawn in 9066f54
+(zv_ccii's supply cascodes, replicas and source arrays, zv_tia's reference cascodes and z
+hold, zv_cfol's symmetric clip and z enable) with every other block as before; every figure
+below is from the 8-core run of 6e1f99d unless named. The offset row holds at every corner: signoff runs its 30 fixed-seed samples at tt
 (the locked row lists no corners, and signoff then runs a row's samples at the typical corner
 alone; signoff/pending, offset_sigma_corners), and `make offsetcorners`, in `make test` after
 signoff, runs the same 30 samples at the other four corners and fails on a sigma above the
@@ -132,6 +134,10 @@ are schematic; signoff's own lines print such mixed runs as "on the schematic".
 | output_dc stretch (gates nothing): largest \|vout - vcm\| over 36 codes | <= 20 mV | extracted | 3.3 mV | 10.7 mV (ff_hot) | met |
 | overload_1us stretch (gates nothing): baseline 1 us after a burst | <= 4 mV | extracted | 138 mV | 175 mV (ff_hot) | missed |
 | overload_5us stretch (gates nothing): baseline 5 us after a burst | <= 4 mV | extracted | 37 mV | 37 mV (tt) | missed |
+| allcodes_band_low stretch (gates nothing): least band over the 36 codes / code 35's | >= 0.85 | extracted | 0.777 (code 23) | 0.621 (ss_hot, code 23) | missed |
+| allcodes_band_high stretch (gates nothing): greatest band over the 36 codes / code 35's | <= 1.15 | extracted | 1.218 (code 0) | 1.327 (ff_cold, code 0) | missed |
+| allcodes_droop stretch (gates nothing): largest \|droop to 20 MHz - code 35's\| | <= 0.3 dB | extracted | 1.10 dB (code 23) | 2.47 dB (ss_hot, code 23) | missed |
+| allcodes_ripple stretch (gates nothing): flatness to 20 MHz on every code | <= 0.5 dB | extracted | 0.74 dB (code 23) | 2.98 dB (ss_hot, code 23) | missed |
 
 The redraw against the cell before it (the CI run of 5861746, extracted): bw at 41 dB 48.6
 against 44.3 MHz at tt and 32.3 against 30.3 MHz at ss_hot; bw_ratio 0.754 against 0.826 at
@@ -145,7 +151,18 @@ Budgets of the repairs, from the same run (extracted) unless named:
   and 0; budget 0.5 dB): 0.45 dB at tt, **0.51 dB at ss_cold and ss_hot, 0.60 dB at ff_cold
   and 0.55 dB at ff_hot**, missed (signoff/pending, ripple_20mhz). The slow corners' roll-off
   eased with the wider band; the fast corners now peak (1.55 dB at 41 dB at ff_cold;
-  doc/failures.md, item 79, its cause not traced).
+  doc/failures.md, item 79, its cause not traced). On every code (the all-code bench):
+  **0.74 dB at tt, 1.14 at ss_cold, 2.98 at ss_hot, 0.66 at ff_cold and ff_hot**, the
+  largest on stage 1's 24 dB tap (codes 18 to 23) but at the fast corners (codes 30 and 31).
+- **Across gain** (all-code bench, every code at every corner, doc/runs/allcodes.md and
+  doc/plots/allcodes.png; budget: every code's band within 15% of code 35's and its droop to
+  20 MHz within 0.3 dB of code 35's): the band runs from 0.777 (code 23) to 1.218 (code 0)
+  times code 35's at tt, 0.803 to 1.303 at ss_cold, 0.621 to 1.158 at ss_hot, 0.926 to 1.327
+  at ff_cold and 0.732 to 1.201 at ff_hot; code 23 droops 0.51 (ff_cold) to 2.47 dB (ss_hot)
+  more than code 35 to 20 MHz; missed (signoff/pending, across_gain). A resize of ladder 1's
+  sense paths tried in scratch runs brings the band within 15% at every corner but ff_cold
+  (code 0 at 1.20) and leaves 0.27 to 0.70 dB of droop beyond code 35's; two shapings of the
+  lower taps gave no better (doc/failures.md, items 84 and 85): not built.
 - **THD with offset** (`thd_vos_db`, codes 30 and 35 with stage 1's input offset at +3 and -3
   sigma, 4.81 mV from the offset row's largest sigma, 1.604 mV at ss_hot; budget -40 dB):
   -44.6 dB (ss_cold, code 30) to -74.0 dB (ff_cold), -64.8 dB at tt, met; at 4.64 mV on
@@ -194,8 +211,9 @@ Budgets of the repairs, from the same run (extracted) unless named:
   resolution on the redrawn cell (`make stepcheck`, doc/runs/step_function.md,
   step_overload.md, step_startup.md), and so does the thd bench's at tt, ss_cold and ss_hot
   with its offset at 4.81 mV (doc/runs/step_thd.md, THD moves by at most 0.011 dB).
-- **CI time** (doc/runs/ci_profile.md; `.ci/run` on clean clones of 7dc5b19): 14.0 min on 8
-  cores and 69.8 min on two; the IP's bench runs take 77.6 core-minutes (thd, gain, function and overload about 13 each; 129.8 before the redraw), and `make offsetcorners` 7.0 more, about 1 min of wall time on 8 cores. Before the redraw (5861746) it took 23.0 min on 8
+- **CI time** (doc/runs/ci_profile.md; `.ci/run` on clean clones of 6e1f99d): 16.9 min on 8
+  cores and TWO_CORE min on two (7dc5b19, without the all-code bench and with ofc_pm on two
+  loops: 14.0 and 69.8); the IP's bench runs take 78.4 core-minutes (the all-code bench 6.0 of them; thd, gain, function and overload 11 to 13 each), the drawn cell's ofc bench on its 22 loops 15.0 (3.7 min of wall time at its slowest corner), and `make offsetcorners` 8.1 more, about 1 min of wall time on 8 cores. Before the redraw (5861746) it took 23.0 min on 8
   cores and 62.4 on two; the redrawn cell's larger extraction took 33.6 min on 8 cores
   (9066f54) until every bench but the noise bench set ngspice's KLU solver and signoff/vga.toml
   listed the row benches longest first (doc/failures.md, item 77).
@@ -258,6 +276,10 @@ and wires' estimates and their extracted values are in doc/wells.md.
   runs/record.sh.
 - `make psrrpaths`: the supply rejection broken down by path, each block of each stage fed
   from its own vdd source (runs/psrr_paths.py, doc/runs/psrr_paths.md).
+- `make allcodes`: the all-code bench (every code's AC response, also in CI) at the five
+  corners, recorded per code in doc/runs/allcodes.md and allcodes.csv with the plot
+  doc/plots/allcodes.png (runs/allcodes_record.py, which also takes a CI run's
+  build/signoff/vga/spec/allcodes).
 - `make outputdc`: the X-port current by branch at code 0, merged, per-finger and schematic
   (runs/xport_dc.py, doc/runs/output_dc.md).
 - `make netcompare`: the finger-merged netlist against Magic's per-finger netlist, gain and bw
