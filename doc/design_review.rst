@@ -385,14 +385,14 @@ Runs named below:
        offset value changed, is rechecked at tt, ss_cold and ss_hot (runs/halfstep/thd.patch); the
        stress, crossings, mismatch and sweep records are not rerun on the redrawn cell
      - ``make stepcheck`` (doc/runs/step_function.md, step_overload.md, step_startup.md,
-       step_thd.md)
+       step_thd.md; the new in-band THD bench's step_thdhf.md)
      - records on the redrawn cell (1c29baf): with the step halved every figure of the
        function bench (tt, ss_hot) and the overload bench (tt, ss_cold, ff_hot) stays within its
        resolution: the gain error moves by at most 0.00003 dB, X1 by 0.015%, W2's settling by
        0.025%, the overload baselines by at most 0.021 mV. The start-up bench (tt, ss_cold): the start-up time moves by 0.07 us
        at tt and 0.005 us at ss_cold against its 0.1 us resolution. The thd bench (3454a47;
        tt, ss_cold, ss_hot): every THD figure moves by at most 0.011 dB against its 1 dB
-       resolution. Before the redraw the
+       resolution. The in-band THD bench, new (d39e789; tt, ss_hot): at most 0.03 dB. Before the redraw the
        excursions read on the print grid were 18% (X1, tt) and 59% (X1, ss_hot) low
    * - DR51
      - an overload is rectified onto Cc and leaves the baseline off for 9 to 14 us

@@ -163,6 +163,12 @@ Budgets of the repairs, from the same run (extracted) unless named:
   sense paths tried in scratch runs brings the band within 15% at every corner but ff_cold
   (code 0 at 1.20) and leaves 0.27 to 0.70 dB of droop beyond code 35's; two shapings of the
   lower taps gave no better (doc/failures.md, items 84 and 85): not built.
+- **In-band THD** (`make thdhf`, doc/runs/thd_inband.md, a record on d39e789; code 35, 0.8
+  Vpp out, the 1 MHz bench's input): at 5 MHz -68.2 dB at tt and -46.9 dB at ss_hot, the
+  least; at 10 MHz -59.1 dB at tt and -42.4 dB at ss_hot (-46.1 at ss_cold). The row's -40
+  dB is stated at 1 MHz; at 10 MHz the slow hot corner keeps 2.4 dB of it. The bench's
+  figures move by at most 0.03 dB with its time step halved at tt and ss_hot
+  (doc/runs/step_thdhf.md).
 - **THD with offset** (`thd_vos_db`, codes 30 and 35 with stage 1's input offset at +3 and -3
   sigma, 4.81 mV from the offset row's largest sigma, 1.604 mV at ss_hot; budget -40 dB):
   -44.6 dB (ss_cold, code 30) to -74.0 dB (ff_cold), -64.8 dB at tt, met; at 4.64 mV on
