@@ -86,8 +86,8 @@ is now met.
 
 The figures below were made by the CI check of a clean clone (`.ci/run`, the README's test
 command: `signoff run` on signoff/ofc.toml and signoff/vga.toml, then `make offsetcorners`) of
-commit 6e1f99d on 2026-12-25; it took 16.9 min on 8 cores and TWO_CORE min under `taskset -c
-0,1` (389 pytest cases passed; doc/runs/ci_profile.md gives each bench's minutes at each
+commit 6e1f99d on 2026-12-25; it took 16.9 min on 8 cores and 51.2 min under `taskset -c
+0,1` (other runs used cores 2 to 7 for part of the two-core run; 389 pytest cases passed; doc/runs/ci_profile.md gives each bench's minutes at each
 corner). It adds the all-code bench with its stretch rows and closes the drawn cell on every
 tap of both ladders in ofc_pm to the run of 7dc5b19 (14.0 min on 8 cores, 69.8 on two), whose
 circuit it shares: every figure of a bench that both ran is the same in the two runs (the
@@ -218,7 +218,7 @@ Budgets of the repairs, from the same run (extracted) unless named:
   step_overload.md, step_startup.md), and so does the thd bench's at tt, ss_cold and ss_hot
   with its offset at 4.81 mV (doc/runs/step_thd.md, THD moves by at most 0.011 dB).
 - **CI time** (doc/runs/ci_profile.md; `.ci/run` on clean clones of 6e1f99d): 16.9 min on 8
-  cores and TWO_CORE min on two (7dc5b19, without the all-code bench and with ofc_pm on two
+  cores and 51.2 min on two (7dc5b19, without the all-code bench and with ofc_pm on two
   loops: 14.0 and 69.8); the IP's bench runs take 78.4 core-minutes (the all-code bench 6.0 of them; thd, gain, function and overload 11 to 13 each), the drawn cell's ofc bench on its 22 loops 15.0 (3.7 min of wall time at its slowest corner), and `make offsetcorners` 8.1 more, about 1 min of wall time on 8 cores. Before the redraw (5861746) it took 23.0 min on 8
   cores and 62.4 on two; the redrawn cell's larger extraction took 33.6 min on 8 cores
   (9066f54) until every bench but the noise bench set ngspice's KLU solver and signoff/vga.toml
