@@ -92,7 +92,8 @@ corner). It adds the all-code bench with its stretch rows and closes the drawn c
 tap of both ladders in ofc_pm to the run of 7dc5b19 (14.0 min on 8 cores, 69.8 on two), whose
 circuit it shares: every figure of a bench that both ran is the same in the two runs (the
 datasheet's generated tables differ in the all-code bench's alone). The commits after
-6e1f99d change the docs and records only. The circuit is the OFC cell as redrawn in 9066f54
+6e1f99d add the in-band THD bench, which no row uses, so CI does not run it (`make thdhf`),
+with its 4 tests, and change the docs and records. The circuit is the OFC cell as redrawn in 9066f54
 (zv_ccii's supply cascodes, replicas and source arrays, zv_tia's reference cascodes and z
 hold, zv_cfol's symmetric clip and z enable) with every other block as before; every figure
 below is from the 8-core run of 6e1f99d unless named. The offset row holds at every corner: signoff runs its 30 fixed-seed samples at tt
