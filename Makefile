@@ -220,7 +220,7 @@ allcodes: extract
 	  grep -v '^Not a sign-off' build/signoff/allcodes.log; \
 	  $(PYTHON) runs/allcodes_record.py build/signoff/allcodes/spec/allcodes "\`$(ALLCODES_CMD)\` on $$tree"
 
-# ---- in-band THD: 5 and 10 MHz at 0.8 Vpp out, code 35, every corner (the thdhf bench, no row) ----
+# ---- in-band THD: 5 and 10 MHz, code 35, every corner (the thdhf bench, no row) ----
 thdhf: $(VVP) extract
-	runs/record.sh doc/runs/thd_inband.md "In-band THD at 5 and 10 MHz, 0.8 Vpp out, code 35, every corner" \
+	runs/record.sh doc/runs/thd_inband.md "In-band THD at 5 and 10 MHz, code 35, every corner, the input that gives 0.8 Vpp out at 1 MHz" \
 	  signoff sim $(CONFIG) thdhf --corner $(ALL5) -j 5 --out build/signoff/thdhf

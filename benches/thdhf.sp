@@ -1,4 +1,4 @@
-* Zarvia in-band THD bench: 5 and 10 MHz at 0.8 Vpp out, code 35, transient on the transistors
+* Zarvia in-band THD bench: 5 and 10 MHz, code 35, the 1 MHz bench's input, transistors
 .param code=35 vin_ac=0 vin_amp=3.565m fin=5meg rcm=10 tone_td=0
 .include benches/inc/dut.inc
 .include benches/inc/lines.inc

@@ -286,7 +286,8 @@ Runs named below:
      - the fault's header (tests/faults/sw36_small.patch), the datasheet's model section and
        DR2's and DR15's rows name rs1_5 and the model's bandwidth
      - the model bench at tt under the fault (``signoff sim signoff/vga.toml model --corner
-       tt`` on a copy with the fault's patch applied, bc80690), against the CI run
+       tt`` on a copy with the fault's patch applied, bc80690; OFC extracted, the model in
+       Icarus), against the CI run
      - under the fault rs1_5 110.4 ohm (5.43 without it), rx01 73.697 ohm (73.7 without it),
        the model's band at 41 dB 17.9 MHz against the transistors' 18.1 MHz (48.5 and 48.6
        without it);
@@ -312,7 +313,8 @@ Runs named below:
        ``allcodes_ripple`` (stretch rows, every corner); doc/runs/allcodes.md
      - CI run: band 0.621 (ss_hot, code 23) to 1.327 (ff_cold, code 0) times code 35's,
        droop beyond code 35's up to 2.47 dB (ss_hot, code 23), flatness up to 2.98 dB: not met
-       (pending, across_gain and ripple_20mhz)
+       (pending, across_gain and ripple_20mhz). Its lesser note, THD at 10 MHz: -42.4 dB at
+       ss_hot, code 35 (make thdhf, doc/runs/thd_inband.md, extracted)
    * - DR34
      - a resize of the sense paths moves the weakest loop where ofc_pm does not look (the cell's
        bench closed stage 1 on tap 5 only)

@@ -164,8 +164,9 @@ Budgets of the repairs, from the same run (extracted) unless named:
   sense paths tried in scratch runs brings the band within 15% at every corner but ff_cold
   (code 0 at 1.20) and leaves 0.27 to 0.70 dB of droop beyond code 35's; two shapings of the
   lower taps gave no better (doc/failures.md, items 84 and 85): not built.
-- **In-band THD** (`make thdhf`, doc/runs/thd_inband.md, a record on d39e789; code 35, 0.8
-  Vpp out, the 1 MHz bench's input): at 5 MHz -68.2 dB at tt and -46.9 dB at ss_hot, the
+- **In-band THD** (`make thdhf`, doc/runs/thd_inband.md, a record, extracted; code 35, the
+  1 MHz bench's input, which gives 0.775 (ss_hot, 10 MHz) to 0.806 Vpp (ff_cold, 10 MHz) out
+  at these tones): at 5 MHz -68.2 dB at tt and -46.9 dB at ss_hot, the
   least; at 10 MHz -59.1 dB at tt and -42.4 dB at ss_hot (-46.1 at ss_cold). The row's -40
   dB is stated at 1 MHz; at 10 MHz the slow hot corner keeps 2.4 dB of it. The bench's
   figures move by at most 0.03 dB with its time step halved at tt and ss_hot
@@ -220,7 +221,7 @@ Budgets of the repairs, from the same run (extracted) unless named:
   with its offset at 4.81 mV (doc/runs/step_thd.md, THD moves by at most 0.011 dB).
 - **CI time** (doc/runs/ci_profile.md; `.ci/run` on clean clones of 6e1f99d): 16.9 min on 8
   cores and 51.2 min on two (7dc5b19, without the all-code bench and with ofc_pm on two
-  loops: 14.0 and 69.8); the IP's bench runs take 78.4 core-minutes (the all-code bench 6.0 of them; thd, gain, function and overload 11 to 13 each), the drawn cell's ofc bench on its 22 loops 15.0 (3.7 min of wall time at its slowest corner), and `make offsetcorners` 8.1 more, about 1 min of wall time on 8 cores. Before the redraw (5861746) it took 23.0 min on 8
+  loops: 14.0 and 69.8); the IP's bench runs take 78.4 core-minutes (the all-code bench 6.0 of them; overload, gain, thd and function 10.8 to 13.1 each), the drawn cell's ofc bench on its 22 loops 15.0 (3.7 min of wall time at its slowest corner), and `make offsetcorners` 8.1 more, about 1 min of wall time on 8 cores. Before the redraw (5861746) it took 23.0 min on 8
   cores and 62.4 on two; the redrawn cell's larger extraction took 33.6 min on 8 cores
   (9066f54) until every bench but the noise bench set ngspice's KLU solver and signoff/vga.toml
   listed the row benches longest first (doc/failures.md, item 77).

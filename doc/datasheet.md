@@ -127,8 +127,8 @@ Other figures, from the same run unless named:
 | greatest band over the 36 codes / code 35's (budget 1.15) | 1.158 (ss_hot, code 0) | 1.218 (code 0) | **1.327 (ff_cold, code 0)**; 1.303 at ss_cold, 1.201 at ff_hot | extracted |
 | largest droop to 20 MHz beyond code 35's (budget 0.3 dB) | 0.51 dB (ff_cold, code 23) | 1.10 dB (code 23) | **2.47 dB (ss_hot, code 23)**; 1.18 at ss_cold, 1.135 at ff_hot | extracted |
 | THD with stage 1's offset at +-3 sigma (4.81 mV), codes 30 and 35 (budget -40 dB) | -74.0 dB (ff_cold) | -64.8 dB | -44.6 dB (ss_cold) | extracted |
-| THD at 5 MHz, 0.8 Vpp out, code 35 | -71.4 dB (ff_cold) | -68.2 dB | -46.9 dB (ss_hot); -56.3 at ss_cold, -60.6 at ff_hot | extracted, record (make thdhf on d39e789, doc/runs/thd_inband.md) |
-| THD at 10 MHz, 0.8 Vpp out, code 35 | -59.7 dB (ff_cold) | -59.1 dB | -42.4 dB (ss_hot); -46.1 at ss_cold, -53.3 at ff_hot | extracted, record (the same run) |
+| THD at 5 MHz, code 35, the 1 MHz bench's input (0.78 to 0.80 Vpp out) | -71.4 dB (ff_cold) | -68.2 dB | -46.9 dB (ss_hot); -56.3 at ss_cold, -60.6 at ff_hot | extracted, record (make thdhf, doc/runs/thd_inband.md) |
+| THD at 10 MHz, code 35, the same input (0.78 to 0.81 Vpp out) | -59.7 dB (ff_cold) | -59.1 dB | -42.4 dB (ss_hot); -46.1 at ss_cold, -53.3 at ff_hot | extracted, record (the same run) |
 | supply rejection, input-referred, 10 MHz, code 35 (budget 40 dB) | 33.0 dB (ss_hot) | 36.2 dB | 38.8 dB (ff_cold) | extracted |
 | supply rejection, input-referred, 10 MHz, code 0 (budget 40 dB) | 26.8 dB (ss_hot) | 36.6 dB | 42.6 dB (ff_cold) | extracted |
 | supply rejection, least from 10 kHz to 10 MHz, code 0 | 26.8 dB (ss_hot, at 10 MHz) | 35.8 dB | 35.8 dB (tt) | extracted |

@@ -685,3 +685,19 @@ extracted cell. Each names where it came from:
     the band together, and at taps 3 and 4 it loads X. Open: droop within 0.3 dB of code 35's
     needs each tap's loop to have tap 5's damping, which no sense-path element tried gives;
     across_gain stands in pending with three attempts (items 84 and this one).
+86. **The all-code bench's first sweep under-read flatness.** Its first draft swept 100 kHz to
+    300 MHz at 40 points a decade (signoff sim at tt on 02b6f34 with the bench added,
+    extracted): code 0's flatness to 20 MHz read 0.410 dB against the bw bench's 0.452, and
+    code 35's 0.326 against 0.360. Cause: ngspice places a decade sweep's points from its start,
+    so the points fell at 18.9 and 20.02 MHz and the last one inside 20 MHz missed the top of
+    the rise. Fix: the bw bench's sweep (1 kHz to 1 GHz), on which codes 35 and 0 give the bw
+    bench's figures to the last digit (CI run of 6e1f99d).
+87. **Records and a fault's header said more than was so.** runs/record.sh, psrr_paths.py,
+    stress_volts.py and sweep_record.py wrote "plus the working tree" whether or not the tree
+    had changed, and xport_dc.py and stepcheck.sh did not say which files had; the planted
+    fault sw36_small said the model's rx01 moves with the switch, which the model bench under
+    the fault refutes (rx01 73.697 ohm with and without it, rs1_5 110.4 against 5.43 ohm; DR31).
+    Cause: wording written from the intent, not from a run. Fix: runs/tree.py names the commit
+    and each changed and untracked file (tests/test_tree.py), used by every record generator;
+    the fault's header names rs1_5. Records made before it (psrr_paths, gradient, stress_volts,
+    output_dc) keep their old wording until rerun.
