@@ -53,7 +53,7 @@ set num_threads=1
 option klu
 shell rm -f func_out.txt func_exc.txt func_sched.txt
 * func_sched.txt: code, load time, tone on; a load every 3.5 us
-* to 11 us, no tone: codes 0 -> 30 -> 24, for W2's distance from its final DC 1 us after fs
+* to 11 us, no tone: codes 0 -> 30 -> 24, for W2's drift from 1-2 us to about 2-3 us after fs
 * falls (a coarse change steps W1's DC and Cc passes it on; with a tone, Cc would keep the
 * tone's value at the instant fs opens, which is no settling error)
 * from 11 us, with the tone: 0, 30, 24, 35, 29, 6, 5, 17, across both ladders' boundaries;

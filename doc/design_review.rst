@@ -64,14 +64,16 @@ Runs named below:
      - medium
      - z of both OFCs to vdd; string 1's own vcm line with 0.1 ohm of metal; benches read
        against the bench's vcm
-     - gain bench, all codes again with vcm behind 50 ohm (``err_vcm50_db``)
+     - gain bench, all codes again with vcm behind 50 ohm, the source returned at the vcm pin (``err_vcm50_db``)
      - CI run: moves the gain error by at most 0.0001 dB at every corner
    * - DR4
      - a coarse change steps W1's DC and Cc passes it on
      - high
      - fast-settle switch from Y2 to vcm, closed by fs for 32 clocks
-     - function bench ``w2_settle_mv`` (W2 from its final DC 1 us after fs falls)
-     - CI run: 0.028 to 0.093 mV at every corner (1% of 0.4 V is 4 mV)
+     - function bench ``w2_settle_mv``: with no tone, W2's mean 1 to 2 us after fs falls
+       against its mean about 2 to 3 us after
+     - CI run: 0.028 to 0.093 mV at every corner; W2 is still settling then, from a step that
+       the switch's charge leaves and that decays with Rb·Cc, and no row bounds its settling
    * - DR5
      - with 5 V up before 1.8 V the level shifters are undefined
      - high

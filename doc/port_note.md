@@ -72,8 +72,9 @@ other blocks schematic; **records**, the runs outside CI recorded in doc/runs/ (
   run; the datasheet gives each corner's values).
 - **Interstage coupling.** Cc is an 86.6 x 86.6 um MIM (15 pF) into 200 kohm of res_high_po:
   52.8 kHz at tt and 69.2 kHz at ff_cold (CI run, bw bench; row 100 kHz). fs closes a 4/8
-  switch across Rb for 32 clocks after each stage-1 change, so W2 is within 0.093 mV of its
-  final DC 1 us after fs falls (CI run, function bench `w2_settle_mv`).
+  switch across Rb for 32 clocks after each stage-1 change. W2 then still carries a step of a
+  fraction of a millivolt from the switch's charge, which decays with Rb·Cc, and it moves by at
+  most 0.093 mV between 1 and 3 us after fs falls (CI run, function bench `w2_settle_mv`).
 
 ## Switch sizing
 
