@@ -5,14 +5,14 @@ The findings of the design reviews of Zarvia, each with its failing case, its se
 fix or the reason for none, the test or run that covers it, and its last result: the review
 of the plan (DR1 to DR8), of the first circuit (DR9 to DR11), of the repair and layout plan
 (DR12 to DR16), of the x - y correction (DR17 to DR23), the model's sweep (DR24), the
-review of the signed-off IP (DR26, DR28 to DR34, DR37 to DR39 so far), the review of the
+review of the signed-off IP (DR26 to DR34, DR37 to DR39 so far), the review of the
 repair plan (DR35, the order of the redraw) and of CI's run time (DR44, its part on CI's run
 time), the review of the
 signed-off IP at limits (DR51, DR52) and its note on device stress, and the review of two
 changes proposed for the redraw of the OFC cell (RA1 to RA12: a clip flag of stage 1 that
 re-pulses fs after an overload, and a drive rail that holds the switch cells' gates under
 the kit's rating), made by reading and hand arithmetic before either was built. A miss
-stays listed as a miss. The other findings, DR25, DR27, DR36, DR40
+stays listed as a miss. The other findings, DR25, DR36, DR40
 to DR43 and DR45 to DR50, are
 not in this table yet: none of their repairs is built, and signoff/pending lists them
 (design_review_open).
@@ -70,10 +70,10 @@ Runs named below:
      - a coarse change steps W1's DC and Cc passes it on
      - high
      - fast-settle switch from Y2 to vcm, closed by fs for 32 clocks
-     - function bench ``w2_settle_mv``: with no tone, W2's mean 1 to 2 us after fs falls
-       against its mean about 2 to 3 us after
-     - CI run: 0.028 to 0.093 mV at every corner; W2 is still settling then, from a step that
-       the switch's charge leaves and that decays with Rb·Cc, and no row bounds its settling
+     - function bench ``w2_settle_mv``: with no tone, after codes 0 to 30 and 30 to 24, W2's
+       mean 1 to 2 us after fs falls against its mean about 2 to 3 us after
+     - CI run: 0.028 to 0.093 mV at every corner; W2 is still settling then, with Rb·Cc, and
+       no row bounds its settling
    * - DR5
      - with 5 V up before 1.8 V the level shifters are undefined
      - high
@@ -240,6 +240,12 @@ Runs named below:
      - CI run: input-referred at 10 MHz 33.0 (ss_hot) to 38.8 dB (ff_cold) on code 35 and 26.8
        (ss_hot) to 42.6 dB (ff_cold) on code 0, against 27.0 to 31.2 and 17.7 to 21.0 dB before
        the redraw (pending, psrr_budget)
+   * - DR27
+     - releasing fs under a signal stores the signal on Cc
+     - high
+     - in part: the datasheet's fs row asks that stage 1's code change while the input is quiet
+     - the gain-change bench with a tone, not built
+     - no run yet (pending, design_review_open)
    * - DR28
      - a floating or mis-tied deep n-well passes DRC, LVS and extraction, since no device has
        it as a terminal

@@ -40,7 +40,7 @@ doc/port_note.md.
 |---|---|---|
 | zv_vga | vin | input, from the mixer through 200 ohm; the source returns to the vcm pin itself, and its DC must equal vcm's (the datasheet's Pins) |
 | zv_vga | vout | output W2 (2 pF || 10 kohm load in the benches) |
-| zv_vga | vcm | common-mode pin, vdd/2 from outside; it carries ladder 1's signal current, so an impedance in its feed that the source does not share lowers stage 1's gain at low frequencies, and with a 10 ohm feed it puts the lower corner above 100 kHz |
+| zv_vga | vcm | common-mode pin, vdd/2 from outside; it carries ladder 1's signal current, so an impedance in its feed that the source does not share lowers stage 1's gain at low frequencies, and with a 10 ohm feed it can put the lower corner above 100 kHz (by hand; no run of the project measures this case) |
 | zv_vga | g1_0n, g1_1 .. g1_5 | stage-1 tap lines (6, 12 .. 36 dB), 1.8 V; tap 0 active low |
 | zv_vga | g2_0n, g2_1 .. g2_5 | stage-2 tap lines (0 .. 5 dB), 1.8 V; tap 0 active low |
 | zv_vga | fs | fast-settle line, high for 32 clocks after a stage-1 change and after reset |
@@ -211,9 +211,9 @@ Budgets of the repairs, from the same run (extracted) unless named:
   in the sw bench; zv_cfol's ze inverter by up to 7 mV; in the start-up bench 9 devices by at
   most 3 mV. Missed (signoff/pending, device_stress): the cells need their internal swing
   under the supply, a change of their architecture not built.
-- **W2's settling and X's excursions** (function bench; DR4 and DR6): with no tone, W2's mean
-  moves by 0.028 to 0.093 mV from 1-2 us to about 2-3 us after fs falls, while it is still
-  settling from the switch's charge, which decays with Rb·Cc; X1 up to 242 to 341 mV and X2 up to 45 to
+- **W2's settling and X's excursions** (function bench; DR4 and DR6): with no tone, after
+  the changes of codes 0 to 30 and 30 to 24, W2's mean moves by 0.028 to 0.093 mV from 1-2 us
+  to about 2-3 us after fs falls, while it is still settling with Rb·Cc; X1 up to 242 to 341 mV and X2 up to 45 to
   126 mV in the 0.5 us after a load, spikes at the switch edges narrower than 1 ns (read on
   the solver's own points). With the time step halved every figure of the function bench (tt, ss_hot), the
   overload bench (tt, ss_cold, ff_hot) and the start-up bench (tt, ss_cold) stays within its

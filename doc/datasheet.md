@@ -40,12 +40,12 @@ date and commit); **records**, runs outside CI recorded in doc/runs/ by their ge
 
 | pin | direction | what |
 |---|---|---|
-| vin | in | signal input; the source must return to the vcm pin itself (the benches drive vin from 200 ohm returned there). Its DC must equal vcm's, because stage 1 is DC-coupled and carries up to 64 times any difference into W1: THD is shown within the specification's -40 dB with 4.81 mV of difference on codes 30 and 35 (CI run, thd bench `thd_vos_db`, -44.6 dB at worst, ss_cold), and stage 1's own 3-sigma offset is that large, so the source's DC has none of that margin; no run covers a larger difference |
+| vin | in | signal input; the source must return to the vcm pin itself (the benches drive vin from 200 ohm returned there). Its DC must equal vcm's, because stage 1 is DC-coupled and carries up to 64 times (ladder 1's top ratio) any difference into W1: THD is shown within the specification's -40 dB with 4.81 mV of difference on codes 30 and 35 at every corner (CI run, extracted, thd bench `thd_vos_db`, -44.6 dB at worst, ss_cold), and stage 1's own 3-sigma offset is that large, so the source's DC has none of that margin; no run covers a larger difference |
 | vout | out | output (stage 2's W); rated load 2 pF in parallel with 10 kohm to vcm |
-| vcm | in | common-mode reference, vdd/2 from outside (the benches: 10 ohm, 100 nF, the source returned at the pin). It carries ladder 1's signal current: the string returns through it, its 36 dB tap 25 ohm above it, so an impedance in vcm's feed that the source does not share adds to those 25 ohm. That lowers stage 1's gain at low frequencies, and with the 10 ohm feed it puts the lower corner above 100 kHz |
+| vcm | in | common-mode reference, vdd/2 from outside (the benches: 10 ohm, 100 nF, the source returned at the pin). It carries ladder 1's signal current: the string returns through it, its 36 dB tap 25 ohm above it (ladder 1's schematic), so an impedance in vcm's feed that the source does not share adds to those 25 ohm. That lowers stage 1's gain at low frequencies, and with the 10 ohm feed it can put the lower corner above the specification's 100 kHz (by hand from the string's values; no run of the project measures this case) |
 | g1_0n, g1_1 .. g1_5 | in, vddd levels | ladder-1 tap lines: 6, 12 .. 36 dB; g1_0n is active low |
 | g2_0n, g2_1 .. g2_5 | in, vddd levels | ladder-2 tap lines: 0, 1 .. 5 dB; g2_0n is active low |
-| fs | in, vddd levels | fast settle of the coupling, high for 32 clocks after a stage-1 change. fs settles the coupling for a quiet input. Change stage 1's code while the input is quiet, because under a signal Cc holds W1's value at the instant fs falls, and the output carries it as a step that decays with Rb·Cc |
+| fs | in, vddd levels | fast settle of the coupling, high for 32 clocks after a stage-1 change. fs settles the coupling for a quiet input. Change stage 1's code while the input is quiet, because under a signal Cc holds W1's value at the instant fs falls, and the output carries it as a step that decays with Rb·Cc (seen in the function bench's first form, with its tone on: doc/failures.md, item 9) |
 | vdd, vss | supply | 4.5 to 5.5 V; ground |
 | vddd | supply | 1.62 to 1.98 V, the tap lines' level; with vddd absent both ladders sit on tap 0 (6 dB) |
 
@@ -139,7 +139,7 @@ Other figures, from the same run unless named:
 | W1's clip levels about vcm, overload bench | -0.86 / +0.86 V (ss_cold) | -1.14 / +1.14 V | -1.42 / +1.40 V (ff_hot) | extracted |
 | vcm's current, vdd and vddd off, vcm at 2.5 V behind 10 ohm | 30.4 mA (ss_cold) | 40.7 mA | 54.8 mA (ff_hot) | extracted |
 | output noise density at 1 MHz, 41 dB | 1.33 (ff_cold) | 1.60 | 1.95 uV/rtHz (ss_hot) | extracted |
-| W2's drift from 1-2 us to about 2-3 us after fs falls, no tone (its mean over each; W2 is still settling then) | 0.028 mV (ss_cold) | 0.053 mV | 0.093 mV (ff_hot) | extracted |
+| W2's drift from 1-2 us to about 2-3 us after fs falls, stage-1 changes of codes 0 to 30 and 30 to 24, no tone (its mean over each; W2 is still settling then) | 0.028 mV (ss_cold) | 0.053 mV | 0.093 mV (ff_hot) | extracted |
 | X1 excursion in the 0.5 us after a load (the solver's own points) | 242 mV (ss_hot) | 291 mV | 341 mV (ff_cold) | extracted |
 | X2 excursion in the 0.5 us after a load (the solver's own points) | 45 mV (ss_cold) | 80 mV | 126 mV (ff_hot) | extracted |
 | W1's DC at codes 30 and 35, \|W1 - vcm\| | 0.011 V (ff_cold) | 0.050 V | 0.060 V (ff_hot) | extracted |

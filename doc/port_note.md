@@ -72,9 +72,14 @@ other blocks schematic; **records**, the runs outside CI recorded in doc/runs/ (
   run; the datasheet gives each corner's values).
 - **Interstage coupling.** Cc is an 86.6 x 86.6 um MIM (15 pF) into 200 kohm of res_high_po:
   52.8 kHz at tt and 69.2 kHz at ff_cold (CI run, bw bench; row 100 kHz). fs closes a 4/8
-  switch across Rb for 32 clocks after each stage-1 change. W2 then still carries a step of a
-  fraction of a millivolt from the switch's charge, which decays with Rb·Cc, and it moves by at
-  most 0.093 mV between 1 and 3 us after fs falls (CI run, function bench `w2_settle_mv`).
+  switch across Rb for 32 clocks after each stage-1 change. W2 is still settling after fs
+  falls: with no tone, after the changes of codes 0 to 30 and 30 to 24, its mean moves by at
+  most 0.093 mV between 1-2 us and about 2-3 us after fs falls (CI run, function bench
+  `w2_settle_mv`). Read as one exponential of Rb·Cc (2.3 to 3.9 us, from the CI run's
+  interstage corners of 40.4 to 69.2 kHz), that is the tail of a step of a fraction of a
+  millivolt as fs falls, about 0.15 to 0.5 mV over the corners (by hand from these figures);
+  the switch's charge as it opens is its likely source, which no run of the project
+  separates, and no row bounds this settling.
 
 ## Switch sizing
 
